@@ -1,0 +1,109 @@
+# Wader-Quad build targets
+
+.DEFAULT_GOAL := all
+.PHONY: all
+all:
+
+# ---------------------------------------------------------------------------
+# Sequencer RTL and its d_cosim model
+# ---------------------------------------------------------------------------
+
+NGSPICE      ?= ngspice
+SIGNOFF      ?= signoff
+VERILATOR    ?= verilator
+RTL_JOBS     ?= 2
+RTL_SOURCES  := rtl/wq_seq.sv rtl/wq_seq_cosim.sv
+RTL_TOP      := wq_seq_cosim
+RTL_BUILD    := build/rtl
+RTL_WORK     := $(RTL_BUILD)/vlnggen
+RTL_MODEL    := $(RTL_BUILD)/$(RTL_TOP).so
+
+.PHONY: rtl clean-rtl
+all: rtl
+rtl: $(RTL_MODEL)
+
+# vlnggen takes its output name from the first source ending in .v, so with
+# our .sv sources it writes ".so" and "_obj_dir" in its working folder. It
+# also exits 0 when Verilator fails, so we lint first and let the final mv
+# fail if no library came out. stdin is closed so that ngspice can never
+# stop at an interactive prompt.
+$(RTL_MODEL): $(RTL_SOURCES)
+	$(VERILATOR) --lint-only -Wall --top-module $(RTL_TOP) $(RTL_SOURCES)
+	rm -rf $(RTL_WORK) $@
+	mkdir -p $(RTL_WORK)
+	cd $(RTL_WORK) && $(NGSPICE) vlnggen -- --top-module $(RTL_TOP) -j $(RTL_JOBS) \
+		$(abspath $(RTL_SOURCES)) < /dev/null
+	mv $(RTL_WORK)/.so $@
+
+clean-rtl:
+	rm -rf $(RTL_BUILD)
+
+# the smoke deck outside the sign-off tool, with $$ROOT put in by hand
+.PHONY: seq-smoke
+seq-smoke: rtl
+	mkdir -p $(RTL_BUILD)/smoke
+	sed 's#$$ROOT#$(CURDIR)#' benches/seq_smoke.sp > $(RTL_BUILD)/smoke/seq_smoke.sp
+	cd $(RTL_BUILD)/smoke && $(NGSPICE) -b seq_smoke.sp < /dev/null | grep ' = '
+
+# ---------------------------------------------------------------------------
+# Whole circuit at typical, and the tests
+# ---------------------------------------------------------------------------
+
+TCLSH        ?= tclsh
+CONFIG       := signoff/wader_quad.toml
+
+.PHONY: typical test unit signoff
+typical: rtl
+	$(SIGNOFF) sim $(CONFIG) wake --corner typical < /dev/null
+
+test: unit signoff
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG) < /dev/null
+
+# ---------------------------------------------------------------------------
+# Varactor C-V at the typical, slow and fast corners
+# ---------------------------------------------------------------------------
+
+PYTHON       ?= python3
+CV_CORNERS   := typical slow fast
+CV_BUILD     := build/cv
+CV_RUNS      := build/signoff/cv.sim.varactor_cv/spec/varactor_cv
+
+# The corners come from the locked limits, which the generated configuration
+# includes.
+define CV_TOML
+include = "signoff/wader_quad.limits.toml"
+
+[library]
+cells = ["wq_core"]
+schematic = "cells/{cell}.spice"
+
+[spice]
+options = "reltol=1e-4"
+init = ["set num_threads=1"]
+
+[[bench]]
+name = "varactor_cv"
+deck = "benches/varactor_cv.sp"
+endef
+export CV_TOML
+
+.PHONY: cv
+cv:
+	rm -rf $(CV_BUILD)
+	mkdir -p $(CV_BUILD)
+	printf '%s\n' "$$CV_TOML" > $(CV_BUILD)/cv.toml
+
+# Every signoff sim empties its run folder, so each corner's data is copied
+# out before the next corner starts.
+	for corner in $(CV_CORNERS); do \
+		$(SIGNOFF) sim $(CV_BUILD)/cv.toml varactor_cv --corner $$corner < /dev/null || exit 1; \
+		mkdir -p $(CV_BUILD)/$$corner || exit 1; \
+		cp $(CV_RUNS)/$$corner/cv_tune.txt $(CV_RUNS)/$$corner/cv_gate.txt \
+			$(CV_RUNS)/$$corner/run.log $(CV_BUILD)/$$corner/ || exit 1; \
+	done
+	$(PYTHON) benches/plot_cv.py $(CV_BUILD) doc/varactor_cv.png $(CV_CORNERS)

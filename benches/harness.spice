@@ -1,0 +1,43 @@
+* Wader-Quad bench harness: supplies, reference, inputs, DUT, mixer loads and the kick
+* The deck sets code, vt, kick and tkick, and drives bias_en and buf_en.
+.include cells/wader_quad.spice
+.include benches/mixer_load.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* bias reference from its own bench supply, 500 kohm and 0.5 pF at the pin
+vsref sref 0 1.2
+iref sref ibias 100u
+rref sref ibias 500k
+cref ibias 0 0.5p
+
+* vtune through 1 kohm
+vvt vtsrc 0 {vt}
+rvt vtsrc vtune 1k
+
+* static code through kit cells on vddd
+vcode0 c0src 0 {vddd*(code - 2*floor(code/2))}
+vcode1 c1src 0 {vddd*(floor(code/2) - 2*floor(code/4))}
+vcode2 c2src 0 {vddd*floor(code/4)}
+xdc0 code0 c0src vddd 0 sg13g2_buf_1
+xdc1 code1 c1src vddd 0 sg13g2_buf_1
+xdc2 code2 c2src vddd 0 sg13g2_buf_1
+
+* amp_ok into a kit cell
+xok okout amp_ok vddd 0 sg13g2_buf_1
+
+xdut vdda vddd 0 ibias vtune code0 code1 code2 bias_en buf_en amp_ok
++ lo_ip lo_in lo_qp lo_qn wader_quad
+
+* mixer gates
+xload_ip lo_ip 0 wq_mixer_load
+xload_in lo_in 0 wq_mixer_load
+xload_qp lo_qp 0 wq_mixer_load
+xload_qn lo_qn 0 wq_mixer_load
+
+* About 1 mV on the I tank at tkick. In reverse (kick < 0) Q is kicked first and I a
+* quarter period later, the wrong way round.
+ikick_i xdut.in xdut.ip pulse(0 17u {tkick + (kick<0)*tq} 20p 20p 100p 1)
+ikick_q xdut.qn xdut.qp pulse(0 {17u*(kick<0)} {tkick} 20p 20p 100p 1)

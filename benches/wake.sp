@@ -1,0 +1,124 @@
+Wader-Quad wake bench, whole macro with the sequencer
+.param code=3 vt=0.6 kick=1 tkick=1u tq=102p ten=2n tdclk=10n
+.include benches/harness.spice
+
+* bench-side cells on their own supply, so wake.power_mw holds the macro alone
+vddb vddb 0 {vddd}
+
+* enable and refclk through kit cells
+ven ensrc 0 pwl(0 0 {ten} 0 {ten+100p} {vddd})
+xen enable ensrc vddb 0 sg13g2_buf_1
+vclk clksrc 0 pulse(0 {vddd} {tdclk} 100p 100p 12.4n 25n)
+xclk refclk clksrc vddb 0 sg13g2_buf_1
+
+* sequencer in d_cosim, its ports through kit cells on vddd
+aadc [enable refclk amp_ok] [enable_d refclk_d amp_ok_d] bridge_in
+.model bridge_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
+aseq [enable_d refclk_d amp_ok_d] [bias_en_d buf_en_d ready_d fault_d] sequencer
+.model sequencer d_cosim simulation="$ROOT/build/rtl/wq_seq_cosim.so" delay=10p
+adac [bias_en_d buf_en_d ready_d fault_d] [bias_en_a buf_en_a ready_a fault_a] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
+xseq_bias bias_en bias_en_a vddd 0 sg13g2_buf_1
+xseq_buf buf_en buf_en_a vddd 0 sg13g2_buf_1
+xseq_ready ready ready_a vddd 0 sg13g2_buf_1
+xseq_fault fault fault_a vddd 0 sg13g2_buf_1
+xload_ready ready_out ready vddb 0 sg13g2_buf_1
+xload_fault fault_out fault vddb 0 sg13g2_buf_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(ibias) v(enable) v(refclk) v(clksrc) v(amp_ok)
++ v(buf_en) v(ready) v(fault) v(vdda) v(vddd) vdda#branch vddd#branch
+
+* Times pass from one analysis to the next in control variables, because a plot's
+* vectors are gone after the next tran. Comparisons use gt, since > redirects.
+
+* pass 1, no kick: when the core's tail current reaches half its final value
+alterparam tkick=1u
+reset
+tran 20p 30n 0 50p
+let vhalf = mean(v(vddd))/2
+meas tran ifinal avg i(vdda) from=25n to=30n
+let ihalf = ifinal/2
+meas tran thalf when i(vdda)=$&ihalf fall=1
+meas tran tenable when v(enable)=$&vhalf rise=1
+wrdata wake_bias.txt v(ibias)
+set t_half = $&thalf
+set t_enable = $&tenable
+destroy all
+
+* pass 2, kick at t_half: when amp_ok crosses the flop's threshold, and the clock cell's delay
+alterparam tkick=$t_half
+reset
+tran 5p 70n 0 5p
+let vhalf = mean(v(vddd))/2
+meas tran tok when v(amp_ok)=$&vhalf rise=1
+meas tran dclk trig v(clksrc) val=$&vhalf rise=1 targ v(refclk) val=$&vhalf rise=1
+let edge = tok - 0.5e-9 - dclk - 50e-12
+let tdslow = edge - 25e-9*floor(edge/25e-9)
+set t_dslow = $&tdslow
+set d_clk = $&dclk
+destroy all
+
+* Pass 3, slowest phase: a refclk edge 0.5 ns before amp_ok at the flop, so it is missed.
+* A Verilated flop has no setup window, so an edge just after would be the fastest case.
+alterparam tdclk=$t_dslow
+reset
+tran 5p 140n 0 5p
+let vhalf = mean(v(vddd))/2
+meas tran tok3 when v(amp_ok)=$&vhalf rise=1
+meas tran tbuf3 when v(buf_en)=$&vhalf rise=1
+meas tran tready3 when v(ready)=$&vhalf rise=1
+meas tran ia avg i(vdda) from=130n to=140n
+meas tran id avg i(vddd) from=130n to=140n
+let power = 1e3*(abs(ia)*mean(v(vdda)) + abs(id)*mean(v(vddd)))
+let cycle = tok3 - $t_dslow - 50e-12 - $d_clk
+let lead = cycle - 25e-9*floor(cycle/25e-9)
+let missed = (tbuf3 - tok3) gt 12.5e-9
+wrdata wake_slow.txt v(lo_ip)-v(lo_in) v(lo_qp)-v(lo_qn)
+set t_ok3 = $&tok3
+set t_ready3 = $&tready3
+set power_s = $&power
+set lead_s = $&lead
+set missed_s = $&missed
+destroy all
+
+* pass 4, reverse kick: when amp_ok comes
+alterparam kick=-1
+reset
+tran 5p 70n 0 5p
+let vhalf = mean(v(vddd))/2
+meas tran tokr when v(amp_ok)=$&vhalf rise=1
+let edge = tokr + 0.5e-9 - $d_clk - 50e-12
+let tdfast = edge - 25e-9*floor(edge/25e-9)
+set t_dfast = $&tdfast
+destroy all
+
+* pass 5, reverse kick and the fastest phase: an edge 0.5 ns after amp_ok, least settling time
+alterparam tdclk=$t_dfast
+reset
+tran 5p 110n 0 5p
+let vhalf = mean(v(vddd))/2
+meas tran tready5 when v(ready)=$&vhalf rise=1
+wrdata wake_fast.txt v(lo_ip)-v(lo_in) v(lo_qp)-v(lo_qn)
+
+* figures
+let ready_ns = ($t_ready3 - $t_enable)*1e9
+let ready_fast_ns = (tready5 - $t_enable)*1e9
+let amp_ok_ns = ($t_ok3 - $t_enable)*1e9
+let kick_ns = ($t_half - $t_enable)*1e9
+let edge_lead_ns = $lead_s*1e9
+echo "ready_ns = $&ready_ns"
+echo "ready_fast_ns = $&ready_fast_ns"
+echo "amp_ok_ns = $&amp_ok_ns"
+echo "kick_ns = $&kick_ns"
+echo "edge_lead_ns = $&edge_lead_ns"
+echo "missed_edge = $missed_s"
+echo "power_mw = $power_s"
+echo "t_enable $t_enable" > wake_marks.txt
+echo "t_ready_slow $t_ready3" >> wake_marks.txt
+echo "t_ready_fast $&tready5" >> wake_marks.txt
+.endc
+.end

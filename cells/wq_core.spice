@@ -1,0 +1,75 @@
+* Wader-Quad core: two NMOS cross-coupled oscillators locked by phase-shifted coupling pairs
+
+* One oscillator. Its coupling pair injects +v(cp, cn) into the tank with a phase lead set by
+* the capacitor between the split coupling sources, so that only the I-leads-Q mode is stable.
+.subckt wq_core_half p n cp cn vtune vb nbias en vss
+
+* cross pair, 3.2 mA switched fully at 0.5 V of gate swing
+xcross_p p n cs vss sg13_lv_nmos w=24u l=0.13u ng=12
+xcross_n n p cs vss sg13_lv_nmos w=24u l=0.13u ng=12
+
+* core tail, 8 units of 400 uA (1:4 to the 100 uA reference diode)
+xtail1 cs nbias cs_ft vss sg13_lv_nmos w=20u l=0.5u ng=8
+xtail2 cs nbias cs_ft vss sg13_lv_nmos w=20u l=0.5u ng=8
+xtail3 cs nbias cs_ft vss sg13_lv_nmos w=20u l=0.5u ng=8
+xtail4 cs nbias cs_ft vss sg13_lv_nmos w=20u l=0.5u ng=8
+xtail5 cs nbias cs_ft vss sg13_lv_nmos w=20u l=0.5u ng=8
+xtail6 cs nbias cs_ft vss sg13_lv_nmos w=20u l=0.5u ng=8
+xtail7 cs nbias cs_ft vss sg13_lv_nmos w=20u l=0.5u ng=8
+xtail8 cs nbias cs_ft vss sg13_lv_nmos w=20u l=0.5u ng=8
+
+* Footer switch, on with en. In power-down it stacks under the tails, which cuts their
+* subthreshold leakage about 40 times at the fast corner and 125 C.
+xfoot cs_ft en vss vss sg13_lv_nmos w=80u l=0.13u ng=40
+
+* coupling pair, half the core's width and current (m = 0.5)
+xcouple_p p cn sp vss sg13_lv_nmos w=12u l=0.13u ng=6
+xcouple_n n cp sn vss sg13_lv_nmos w=12u l=0.13u ng=6
+
+* split coupling tails, 2 units each
+xctail_p1 sp nbias sp_ft vss sg13_lv_nmos w=20u l=0.5u ng=8
+xctail_p2 sp nbias sp_ft vss sg13_lv_nmos w=20u l=0.5u ng=8
+xctail_n1 sn nbias sn_ft vss sg13_lv_nmos w=20u l=0.5u ng=8
+xctail_n2 sn nbias sn_ft vss sg13_lv_nmos w=20u l=0.5u ng=8
+
+xfoot_p sp_ft en vss vss sg13_lv_nmos w=20u l=0.13u ng=10
+xfoot_n sn_ft en vss vss sg13_lv_nmos w=20u l=0.13u ng=10
+
+* Source capacitor: the pair's current leads its gate voltage by about 45 degrees where
+* 2*omega*Cs equals the pair's switching gm. This sets the designed sequence.
+xcs sp sn cap_cmim w=14u l=14u
+
+* varactors, AC-coupled, wells on vtune, gates held near vb
+xcc_p p gp cap_cmim w=45u l=45u
+xcc_n n gn cap_cmim w=45u l=45u
+xrvb_p gp vb vss rppd w=0.5u l=38u
+xrvb_n gn vb vss rppd w=0.5u l=38u
+xvar_p gp vtune wq_varactor16
+xvar_n gn vtune wq_varactor16
+.ends wq_core_half
+
+* 16 separate devices, because the kit draws w and l once per instance
+.subckt wq_varactor16 g well
+xv1 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv2 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv3 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv4 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv5 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv6 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv7 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv8 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv9 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv10 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv11 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv12 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv13 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv14 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv15 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+xv16 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
+.ends wq_varactor16
+
+* I is driven by Q as it is, Q by I inverted
+.subckt wq_core ip in qp qn vtune vb nbias en vss
+xi ip in qp qn vtune vb nbias en vss wq_core_half
+xq qp qn in ip vtune vb nbias en vss wq_core_half
+.ends wq_core

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They were given only the requirements and the plan, and they worked concrete
+cases through it by hand. A second reading of the plan and the specification
+added two cases (R2-1 and R2-2). Each row below names the failing case, how
+it was fixed, and the bench or run that covers it. Rows marked *pending*
+name a run that is on the pending list and not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The code pins are static, so one code must cover 2.400 to 2.484 GHz
+       with vtune alone. A varactor sized only for overlap between codes
+       misses the band by about 18 MHz at each end.
+     - high
+     - Varactor of 16 devices a node (w=16u, l=0.5u) AC-coupled through
+       3 pF, bank step of about 34 MHz. The figure is the best single
+       code's margin.
+     - tune at every corner prints each code's margin and the best one.
+   * - DR-2
+     - A varactor gate at the tank's DC level leaves the gate-to-well voltage
+       below the accumulation edge at 1.08 V and moves the curve with vdda.
+     - high
+     - Wells on vtune, gate AC-coupled through cap_cmim and held at vss
+       through 20 kohm of rppd, so the device works on its inversion edge
+       at every corner.
+     - ``make cv`` (C-V at three corners, recorded in the varactor note),
+       tune at every corner.
+   * - DR-3
+     - cap_cmim corners move the band by -4.1% (slow) and +4.7% (fast), so
+       the planned range left the fast corner's lowest frequency at the
+       band edge.
+     - high
+     - Typical range widened to about 2.25 to 2.67 GHz.
+     - tune at the fast corner (code 7) and the slow corner (code 0).
+   * - DR-4
+     - With no coupling phase the parallel QVCO has two stable states of
+       opposite sequence, and a start from noise can pick the wrong one.
+     - high
+     - A capacitor between the split sources of each coupling pair makes the
+       coupling current lead its gate voltage, so only the I-leads-Q state
+       is stable. Without it a reverse start ended 71 degrees off at
+       typical; with it, both starts reach the designed sequence.
+     - tune starts from a reverse-sequence kick at codes 0 and 7 at both
+       vtune ends, every corner, and gives no start-up figure unless the
+       designed sequence is reached. wake pass 5 also starts in reverse.
+   * - DR-5
+     - One large varactor a node and tail ratios near 1.2% give a
+       quadrature sigma near 1.8 degrees, so a fixed seed set passes
+       4 degrees only about half the time.
+     - high
+     - 16 separate varactors a node at l=0.5u, tails as separate unit
+       devices, m = 0.5.
+     - qmc, 30 samples at each corner. The setting is a first guess
+       (code 7, vtune 1.0 V); the search for the worst setting is
+       *pending*.
+   * - DR-6
+     - The series-loss coil's parallel resistance falls as the square of
+       frequency, so the lowest-frequency setting at the slow corner gives
+       about 0.3 V at the mixer, and a DC-coupled follower at 1.08 V would
+       not switch the mixer.
+     - high
+     - 2.5 nH coil, LO AC-coupled through 1 pF into mixer gates biased at
+       0.75 V, amplitude judged at codes 0 and 7 at both vtune ends with the
+       on-state gate load.
+     - tune at every corner (amp_min_mv).
+   * - DR-7
+     - A Verilated flop has no setup window, so an edge just after amp_ok is
+       the fastest case, and the bench would hide 25 ns.
+     - high
+     - Pass 3 of the wake bench puts a refclk edge 0.5 ns before amp_ok
+       crosses the flop's threshold, and checks that it is missed.
+     - wake at every corner, with the row wake_missed_edge. The phase sweep
+       in 2.5 ns steps at the slow corner is *pending*.
+   * - DR-8
+     - With 100 uA into 2.5 pF of gate line and the 0.5 pF pin, the bias
+       settles in 21 to 26 ns at the slow corner and ready comes at 91 to
+       96 ns at the slowest phase.
+     - high
+     - bias_en follows enable without a clock edge, a follower boosts the
+       core's gate line during a pulse at enable, the buffers' line has its
+       own PMOS branch, and the buffers are switched on by their footers
+       straight from the flop.
+     - wake at every corner prints bias_ns, kick_ns and amp_ok_ns beside
+       ready_ns.
+   * - DR-9
+     - After a short power-down a stale peak or an unbiased comparator can
+       raise ready on a dead oscillator.
+     - high
+     - amp_ok held low until the monitor's bias is valid, hold node
+       discharged in power-down, hysteresis, the sequencer arms only on
+       amp_ok low after release, and a timeout sets fault.
+     - The sequencer smoke deck covers a stale amp_ok and the timeout. The
+       transistor re-enable run and the sequencer's own bench are
+       *pending*.
+   * - DR-10
+     - With the tails off, the reference current has nowhere to go, and the
+       pin floats if it is opened.
+     - high
+     - An NMOS shunt takes ibias to vss in power-down. The reference comes
+       from its own bench supply, so pdown reads the vdda pin alone.
+     - pdown at the fast corner prints idd_ua, vibias_mv and the peak
+       supply current of the next wake.
+   * - DR-11
+     - The planned benches came to about 210 CPU-minutes.
+     - medium
+     - Transients end at their measurement windows, decks save only the
+       nodes they measure, and qmc runs one setting.
+     - The wall time of each bench is recorded in the README.
+   * - R2-1
+     - The wake bench only tests the slowest phase from an I kick. A reverse
+       start with an edge just after amp_ok gives the least time between
+       amp_ok and ready, while the monitor sees only the I amplitude.
+     - high
+     - Passes 4 and 5 of the wake bench start from a reverse kick and put
+       an edge 0.5 ns after amp_ok. The settling figures are the worse of
+       the two phases.
+     - wake at every corner (settle_amp_pct, settle_qerr_deg).
+   * - R2-2
+     - With vdda at 1.32 V and vddd at 1.08 V, a PMOS switch on vdda driven
+       from vddd keeps 0.24 V of gate drive at the fast corner and leaks.
+     - high
+     - No PMOS gate is driven by a vddd-level signal. Footers, shunts and
+       pull-downs are NMOS, and PMOS gates see only analog nodes.
+     - pdown at the fast corner with vddd at 1.08 V (row
+       powerdown_current_low_vddd).

@@ -1,0 +1,61 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what was changed. Figures are from the
+schematic with the kit's models, run with ``signoff sim`` on the bench named.
+
+Band too low and bank step too coarse
+-------------------------------------
+
+The first cut of the tank (bank unit of 160 fF a side, 2 pF varactor
+coupling, 1.0 pF fixed) tuned from 2.18 to 2.68 GHz at typical, with a bank
+step of 58 MHz and only 97 MHz of varactor span at code 7 (tune bench). One
+code then covers the band only with luck, and the varactor misses the
+130 MHz that coverage needs at the worst corner.
+
+The bank unit was cut to 96 fF a side and its switch to w=14u, the varactor
+grown to 16 devices of w=16u with 3 pF of coupling, and the fixed capacitor
+trimmed to 0.94 pF. The band is now 2.251 to 2.674 GHz at typical with a
+34 MHz step and 169 to 208 MHz of span a code.
+
+Power-down current 16 times the limit
+-------------------------------------
+
+With the tails' gates pulled to vss, the macro still drew 48 uA from vdda
+in power-down at the fast corner, 1.32 V and 125 C (pdown bench). The tails
+leak in subthreshold at Vgs = 0, about 44 nA for each micrometre of width at
+l=0.5u, and the macro has about 1,000 um of tail. Longer channels do not help
+in this kit. A unit leaks 878 nA at l=0.5u, 754 nA at l=1u and 141 nA at
+l=0.13u, so the halo implant raises the short device's threshold.
+
+Every tail group now sits on an NMOS footer switch driven from the enable
+(w half the tail's width, l=0.13u). In power-down the footer stacks under the
+tail, and the unit's leakage falls from 1,012 nA to 25 nA. The footer costs
+about 25 mV of headroom at full current. The reference diode and its PMOS
+branch got footers of the same current density, so the mirror ratio holds.
+The pdown bench now reads 1.08 uA at the fast corner.
+
+Sequencer faulted when amp_ok came before the first clock edge
+--------------------------------------------------------------
+
+At the fast corner, amp_ok comes 23 ns after enable, sooner than one refclk
+period. The first sequencer armed only on an amp_ok sampled low at a refclk
+edge after release. When that first edge came after amp_ok had already risen,
+the sequencer took the real amp_ok for a stale one, never armed, and set fault
+400 ns later. The wake bench found it at the fast corner in its reverse-kick
+pass, whose edge comes 0.5 ns after amp_ok (``tready5`` found nothing). In
+silicon it would happen at random refclk phases.
+
+A rising amp_ok after release is now recorded by a flop clocked on amp_ok
+itself and cleared while enable is low. A stale amp_ok that is high across
+release makes no edge, so it is still ignored. The smoke deck's cases (stale
+amp_ok, time-out, clearing) read as before.
+
+Buffer bias line 16 to 35% low
+------------------------------
+
+The bias block bench read the buffer tail units at 306 uA (typical) and
+261 uA (slow) against 400 uA. The buffer line's diode sat straight on vss
+while every buffer tail sits on a footer switch, so the tails saw about 20 mV
+less gate drive than the diode. The diode now has a footer at the same
+current density as the buffers' footers.

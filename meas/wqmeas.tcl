@@ -1,0 +1,553 @@
+# LO waveform measurements for the Wader-Quad benches
+
+package require Tcl 8.6
+
+namespace eval wqmeas {
+    namespace export read_waveform column differential rising_crossings \
+        frequency cycle_amplitudes mean_amplitude cycle_quadrature_errors \
+        quadrature_phase quadrature_error wrap_degrees final_amplitude \
+        largest_departure startup_time largest_error_after code_margin \
+        coverage_margin least largest largest_magnitude
+
+    # Decimal only, so that nan, inf, hex and octal never pass as data
+    variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+}
+
+# Input checks
+
+proc wqmeas::IsNumber {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs($value) < Inf}} finite]} {
+        return 0
+    }
+    return $finite
+}
+
+proc wqmeas::CheckNumber {value what} {
+    if {![IsNumber $value]} {
+        error "$what is not a finite number: \"$value\""
+    }
+}
+
+proc wqmeas::CheckNumbers {values what} {
+    if {[llength $values] == 0} {
+        error "$what is empty"
+    }
+    foreach value $values {
+        CheckNumber $value "a value of $what"
+    }
+}
+
+proc wqmeas::CheckCount {count what} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "$what must be a positive integer, got \"$count\""
+    }
+}
+
+proc wqmeas::CheckSignal {time signal} {
+    set length [llength $time]
+    if {$length < 2} {
+        error "time has [llength $time] points, need at least 2"
+    }
+    if {[llength $signal] != $length} {
+        error "signal has [llength $signal] points but time has $length"
+    }
+}
+
+# Resolve a window against the record and refuse one that runs past either end.
+# A window beyond the last point means the transient stopped early, so it must
+# fail rather than be measured on what is left.
+proc wqmeas::Window {time t0 t1} {
+    set first [lindex $time 0]
+    set last [lindex $time end]
+    if {$t0 eq ""} {
+        set t0 $first
+    }
+    if {$t1 eq ""} {
+        set t1 $last
+    }
+    CheckNumber $t0 "window start"
+    CheckNumber $t1 "window end"
+    if {$t0 >= $t1} {
+        error "window start $t0 is not before window end $t1"
+    }
+
+    set slack [expr {1e-6 * ($last - $first)}]
+    if {$t0 < $first - $slack} {
+        error "window starts at $t0, before the record starts at $first"
+    }
+    if {$t1 > $last + $slack} {
+        error "window ends at $t1, after the record ends at $last (truncated waveform?)"
+    }
+    return [list $t0 $t1]
+}
+
+proc wqmeas::CheckCycles {cycles what} {
+    if {[llength $cycles] == 0} {
+        error "$what is empty"
+    }
+    set previous ""
+    foreach cycle $cycles {
+        if {[llength $cycle] != 2} {
+            error "$what entry \"$cycle\" is not a pair of time and value"
+        }
+        lassign $cycle time value
+        CheckNumber $time "a time in $what"
+        CheckNumber $value "a value in $what"
+        if {$previous ne "" && $time <= $previous} {
+            error "$what times do not increase at $time"
+        }
+        set previous $time
+    }
+}
+
+# Waveform files
+
+proc wqmeas::read_waveform {path} {
+    variable number_pattern
+
+    if {![file exists $path]} {
+        error "waveform file \"$path\" does not exist"
+    }
+    if {[catch {open $path r} channel]} {
+        error "cannot open waveform file \"$path\": $channel"
+    }
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+
+    set text [string trimright $text]
+    if {$text eq ""} {
+        error "waveform file \"$path\" is empty"
+    }
+    set lines [split $text \n]
+
+    # header
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} {
+        error "waveform file \"$path\" line 1: header must start with \"time\",\
+            found \"[lindex $names 0]\" (deck without wr_vecnames?)"
+    }
+    if {[llength $names] < 2} {
+        error "waveform file \"$path\" has a time column and no signals"
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "waveform file \"$path\" line 1: repeated column name"
+    }
+    if {[llength $lines] < 3} {
+        error "waveform file \"$path\" has fewer than two rows of data"
+    }
+    set width [llength $names]
+
+    # rows
+    set line_number 1
+    set previous_time ""
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "waveform file \"$path\" line $line_number: [llength $fields]\
+                fields, the header has $width"
+        }
+        set values {}
+        set index 0
+        foreach field $fields {
+            if {![regexp $number_pattern $field]} {
+                error "waveform file \"$path\" line $line_number:\
+                    [lindex $names $index] is not a number: \"$field\""
+            }
+            lappend values [scan $field %e]
+            incr index
+        }
+        set time [lindex $values 0]
+        if {$previous_time ne "" && $time <= $previous_time} {
+            error "waveform file \"$path\" line $line_number: time $time does\
+                not increase from $previous_time"
+        }
+        set previous_time $time
+        set index 0
+        foreach value $values {
+            lappend columns($index) $value
+            incr index
+        }
+    }
+
+    set waveform [dict create]
+    set index 0
+    foreach name $names {
+        dict set waveform $name $columns($index)
+        incr index
+    }
+    return $waveform
+}
+
+proc wqmeas::column {waveform name} {
+    if {![dict exists $waveform $name]} {
+        error "no column \"$name\" in the waveform, columns are\
+            [join [dict keys $waveform] {, }]"
+    }
+    return [dict get $waveform $name]
+}
+
+proc wqmeas::differential {waveform plus {minus ""}} {
+    set positive [column $waveform $plus]
+    if {$minus eq ""} {
+        return $positive
+    }
+    set negative [column $waveform $minus]
+    return [lmap p $positive n $negative {expr {$p - $n}}]
+}
+
+# Zero crossings
+
+# Returns a flat list of crossing time and the index of the first sample at
+# or after it.
+proc wqmeas::Crossings {time signal t0 t1} {
+    set crossings {}
+    set index 0
+    set previous_time ""
+    set previous_value ""
+    foreach t $time value $signal {
+        if {$index > 0 && $previous_value < 0 && $value >= 0} {
+            set crossing [expr {$previous_time + ($t - $previous_time)
+                * (-$previous_value) / ($value - $previous_value)}]
+            if {$crossing >= $t0 && $crossing <= $t1} {
+                lappend crossings $crossing $index
+            }
+        }
+        if {$index > 0 && $previous_time > $t1} {
+            break
+        }
+        set previous_time $t
+        set previous_value $value
+        incr index
+    }
+    return $crossings
+}
+
+proc wqmeas::rising_crossings {time signal {t0 ""} {t1 ""}} {
+    CheckSignal $time $signal
+    lassign [Window $time $t0 $t1] t0 t1
+    set times {}
+    foreach {crossing index} [Crossings $time $signal $t0 $t1] {
+        lappend times $crossing
+    }
+    return $times
+}
+
+proc wqmeas::WholeCycles {crossings minimum_cycles what t0 t1} {
+    set cycles [expr {[llength $crossings] / 2 - 1}]
+    if {$cycles < 0} {
+        set cycles 0
+    }
+    if {$cycles < $minimum_cycles} {
+        error "$what has $cycles whole cycles between $t0 and $t1,\
+            at least $minimum_cycles are needed"
+    }
+    return $cycles
+}
+
+# Frequency and amplitude
+
+proc wqmeas::frequency {time signal t0 t1 {minimum_cycles 4}} {
+    CheckSignal $time $signal
+    CheckCount $minimum_cycles "minimum_cycles"
+    lassign [Window $time $t0 $t1] t0 t1
+    set crossings [Crossings $time $signal $t0 $t1]
+    set cycles [WholeCycles $crossings $minimum_cycles "the signal" $t0 $t1]
+    set first [lindex $crossings 0]
+    set last [lindex $crossings end-1]
+    return [expr {$cycles / ($last - $first)}]
+}
+
+proc wqmeas::cycle_amplitudes {time signal {t0 ""} {t1 ""}} {
+    CheckSignal $time $signal
+    lassign [Window $time $t0 $t1] t0 t1
+    set crossings [Crossings $time $signal $t0 $t1]
+    WholeCycles $crossings 1 "the signal" $t0 $t1
+
+    set amplitudes {}
+    foreach {start start_index} [lrange $crossings 0 end-2] \
+            {stop stop_index} [lrange $crossings 2 end] {
+        # the crossings themselves are at zero
+        set high 0.0
+        set low 0.0
+        foreach value [lrange $signal $start_index [expr {$stop_index - 1}]] {
+            if {$value > $high} {
+                set high $value
+            } elseif {$value < $low} {
+                set low $value
+            }
+        }
+        lappend amplitudes [list [expr {($start + $stop) / 2.0}] \
+            [expr {($high - $low) / 2.0}]]
+    }
+    return $amplitudes
+}
+
+proc wqmeas::mean_amplitude {time signal t0 t1 {minimum_cycles 4}} {
+    CheckCount $minimum_cycles "minimum_cycles"
+    set amplitudes [cycle_amplitudes $time $signal $t0 $t1]
+    if {[llength $amplitudes] < $minimum_cycles} {
+        error "the signal has [llength $amplitudes] whole cycles between\
+            $t0 and $t1, at least $minimum_cycles are needed"
+    }
+    set sum 0.0
+    foreach cycle $amplitudes {
+        set sum [expr {$sum + [lindex $cycle 1]}]
+    }
+    return [expr {$sum / [llength $amplitudes]}]
+}
+
+# Quadrature phase
+
+proc wqmeas::wrap_degrees {angle} {
+    CheckNumber $angle "angle"
+    return [expr {$angle - 360.0 * ceil(($angle - 180.0) / 360.0)}]
+}
+
+proc wqmeas::cycle_quadrature_errors {time in_phase quadrature {t0 ""} {t1 ""}} {
+    CheckSignal $time $in_phase
+    CheckSignal $time $quadrature
+    lassign [Window $time $t0 $t1] t0 t1
+    set crossings [Crossings $time $in_phase $t0 $t1]
+    WholeCycles $crossings 1 "I" $t0 $t1
+    set later {}
+    foreach {crossing index} [Crossings $time $quadrature $t0 $t1] {
+        lappend later $crossing
+    }
+
+    set errors {}
+    set next 0
+    foreach {start start_index} [lrange $crossings 0 end-2] \
+            {stop stop_index} [lrange $crossings 2 end] {
+        while {$next < [llength $later] && [lindex $later $next] < $start} {
+            incr next
+        }
+        set delay [lindex $later $next]
+        if {$delay eq "" || $delay >= $stop} {
+            error "Q has no rising crossing in the I cycle from $start to $stop"
+        }
+        set phase [expr {360.0 * ($delay - $start) / ($stop - $start)}]
+        lappend errors [list [expr {($start + $stop) / 2.0}] \
+            [wrap_degrees [expr {$phase - 90.0}]]]
+    }
+    return $errors
+}
+
+proc wqmeas::Interpolate {time signal index at} {
+    set before [expr {$index - 1}]
+    set t_before [lindex $time $before]
+    set t_after [lindex $time $index]
+    set v_before [lindex $signal $before]
+    set v_after [lindex $signal $index]
+    return [expr {$v_before + ($v_after - $v_before)
+        * ($at - $t_before) / ($t_after - $t_before)}]
+}
+
+# Single-bin DFT over [start, stop] by the trapezoidal rule on the record's own
+# time points, with the two end values interpolated.
+proc wqmeas::Fundamental {time signal start start_index stop stop_index omega} {
+    set times [concat [list $start] \
+        [lrange $time $start_index [expr {$stop_index - 1}]] [list $stop]]
+    set values [concat [list [Interpolate $time $signal $start_index $start]] \
+        [lrange $signal $start_index [expr {$stop_index - 1}]] \
+        [list [Interpolate $time $signal $stop_index $stop]]]
+
+    set real 0.0
+    set imaginary 0.0
+    set previous_time ""
+    foreach t $times value $values {
+        set angle [expr {$omega * ($t - $start)}]
+        set cosine [expr {$value * cos($angle)}]
+        set sine [expr {-$value * sin($angle)}]
+        if {$previous_time ne ""} {
+            set half_step [expr {($t - $previous_time) / 2.0}]
+            set real [expr {$real + $half_step * ($previous_cosine + $cosine)}]
+            set imaginary [expr {$imaginary + $half_step * ($previous_sine + $sine)}]
+        }
+        set previous_time $t
+        set previous_cosine $cosine
+        set previous_sine $sine
+    }
+    return [list $real $imaginary]
+}
+
+proc wqmeas::quadrature_phase {time in_phase quadrature t0 t1 {minimum_cycles 4}} {
+    CheckSignal $time $in_phase
+    CheckSignal $time $quadrature
+    CheckCount $minimum_cycles "minimum_cycles"
+    lassign [Window $time $t0 $t1] t0 t1
+
+    set crossings [Crossings $time $in_phase $t0 $t1]
+    set cycles [WholeCycles $crossings $minimum_cycles "I" $t0 $t1]
+    WholeCycles [Crossings $time $quadrature $t0 $t1] $minimum_cycles "Q" $t0 $t1
+    lassign [lrange $crossings 0 1] start start_index
+    lassign [lrange $crossings end-1 end] stop stop_index
+    set omega [expr {2.0 * acos(-1.0) * $cycles / ($stop - $start)}]
+
+    set radians {}
+    foreach signal [list $in_phase $quadrature] name {I Q} {
+        lassign [Fundamental $time $signal $start $start_index $stop $stop_index \
+            $omega] real imaginary
+        if {$real == 0.0 && $imaginary == 0.0} {
+            error "$name has no component at the measured frequency"
+        }
+        lappend radians [expr {atan2($imaginary, $real)}]
+    }
+    lassign $radians in_phase_angle quadrature_angle
+    return [wrap_degrees [expr {($in_phase_angle - $quadrature_angle)
+        * 180.0 / acos(-1.0)}]]
+}
+
+proc wqmeas::quadrature_error {time in_phase quadrature t0 t1 {minimum_cycles 4}} {
+    set phase [quadrature_phase $time $in_phase $quadrature $t0 $t1 \
+        $minimum_cycles]
+    return [wrap_degrees [expr {$phase - 90.0}]]
+}
+
+# Settling
+
+proc wqmeas::final_amplitude {amplitudes {count 8}} {
+    CheckCycles $amplitudes "amplitudes"
+    CheckCount $count "count"
+    if {[llength $amplitudes] < $count} {
+        error "only [llength $amplitudes] cycles, the final value needs $count"
+    }
+    set sum 0.0
+    foreach cycle [lrange $amplitudes end-[expr {$count - 1}] end] {
+        set sum [expr {$sum + [lindex $cycle 1]}]
+    }
+    set final [expr {$sum / $count}]
+    if {$final <= 0.0} {
+        error "final amplitude is $final, the oscillator is not running"
+    }
+    return $final
+}
+
+proc wqmeas::largest_departure {amplitudes t_ready {count 8}} {
+    CheckNumber $t_ready "t_ready"
+    set final [final_amplitude $amplitudes $count]
+    set largest ""
+    foreach cycle $amplitudes {
+        lassign $cycle time amplitude
+        if {$time < $t_ready} {
+            continue
+        }
+        set departure [expr {100.0 * abs($amplitude - $final) / $final}]
+        if {$largest eq "" || $departure > $largest} {
+            set largest $departure
+        }
+    }
+    if {$largest eq ""} {
+        error "no cycle at or after t_ready $t_ready"
+    }
+    return $largest
+}
+
+proc wqmeas::startup_time {amplitudes percent {count 8}} {
+    CheckNumber $percent "percent"
+    if {$percent <= 0} {
+        error "percent must be positive, got $percent"
+    }
+    set final [final_amplitude $amplitudes $count]
+    set band [expr {$percent / 100.0 * $final}]
+
+    set last ""
+    set index 0
+    foreach cycle $amplitudes {
+        if {abs([lindex $cycle 1] - $final) > $band} {
+            set last $index
+        }
+        incr index
+    }
+    if {$last eq ""} {
+        error "amplitude never leaves the $percent% band, start-up is not in\
+            the record"
+    }
+    if {$last == [llength $amplitudes] - 1} {
+        error "amplitude is outside the $percent% band in the last cycle,\
+            it has not settled"
+    }
+    return [lindex $amplitudes $last 0]
+}
+
+proc wqmeas::largest_error_after {errors t_ready} {
+    CheckCycles $errors "errors"
+    CheckNumber $t_ready "t_ready"
+    set largest ""
+    foreach cycle $errors {
+        lassign $cycle time value
+        if {$time >= $t_ready && ($largest eq "" || abs($value) > $largest)} {
+            set largest [expr {abs($value)}]
+        }
+    }
+    if {$largest eq ""} {
+        error "no cycle at or after t_ready $t_ready"
+    }
+    return $largest
+}
+
+# Tuning coverage
+
+proc wqmeas::code_margin {frequency_a frequency_b {band_low 2400e6} {band_high 2484e6}} {
+    foreach value [list $frequency_a $frequency_b $band_low $band_high] {
+        CheckNumber $value "frequency"
+        if {$value <= 0} {
+            error "frequency must be positive, got $value"
+        }
+    }
+    if {$band_low >= $band_high} {
+        error "band low edge $band_low is not below high edge $band_high"
+    }
+    set low [expr {min($frequency_a, $frequency_b) / 1e6}]
+    set high [expr {max($frequency_a, $frequency_b) / 1e6}]
+    return [expr {min($band_low / 1e6 - $low, $high - $band_high / 1e6)}]
+}
+
+proc wqmeas::coverage_margin {codes {band_low 2400e6} {band_high 2484e6}} {
+    if {[llength $codes] == 0 || [llength $codes] % 2 != 0} {
+        error "codes must be pairs of code and its two vtune-end frequencies"
+    }
+    set seen {}
+    set best_margin ""
+    set best_code ""
+    foreach {code ends} $codes {
+        if {$code in $seen} {
+            error "code $code is given twice"
+        }
+        lappend seen $code
+        if {[llength $ends] != 2} {
+            error "code $code needs two frequencies, got \"$ends\""
+        }
+        set margin [code_margin {*}$ends $band_low $band_high]
+        if {$best_margin eq "" || $margin > $best_margin} {
+            set best_margin $margin
+            set best_code $code
+        }
+    }
+    return [list $best_margin $best_code]
+}
+
+# Worst of several settings
+
+proc wqmeas::least {values} {
+    CheckNumbers $values "values"
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc wqmeas::largest {values} {
+    CheckNumbers $values "values"
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc wqmeas::largest_magnitude {values} {
+    CheckNumbers $values "values"
+    return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+}
+
+package provide wqmeas 1.0

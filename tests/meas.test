@@ -1,0 +1,441 @@
+# Tests of the wqmeas measurement package
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] meas]
+package require wqmeas
+set cases [file join $here cases]
+
+# Matches
+# An expected result of {value tolerance} accepts one number, or with
+# each_near a non-empty list whose every element is within the tolerance.
+proc near {expected actual} {
+    lassign $expected value tolerance
+    expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
+}
+customMatch near near
+
+proc each_near {expected actual} {
+    if {[llength $actual] == 0} {
+        return 0
+    }
+    foreach element $actual {
+        if {![near $expected $element]} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch each_near each_near
+
+proc case {name} {
+    global cases
+    return [file join $cases $name]
+}
+
+proc second {pairs} {
+    lmap pair $pairs {lindex $pair 1}
+}
+
+# Figures of the generated cases
+set frequency 2.44e9
+set period [expr {1.0 / $frequency}]
+set in_phase_crossing 0.1e-9
+set record_end 3.5e-9
+
+set pair [wqmeas::read_waveform [case quadrature.txt]]
+set time [wqmeas::column $pair time]
+set in_phase [wqmeas::differential $pair v(lo_ip) v(lo_in)]
+set quadrature [wqmeas::differential $pair v(lo_qp)-v(lo_qn)]
+set late [wqmeas::column $pair v(q_late)]
+set reverse [wqmeas::column $pair v(q_reverse)]
+set inverted_in_phase [lmap value $in_phase {expr {-$value}}]
+
+set short [wqmeas::read_waveform [case truncated.txt]]
+set short_time [wqmeas::column $short time]
+set short_in_phase [wqmeas::differential $short v(lo_ip) v(lo_in)]
+set short_quadrature [wqmeas::column $short v(lo_qp)-v(lo_qn)]
+
+set envelope [wqmeas::read_waveform [case envelope.txt]]
+set envelope_time [wqmeas::column $envelope time]
+set grow [wqmeas::cycle_amplitudes $envelope_time [wqmeas::column $envelope v(grow)]]
+set decay [wqmeas::cycle_amplitudes $envelope_time [wqmeas::column $envelope v(decay)]]
+
+# Reading
+
+test read-1.1 {missing file} -body {
+    wqmeas::read_waveform [case no_such_file.txt]
+} -returnCodes error -match glob -result {*does not exist*}
+
+test read-1.2 {empty file} -body {
+    wqmeas::read_waveform [case empty.txt]
+} -returnCodes error -match glob -result {*is empty*}
+
+test read-1.3 {header and no data} -body {
+    wqmeas::read_waveform [case header_only.txt]
+} -returnCodes error -match glob -result {*fewer than two rows*}
+
+test read-1.4 {no header, as from a deck without wr_vecnames} -body {
+    wqmeas::read_waveform [case no_header.txt]
+} -returnCodes error -match glob -result {*line 1: header must start with "time"*}
+
+test read-1.5 {garbled number} -body {
+    wqmeas::read_waveform [case nonnumeric.txt]
+} -returnCodes error -match glob -result {*line 4: v(a) is not a number: "6.12691439e-O4"}
+
+test read-1.6 {nan in the data} -body {
+    wqmeas::read_waveform [case nan.txt]
+} -returnCodes error -match glob -result {*line 5: v(a) is not a number: "nan"}
+
+test read-1.7 {short row} -body {
+    wqmeas::read_waveform [case short_row.txt]
+} -returnCodes error -match glob -result {*line 4: 2 fields, the header has 3}
+
+test read-1.8 {long row} -body {
+    wqmeas::read_waveform [case long_row.txt]
+} -returnCodes error -match glob -result {*line 4: 4 fields, the header has 3}
+
+test read-1.9 {repeated time} -body {
+    wqmeas::read_waveform [case time_repeated.txt]
+} -returnCodes error -match glob -result {*line 5: time * does not increase*}
+
+test read-1.10 {column that is not in the file} -body {
+    wqmeas::column $pair v(lo_xp)
+} -returnCodes error -match glob -result {no column "v(lo_xp)"*}
+
+test read-1.11 {missing minus column of a differential} -body {
+    wqmeas::differential $pair v(lo_ip) v(lo_xn)
+} -returnCodes error -match glob -result {no column "v(lo_xn)"*}
+
+test read-2.1 {columns come in header order} -body {
+    dict keys $pair
+} -result {time v(lo_ip) v(lo_in) v(lo_qp)-v(lo_qn) v(q_late) v(q_reverse)}
+
+test read-2.2 {every column has a value for every time} -body {
+    lsort -unique [lmap name [dict keys $pair] {
+        expr {[llength [dict get $pair $name]] == [llength $time]}
+    }]
+} -result 1
+
+test read-2.3 {single-ended value of the first row} -body {
+    lindex [wqmeas::column $pair v(lo_in)] 0
+} -match near -result {0.749857895 1e-12}
+
+test read-2.4 {differential from two columns} -body {
+    lindex $in_phase 0
+} -match near -result {-0.39971579 1e-12}
+
+# Zero crossings
+
+test crossing-1.1 {rising crossings of I, not falling ones} -body {
+    set expected [list $in_phase_crossing \
+        [expr {$in_phase_crossing + $period}] \
+        [expr {$in_phase_crossing + 2 * $period}]]
+    set crossings [wqmeas::rising_crossings $time $in_phase 0 1e-9]
+    list [llength $crossings] [lmap value $crossings reference $expected {
+        expr {abs($value - $reference) < 1e-14}
+    }]
+} -result {3 {1 1 1}}
+
+test crossing-1.2 {window limits which crossings count} -body {
+    llength [wqmeas::rising_crossings $time $in_phase 0.2e-9 1e-9]
+} -result 2
+
+test crossing-1.3 {window past the end of the record} -body {
+    wqmeas::rising_crossings $time $in_phase 0 4e-9
+} -returnCodes error -match glob -result {*after the record ends*}
+
+# Frequency
+
+test frequency-1.1 {I frequency} -body {
+    wqmeas::frequency $time $in_phase 0.2e-9 $record_end
+} -match near -result {2.44e9 0.1e6}
+
+test frequency-1.2 {Q frequency from a difference column} -body {
+    wqmeas::frequency $time $quadrature 0.2e-9 $record_end
+} -match near -result {2.44e9 0.1e6}
+
+test frequency-2.1 {truncated waveform with the full window} -body {
+    wqmeas::frequency $short_time $short_in_phase 0.2e-9 $record_end
+} -returnCodes error -match glob -result {*after the record ends*}
+
+test frequency-2.2 {truncated waveform within its own record} -body {
+    wqmeas::frequency $short_time $short_in_phase 0 [lindex $short_time end]
+} -returnCodes error -match glob -result {*has 1 whole cycles*at least 4 are needed}
+
+test frequency-2.3 {window shorter than four cycles} -body {
+    wqmeas::frequency $time $in_phase 0.2e-9 1.5e-9
+} -returnCodes error -match glob -result {*has 2 whole cycles*}
+
+# Amplitude
+
+test amplitude-1.1 {mean I amplitude} -body {
+    wqmeas::mean_amplitude $time $in_phase 0.2e-9 $record_end
+} -match near -result {0.4 0.001}
+
+test amplitude-1.2 {mean Q amplitude} -body {
+    wqmeas::mean_amplitude $time $quadrature 0.2e-9 $record_end
+} -match near -result {0.38 0.001}
+
+test amplitude-1.3 {every I cycle} -body {
+    second [wqmeas::cycle_amplitudes $time $in_phase]
+} -match each_near -result {0.4 0.001}
+
+test amplitude-1.4 {cycle times are the middles of I cycles} -body {
+    set cycles [wqmeas::cycle_amplitudes $time $in_phase]
+    list [llength $cycles] [expr {abs([lindex $cycles 0 0]
+        - ($in_phase_crossing + $period / 2)) < 1e-14}]
+} -result {8 1}
+
+test amplitude-2.1 {truncated waveform} -body {
+    wqmeas::mean_amplitude $short_time $short_in_phase 0 [lindex $short_time end]
+} -returnCodes error -match glob -result {*has 1 whole cycles*}
+
+test amplitude-2.2 {signal that never crosses zero} -body {
+    wqmeas::cycle_amplitudes $time [wqmeas::column $pair v(lo_ip)]
+} -returnCodes error -match glob -result {*has 0 whole cycles*}
+
+# Quadrature
+
+test quadrature-1.1 {error of the designed sequence, fundamental} -body {
+    wqmeas::quadrature_error $time $in_phase $quadrature 0.2e-9 $record_end
+} -match near -result {-3 0.05}
+
+test quadrature-1.2 {error of the designed sequence, every cycle} -body {
+    second [wqmeas::cycle_quadrature_errors $time $in_phase $quadrature]
+} -match each_near -result {-3 0.05}
+
+test quadrature-1.3 {Q later than quadrature, fundamental} -body {
+    wqmeas::quadrature_error $time $in_phase $late 0.2e-9 $record_end
+} -match near -result {3 0.05}
+
+test quadrature-1.4 {Q later than quadrature, every cycle} -body {
+    second [wqmeas::cycle_quadrature_errors $time $in_phase $late]
+} -match each_near -result {3 0.05}
+
+test quadrature-1.5 {phase of Q after I} -body {
+    wqmeas::quadrature_phase $time $in_phase $quadrature 0.2e-9 $record_end
+} -match near -result {87 0.05}
+
+test quadrature-2.1 {I and Q swapped in the call, phase changes sign} -body {
+    wqmeas::quadrature_phase $time $quadrature $in_phase 0.2e-9 $record_end
+} -match near -result {-87 0.05}
+
+test quadrature-2.2 {I and Q swapped in the call, fundamental error} -body {
+    wqmeas::quadrature_error $time $quadrature $in_phase 0.2e-9 $record_end
+} -match near -result {-177 0.05}
+
+test quadrature-2.3 {I and Q swapped in the call, every cycle} -body {
+    second [wqmeas::cycle_quadrature_errors $time $quadrature $in_phase]
+} -match each_near -result {-177 0.05}
+
+test quadrature-2.4 {I and Q swapped with I inverted, fundamental} -body {
+    wqmeas::quadrature_error $time $quadrature $inverted_in_phase 0.2e-9 $record_end
+} -match near -result {3 0.05}
+
+test quadrature-2.5 {I and Q swapped with I inverted, every cycle} -body {
+    second [wqmeas::cycle_quadrature_errors $time $quadrature $inverted_in_phase]
+} -match each_near -result {3 0.05}
+
+test quadrature-3.1 {reverse sequence, fundamental} -body {
+    expr {abs([wqmeas::quadrature_error $time $in_phase $reverse 0.2e-9 $record_end])}
+} -match near -result {180 0.05}
+
+test quadrature-3.2 {reverse sequence, every cycle} -body {
+    lmap value [second [wqmeas::cycle_quadrature_errors $time $in_phase $reverse]] {
+        expr {abs($value)}
+    }
+} -match each_near -result {180 0.05}
+
+test quadrature-4.1 {truncated waveform} -body {
+    wqmeas::quadrature_error $short_time $short_in_phase $short_quadrature \
+        0 [lindex $short_time end]
+} -returnCodes error -match glob -result {I has 1 whole cycles*}
+
+test quadrature-4.2 {Q that never crosses zero, fundamental} -body {
+    wqmeas::quadrature_error $time $in_phase [wqmeas::column $pair v(lo_in)] \
+        0.2e-9 $record_end
+} -returnCodes error -match glob -result {Q has 0 whole cycles*}
+
+test quadrature-4.3 {Q that never crosses zero, every cycle} -body {
+    wqmeas::cycle_quadrature_errors $time $in_phase [wqmeas::column $pair v(lo_in)]
+} -returnCodes error -match glob -result {Q has no rising crossing*}
+
+test wrap-1.1 {wrapping into (-180, 180]} -body {
+    lmap angle {180 -180 190 -190 540 -3 0} {wqmeas::wrap_degrees $angle}
+} -result {180.0 180.0 -170.0 170.0 180.0 -3.0 0.0}
+
+# Settling
+# The per-cycle amplitude is dated at the middle of its cycle, so the last
+# cycle outside the band lies within one period before the closed-form time.
+
+test settling-1.1 {final amplitude of the growing envelope} -body {
+    wqmeas::final_amplitude $grow
+} -match near -result {0.4 0.001}
+
+test settling-1.2 {start-up time into 10%, growing} -body {
+    wqmeas::startup_time $grow 10
+} -match near -result [list [expr {1.5e-9 * log(0.38 / 0.04)}] $period]
+
+test settling-1.3 {start-up time into 5%, growing} -body {
+    wqmeas::startup_time $grow 5
+} -match near -result [list [expr {1.5e-9 * log(0.38 / 0.02)}] $period]
+
+test settling-1.4 {start-up time into 10%, decaying} -body {
+    wqmeas::startup_time $decay 10
+} -match near -result [list [expr {1.0e-9 * log(0.4 / 0.04)}] $period]
+
+test settling-1.5 {start-up time into 5%, decaying} -body {
+    wqmeas::startup_time $decay 5
+} -match near -result [list [expr {1.0e-9 * log(0.4 / 0.02)}] $period]
+
+# The first cycle after 6 ns is centred at 15.5 periods.
+test settling-2.1 {largest departure after ready, growing} -body {
+    wqmeas::largest_departure $grow 6e-9
+} -match near -result [list [expr {100 * 0.38 * exp(-15.5 * $period / 1.5e-9) / 0.4}] 0.25]
+
+test settling-2.2 {largest departure after ready, decaying} -body {
+    wqmeas::largest_departure $decay 3e-9
+} -match near -result [list [expr {100 * 0.4 * exp(-7.5 * $period / 1.0e-9) / 0.4}] 0.25]
+
+test settling-3.1 {largest quadrature error after ready} -body {
+    wqmeas::largest_error_after \
+        [wqmeas::cycle_quadrature_errors $time $in_phase $quadrature] 1e-9
+} -match near -result {3 0.05}
+
+test settling-3.2 {largest error is a magnitude, largest first} -body {
+    wqmeas::largest_error_after {{1e-9 9} {2e-9 -4} {3e-9 2} {4e-9 1}} 1.5e-9
+} -result 4
+
+test settling-3.3 {largest error is a magnitude, largest last} -body {
+    wqmeas::largest_error_after {{1e-9 9} {2e-9 1} {3e-9 2} {4e-9 -4}} 1.5e-9
+} -result 4
+
+test settling-4.1 {amplitude still outside the band at the end} -body {
+    wqmeas::startup_time {{1 1} {2 2} {3 3} {4 4} {5 5} {6 6} {7 7} {8 8} {9 9} {10 10}} 10
+} -returnCodes error -match glob -result {*has not settled}
+
+test settling-4.2 {amplitude never outside the band} -body {
+    wqmeas::startup_time {{1 1} {2 1} {3 1} {4 1} {5 1} {6 1} {7 1} {8 1} {9 1}} 10
+} -returnCodes error -match glob -result {*never leaves*}
+
+test settling-4.3 {too few cycles for the final value} -body {
+    wqmeas::final_amplitude {{1 1} {2 1} {3 1}}
+} -returnCodes error -match glob -result {only 3 cycles*}
+
+test settling-4.4 {no cycle after ready} -body {
+    wqmeas::largest_departure $grow 20e-9
+} -returnCodes error -match glob -result {no cycle at or after*}
+
+test settling-4.5 {dead oscillator} -body {
+    wqmeas::final_amplitude {{1 0} {2 0} {3 0} {4 0} {5 0} {6 0} {7 0} {8 0}}
+} -returnCodes error -match glob -result {*not running}
+
+# Tuning coverage
+
+test coverage-1.1 {one code, both vtune orders} -body {
+    list [wqmeas::code_margin 2.38e9 2.52e9] [wqmeas::code_margin 2.52e9 2.38e9]
+} -result {20.0 20.0}
+
+test coverage-1.2 {code missing the low edge} -body {
+    wqmeas::code_margin 2.55e9 2.41e9
+} -result -10.0
+
+test coverage-1.3 {code short at both edges} -body {
+    wqmeas::code_margin 2.41e9 2.47e9
+} -result -14.0
+
+test coverage-1.4 {margin set by the high edge} -body {
+    wqmeas::code_margin 2.49e9 2.39e9
+} -result 6.0
+
+test coverage-1.5 {band edges as parameters} -body {
+    wqmeas::code_margin 2.38e9 2.49e9 2.395e9 2.485e9
+} -match near -result {5 1e-6}
+
+# Margins of codes 0, 1 and 2 are -24, 20 and -10 MHz.
+test coverage-2.1 {best code first} -body {
+    wqmeas::coverage_margin {1 {2.38e9 2.52e9} 0 {2.35e9 2.46e9} 2 {2.41e9 2.55e9}}
+} -result {20.0 1}
+
+test coverage-2.2 {best code last} -body {
+    wqmeas::coverage_margin {0 {2.35e9 2.46e9} 2 {2.41e9 2.55e9} 1 {2.38e9 2.52e9}}
+} -result {20.0 1}
+
+test coverage-2.3 {vtune ends in the other order} -body {
+    wqmeas::coverage_margin {0 {2.46e9 2.35e9} 2 {2.55e9 2.41e9} 1 {2.52e9 2.38e9}}
+} -result {20.0 1}
+
+test coverage-2.4 {no code covers the band} -body {
+    list [wqmeas::coverage_margin {0 {2.30e9 2.45e9} 1 {2.56e9 2.42e9}}] \
+        [wqmeas::coverage_margin {1 {2.42e9 2.56e9} 0 {2.45e9 2.30e9}}]
+} -result {{-20.0 1} {-20.0 1}}
+
+test coverage-3.1 {code with one frequency} -body {
+    wqmeas::coverage_margin {0 {2.35e9 2.46e9} 1 {2.38e9}}
+} -returnCodes error -match glob -result {code 1 needs two frequencies*}
+
+test coverage-3.2 {no codes} -body {
+    wqmeas::coverage_margin {}
+} -returnCodes error -match glob -result {codes must be pairs*}
+
+test coverage-3.3 {frequency that is not a number} -body {
+    wqmeas::code_margin 2.38e9 nan
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# Worst of several settings
+
+test worst-1.1 {least amplitude, both orders} -body {
+    list [wqmeas::least {0.37 0.41}] [wqmeas::least {0.41 0.37}] \
+        [wqmeas::least {0.45 0.37 0.41}]
+} -result {0.37 0.37 0.37}
+
+test worst-1.2 {largest start-up time, both orders} -body {
+    list [wqmeas::largest {31e-9 44e-9}] [wqmeas::largest {44e-9 31e-9}] \
+        [wqmeas::largest {31e-9 44e-9 12e-9}]
+} -result {44e-9 44e-9 44e-9}
+
+test worst-1.3 {largest error magnitude, both orders and signs} -body {
+    list [wqmeas::largest_magnitude {-4.5 2.0}] [wqmeas::largest_magnitude {2.0 -4.5}] \
+        [wqmeas::largest_magnitude {3.0 -4.5}] [wqmeas::largest_magnitude {-1.0 4.5}]
+} -result {4.5 4.5 4.5 4.5}
+
+test worst-2.1 {no values} -body {
+    wqmeas::least {}
+} -returnCodes error -match glob -result {values is empty}
+
+test worst-2.2 {value that is not a number} -body {
+    wqmeas::largest {1.0 fail 2.0}
+} -returnCodes error -match glob -result {*not a finite number: "fail"}
+
+# Generated cases
+
+test cases-1.1 {committed cases match their generator} -setup {
+    set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+        wqmeas-cases-[pid]]
+    file mkdir $scratch
+} -body {
+    exec [info nameofexecutable] [case make_cases.tcl] $scratch
+    set committed [lsort [lmap path [glob -directory $cases *.txt] {file tail $path}]]
+    set generated [lsort [lmap path [glob -directory $scratch *.txt] {file tail $path}]]
+    set differing {}
+    foreach name $generated {
+        set channels [list [open [file join $cases $name] rb] \
+            [open [file join $scratch $name] rb]]
+        lassign [lmap channel $channels {read $channel}] old new
+        foreach channel $channels {
+            close $channel
+        }
+        if {$old ne $new} {
+            lappend differing $name
+        }
+    }
+    list [expr {$committed eq $generated}] $differing
+} -cleanup {
+    file delete -force $scratch
+} -result {1 {}}
+
+cleanupTests
