@@ -107,3 +107,47 @@ cv:
 			$(CV_RUNS)/$$corner/run.log $(CV_BUILD)/$$corner/ || exit 1; \
 	done
 	$(PYTHON) benches/plot_cv.py $(CV_BUILD) doc/varactor_cv.png $(CV_CORNERS)
+
+# ---------------------------------------------------------------------------
+# Re-enable after a short power-down, whole circuit at typical
+# ---------------------------------------------------------------------------
+
+REENABLE_BUILD := build/reenable
+REENABLE_RUNS  := build/signoff/reenable.sim.reenable/spec/reenable
+REENABLE_TOFF  := 5 50
+
+define REENABLE_TOML
+# written by make reenable
+include = "signoff/wader_quad.limits.toml"
+
+[library]
+cells = ["wq_coil", "wq_core", "wq_bank", "wq_bias", "wq_buffer", "wq_monitor"]
+schematic = "cells/{cell}.spice"
+
+[spice]
+options = "reltol=1e-4 method=gear"
+
+[[bench]]
+name = "reenable"
+deck = "benches/reenable.sp"
+post = "tclsh benches/reenable_post.tcl"
+minutes = 15
+endef
+export REENABLE_TOML
+
+# One sim a case, since each sim empties the run folder. Each case's log and
+# waveforms are copied out before the next starts.
+.PHONY: reenable
+reenable: rtl
+	rm -rf $(REENABLE_BUILD)
+	mkdir -p $(REENABLE_BUILD)
+	printf '%s\n' "$$REENABLE_TOML" > $(REENABLE_BUILD)/reenable.toml
+	for toff in $(REENABLE_TOFF); do \
+		mkdir -p $(REENABLE_BUILD)/toff_$${toff}ns || exit 1; \
+		log=$(REENABLE_BUILD)/toff_$${toff}ns/sim.log; \
+		$(SIGNOFF) sim $(REENABLE_BUILD)/reenable.toml reenable --corner typical \
+			--at toff=$${toff}e-9 < /dev/null > $$log; status=$$?; \
+		cat $$log; \
+		[ $$status -eq 0 ] || exit 1; \
+		cp -r $(REENABLE_RUNS)/. $(REENABLE_BUILD)/toff_$${toff}ns/ || exit 1; \
+	done

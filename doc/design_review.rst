@@ -97,11 +97,13 @@ name a run that is on the pending list and not yet built.
        raise ready on a dead oscillator.
      - high
      - amp_ok held low until the monitor's bias is valid, hold node
-       discharged in power-down, hysteresis, the sequencer arms only on
-       amp_ok low after release, and a timeout sets fault.
-     - The sequencer smoke deck covers a stale amp_ok and the timeout. The
-       transistor re-enable run and the sequencer's own bench are
-       *pending*.
+       discharged in power-down, hysteresis, the sequencer takes only a
+       rise of amp_ok after release, and a timeout sets fault.
+     - ``make reenable`` on transistors at typical, enable low for 5 ns and
+       for 50 ns with an edge 0.5 ns after release (recorded in the
+       re-enable note); the monitor bench's rows monitor_stale and
+       monitor_early at every corner; the sequencer smoke deck. The
+       sequencer's own bench is *pending*.
    * - DR-10
      - With the tails off, the reference current has nowhere to go, and the
        pin floats if it is opened.
