@@ -41,3 +41,16 @@ proc read_marks {path} {
     close $channel
     return $marks
 }
+
+# Largest amplitude departure in percent (I or Q) and largest quadrature error in
+# degrees, over the cycles from ready on. Cycles start 2 ns early, so the first
+# whole cycle after ready is counted.
+proc settling {time in_phase quadrature ready} {
+    set start [expr {$ready - 2e-9}]
+    set departures {}
+    foreach signal [list $in_phase $quadrature] {
+        lappend departures [largest_departure [cycle_amplitudes $time $signal $start] $ready]
+    }
+    set error [largest_error_after [cycle_quadrature_errors $time $in_phase $quadrature $start] $ready]
+    return [list [largest $departures] $error]
+}

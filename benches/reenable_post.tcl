@@ -20,10 +20,6 @@ if {$lag < 0.4e-9 || $lag > 0.6e-9} {
 
 # settling from ready on
 lassign [lo_pair reenable_lo.txt] time in_phase quadrature
-set start [expr {$t_ready - 2e-9}]
-set worst 0
-foreach signal [list $in_phase $quadrature] {
-    set worst [largest [list $worst [largest_departure [cycle_amplitudes $time $signal $start] $t_ready]]]
-}
-figure settle_amp_pct $worst
-figure settle_qerr_deg [largest_error_after [cycle_quadrature_errors $time $in_phase $quadrature $start] $t_ready]
+lassign [settling $time $in_phase $quadrature $t_ready] departure error
+figure settle_amp_pct $departure
+figure settle_qerr_deg $error

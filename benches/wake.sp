@@ -11,19 +11,9 @@ xen enable ensrc vddb 0 sg13g2_buf_1
 vclk clksrc 0 pulse(0 {vddd} {tdclk} 100p 100p 12.4n 25n)
 xclk refclk clksrc vddb 0 sg13g2_buf_1
 
-* sequencer in d_cosim, its ports through kit cells on vddd
-aadc [enable refclk amp_ok] [enable_d refclk_d amp_ok_d] bridge_in
-.model bridge_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-aseq [enable_d refclk_d amp_ok_d] [bias_en_d buf_en_d ready_d fault_d] sequencer
+* sequencer in d_cosim
+.include benches/sequencer.spice
 .model sequencer d_cosim simulation="$ROOT/build/rtl/wq_seq_cosim.so" delay=10p
-adac [bias_en_d buf_en_d ready_d fault_d] [bias_en_a buf_en_a ready_a fault_a] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
-xseq_bias bias_en bias_en_a vddd 0 sg13g2_buf_1
-xseq_buf buf_en buf_en_a vddd 0 sg13g2_buf_1
-xseq_ready ready ready_a vddd 0 sg13g2_buf_1
-xseq_fault fault fault_a vddd 0 sg13g2_buf_1
-xload_ready ready_out ready vddb 0 sg13g2_buf_1
-xload_fault fault_out fault vddb 0 sg13g2_buf_1
 
 .control
 set wr_singlescale

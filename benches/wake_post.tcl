@@ -9,13 +9,7 @@ set departures {}
 set errors {}
 foreach pass {slow fast} {
     lassign [lo_pair wake_${pass}.txt] time in_phase quadrature
-    set ready [dict get $marks t_ready_$pass]
-    set start [expr {$ready - 2e-9}]
-    set worst 0
-    foreach signal [list $in_phase $quadrature] {
-        set worst [largest [list $worst [largest_departure [cycle_amplitudes $time $signal $start] $ready]]]
-    }
-    set error [largest_error_after [cycle_quadrature_errors $time $in_phase $quadrature $start] $ready]
+    lassign [settling $time $in_phase $quadrature [dict get $marks t_ready_$pass]] worst error
     figure settle_amp_${pass}_pct $worst
     figure settle_qerr_${pass}_deg $error
     lappend departures $worst
