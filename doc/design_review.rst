@@ -48,8 +48,10 @@ name a run that is on the pending list and not yet built.
      - high
      - A capacitor between the split sources of each coupling pair makes the
        coupling current lead its gate voltage, so only the I-leads-Q state
-       is stable. Without it a reverse start ended 71 degrees off at
-       typical; with it, both starts reach the designed sequence.
+       is stable. In a trial of the core bench at typical with the
+       capacitor shrunk to 1 um by 1 um (schematic, before the footers were
+       added), a reverse start ended 71 degrees off; with it, both starts
+       reach the designed sequence.
      - tune starts from a reverse-sequence kick at codes 0 and 7 at both
        vtune ends, every corner, and gives no start-up figure unless the
        designed sequence is reached. wake pass 5 also starts in reverse.

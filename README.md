@@ -54,6 +54,8 @@ The run is the clean-clone CI run of the commit that added these tables (`bash .
 | Sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | | seqtb, flow (pending) |
 | Phase noise at 1 MHz, Leeson estimate | at most -112 dBc/Hz (stretch) | not built | | | pnoise (pending) |
 
+The run carries one note that is not a failure. In qmc sample 17 at the slow corner, ngspice found the operating point only through its transient fallback, after gmin and source stepping failed. That sample's figures (0.26 deg, 468 mV) are in line with the other 29, and the qmc figure does not depend on the monitor's latch, which is what such a start could leave unsettled.
+
 The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 11.6 ns, amp_ok comes 38.6 ns after enable, and the refclk edge 0.5 ns before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 0.5 ns after amp_ok, ready comes at 64.3 ns and the LO has settled by then.
 
 The specification's tuning, amplitude and start-up rows are for the extracted core. The core is not drawn yet, so these are schematic figures and the layout stands on the pending list. Other runs are recorded in doc/: the varactor C-V at three corners (`make cv`) and the re-enable run on transistors (`make reenable`, both cases pass at typical).
@@ -82,16 +84,16 @@ Wall time of each bench in that CI run, from its run folders (runs of one bench 
 
 | Bench | Runs | Longest run | CPU time, all runs |
 |---|---|---|---|
-| tune | 3 | 702 s | 34 min |
-| wake | 3 | 433 s | 21 min |
-| qmc | 90 | 44 s | 57 min |
-| monitor | 3 | 44 s | 2 min |
-| core | 3 | 22 s | 1 min |
-| bias | 3 | 11 s | 0.5 min |
+| tune | 3 | 603 s | 30 min |
+| wake | 3 | 413 s | 20 min |
+| qmc | 90 | 37 s | 49 min |
+| monitor | 3 | 47 s | 2 min |
+| core | 3 | 23 s | 1 min |
+| bias | 3 | 9 s | 0.4 min |
 | buffer | 3 | 4 s | 0.2 min |
 | pdown | 2 | 3 s | 0.1 min |
 
-The spec check took 18 minutes and the planted fault (coupling_not_inverted, one wake run at typical) 9 minutes, so the whole `.ci/run` took 27 minutes.
+The spec check took 17 minutes and the planted fault (coupling_not_inverted, one wake run at typical) 9 minutes, so the whole `.ci/run` took 25 minutes. The run before it, on the same benches, gave the same figures in 27 minutes.
 
 ## Layout of the repository
 
