@@ -73,18 +73,9 @@ CV_CORNERS   := typical slow fast
 CV_BUILD     := build/cv
 CV_RUNS      := build/signoff/cv.sim.varactor_cv/spec/varactor_cv
 
-# The corners come from the locked limits, which the generated configuration
-# includes.
+# The bench joins the project's configuration, so cells, options and corners are its own.
 define CV_TOML
-include = "signoff/wader_quad.limits.toml"
-
-[library]
-cells = ["wq_core"]
-schematic = "cells/{cell}.spice"
-
-[spice]
-options = "reltol=1e-4"
-init = ["set num_threads=1"]
+include = "signoff/wader_quad.toml"
 
 [[bench]]
 name = "varactor_cv"
@@ -116,16 +107,9 @@ REENABLE_BUILD := build/reenable
 REENABLE_RUNS  := build/signoff/reenable.sim.reenable/spec/reenable
 REENABLE_TOFF  := 5 50
 
+# The bench joins the project's configuration, so cells, options and corners are its own.
 define REENABLE_TOML
-# written by make reenable
-include = "signoff/wader_quad.limits.toml"
-
-[library]
-cells = ["wq_coil", "wq_core", "wq_bank", "wq_bias", "wq_buffer", "wq_monitor"]
-schematic = "cells/{cell}.spice"
-
-[spice]
-options = "reltol=1e-4 method=gear"
+include = "signoff/wader_quad.toml"
 
 [[bench]]
 name = "reenable"
