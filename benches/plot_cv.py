@@ -9,16 +9,19 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-FIGURES = ["cmin_ff", "cmax_ff", "c_lo_ff", "c_hi_ff", "steep_vtune", "inv_edge_v", "acc_edge_v"]
+FIGURES = [
+    "vgw_lo_v", "vgw_hi_v", "c_lo_ff", "c_hi_ff", "cnode_lo_ff", "cnode_hi_ff",
+    "steep_vtune", "floor_ff", "floor_v", "inv_edge_v", "acc_edge_v",
+]
 FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
-def read_columns(path):
+def read_columns(path, count):
     lines = path.read_text().split("\n")
     rows = [line.split() for line in lines[1:] if line.strip()]
-    if not rows or any(len(row) != 2 for row in rows):
-        sys.exit(f"{path}: expected two columns of data under a header")
-    return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+    if not rows or any(len(row) != count for row in rows):
+        sys.exit(f"{path}: expected {count} columns of data under a header")
+    return [[float(row[column]) for row in rows] for column in range(count)]
 
 
 def read_figures(path):
@@ -46,16 +49,18 @@ def main():
             if not (run / name).is_file():
                 sys.exit(f"{run / name} is missing")
         table[corner] = read_figures(run / "run.log")
-        vtune, c_tune = read_columns(run / "cv_tune.txt")
-        vgw, c_gw = read_columns(run / "cv_gate.txt")
-        left.plot(vtune, [c / 1000 for c in c_tune], label=corner)
+        vtune, c_device, c_node = read_columns(run / "cv_tune.txt", 3)
+        vgw, c_gw = read_columns(run / "cv_gate.txt", 2)
+        line, = left.plot(vtune, [c / 1000 for c in c_device], label=corner)
+        left.plot(vtune, [c / 1000 for c in c_node], linestyle="--", color=line.get_color())
         right.plot(vgw, [c / 1000 for c in c_gw], label=corner)
 
-    # vtune window seen from the gate at vb = 0
-    right.axvspan(-1.0, -0.2, color="0.9", zorder=0)
+    # gate-to-well range that vtune covers
+    right.axvspan(0.2, 1.0, color="0.9", zorder=0)
 
-    left.set_xlabel("vtune (V), gate at 0 V")
+    left.set_xlabel("vtune (V), well on vss")
     left.set_ylabel("C of one node (pF)")
+    left.set_title("device (solid), at the tank (dashed)", fontsize=8)
     right.set_xlabel("gate-to-well voltage (V)")
     for axes in (left, right):
         axes.grid(True, linewidth=0.3)

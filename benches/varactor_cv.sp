@@ -1,9 +1,16 @@
 wq_varactor16 C-V, one tank node
 
-* gate on vb (0 V), well on vtune
-vgate gate 0 dc 0 ac 1
-vwell well 0 dc 0.6
-xvar gate well wq_varactor16
+* the node as the core wires it: tank at vdd, coupling cap, gate at vtune through rppd, well on vss
+vtank tank 0 dc {vdd} ac 1
+xcc tank gate cap_cmim w=45u l=45u
+vvt vtsrc 0 dc 0.6
+xrvt gate vtsrc 0 rppd w=0.5u l=38u
+vprobe gate gate_dev 0
+xvar gate_dev 0 wq_varactor16
+
+* device alone for the gate-to-well sweep, well at 0 V
+vgate bare 0 dc 0 ac 1
+xbare bare 0 wq_varactor16
 
 * signoff supplies only the cells that a deck instantiates, and this deck
 * instantiates none of the listed ones, so the varactor comes in with the core
@@ -15,30 +22,37 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* C is read as -imag(i(vgate))/omega at 2.44 GHz, in fF. Each DC point is its
-* own AC run, so the sweep results are kept in a plot of their own and every
-* AC plot is dropped as soon as it has been read.
+* Each DC point is its own AC run at 2.44 GHz, so the sweep results are kept in
+* a plot of their own and every AC plot is dropped as soon as it has been read.
+* C of the device is imag(i/v) at its gate over omega; C at the tank is the
+* coupling cap and the device in series, as the tank sees them. Both in fF.
 
-* tuning sweep, vtune 0.2 to 1.0 V
+* tuning sweep, vtune 0.2 to 1.0 V, with the DC gate-to-well voltage that results
 setplot new
 set sweep = $curplot
 let vtune = 0.2 + 0.01*vector(81)
-let c_tune = vector(81)
+let c_dev = vector(81)
+let c_node = vector(81)
+let v_gw = vector(81)
 setscale vtune
 let k = 0
 while k < 81
   let vnow = vtune[k]
-  alter vwell dc = $&vnow
+  alter vvt dc = $&vnow
+  op
+  let {$sweep}.v_gw[{$sweep}.k] = v(gate_dev)
+  destroy
+  setplot $sweep
   ac lin 1 2.44e9 2.44e9
-  let {$sweep}.c_tune[{$sweep}.k] = -imag(i(vgate))/(2*pi*2.44e9)*1e15
+  let {$sweep}.c_dev[{$sweep}.k] = imag(i(vprobe)/v(gate))/(2*pi*2.44e9)*1e15
+  let {$sweep}.c_node[{$sweep}.k] = -imag(i(vtank))/(2*pi*2.44e9)*1e15
   destroy
   setplot $sweep
   let k = k + 1
 end
-wrdata cv_tune.txt c_tune
+wrdata cv_tune.txt c_dev c_node
 
-* gate-to-well sweep, -1.3 to +1.3 V, well at 0 V
-alter vwell dc = 0
+* gate-to-well sweep, -1.3 to +1.3 V, device alone
 setplot new
 set bias = $curplot
 let vgw = -1.3 + 0.01*vector(261)
@@ -58,13 +72,17 @@ wrdata cv_gate.txt c_gw
 
 * tuning figures
 setplot $sweep
-let cmin = vecmin(c_tune)
-let cmax = vecmax(c_tune)
-let c_lo = c_tune[0]
-let c_hi = c_tune[80]
+let vgw_lo = v_gw[0]
+let vgw_hi = v_gw[80]
+let c_lo = c_dev[0]
+let c_hi = c_dev[80]
+let cnode_lo = c_node[0]
+let cnode_hi = c_node[80]
+let cmin = vecmin(c_dev)
+let cmax = vecmax(c_dev)
 
 * steepest slope, between neighbouring points
-let slope = abs(c_tune[1,80] - c_tune[0,79])
+let slope = abs(c_dev[1,80] - c_dev[0,79])
 let steep = 0
 let best = -1
 let k = 0
@@ -75,10 +93,14 @@ while k < 80
   end
   let k = k + 1
 end
-echo "cmin_ff = $&cmin"
-echo "cmax_ff = $&cmax"
+echo "vgw_lo_v = $&vgw_lo"
+echo "vgw_hi_v = $&vgw_hi"
 echo "c_lo_ff = $&c_lo"
 echo "c_hi_ff = $&c_hi"
+echo "cmin_ff = $&cmin"
+echo "cmax_ff = $&cmax"
+echo "cnode_lo_ff = $&cnode_lo"
+echo "cnode_hi_ff = $&cnode_hi"
 echo "steep_vtune = $&steep"
 
 * The inversion plateau is taken at -1.3 V and the accumulation plateau at
@@ -94,6 +116,9 @@ while k < 261
   end
   let k = k + 1
 end
+let vfloor = vgw[kmin]
+echo "floor_ff = $&cfloor"
+echo "floor_v = $&vfloor"
 
 let half = (cfloor + c_gw[0])/2
 let inv_found = 0

@@ -28,15 +28,22 @@ xbias vdda vss ibias nbuf nmon en pd boost wq_bias
 * tanks
 xcoil_i ip in vdda wq_coil
 xcoil_q qp qn vdda wq_coil
-xcore ip in qp qn vtune vss ibias en vss wq_core
+xcore ip in qp qn vtune ibias en vss wq_core
 xbank_i ip in code0_i code1_i code2_i code0_b code1_b code2_b vss wq_bank
 xbank_q qp qn code0_i code1_i code2_i code0_b code1_b code2_b vss wq_bank
 
-* estimated wire load a tank node, until the core is drawn
-cwire_ip ip vss 20f
-cwire_in in vss 20f
-cwire_qp qp vss 20f
-cwire_qn qn vss 20f
+* Tank wiring to the banks and coils, about 150 um of wide top metal a node. It stays
+* outside the drawn core, so this estimate stays when the core is extracted.
+cwire_ip ip vss 12f
+cwire_in in vss 12f
+cwire_qp qp vss 12f
+cwire_qn qn vss 12f
+
+* estimated wire load inside the core, until the core is drawn
+cdraw_ip ip vss 8f
+cdraw_in in vss 8f
+cdraw_qp qp vss 8f
+cdraw_qn qn vss 8f
 
 * LO buffers
 xbuf_i vdda vss ip in nbuf buf_on lo_ip lo_in wq_buffer

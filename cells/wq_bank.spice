@@ -6,15 +6,16 @@
 .subckt wq_bank_unit p n code code_b vss
 xc_p p x cap_cmim w=8u l=8u
 xc_n n y cap_cmim w=8u l=8u
-* 2 x 4 ohm in series with 160 fF keeps the unit's Q near 50
+* about 47 ohm on, so the unit (49 fF across the tank) has a Q near 28 at typical
 xsw x code y vss sg13_lv_nmos w=14u l=0.13u ng=7
 xr_x x code_b vss rppd w=0.5u l=38u
 xr_y y code_b vss rppd w=0.5u l=38u
 .ends wq_bank_unit
 
 .subckt wq_bank p n code0 code1 code2 code0_b code1_b code2_b vss
-* fixed part, across the tank so it needs a quarter of the area to ground
-xfix p n cap_cmim w=25u l=25u
+* Fixed part, across the tank so it needs a quarter of the area to ground. Its size
+* puts the band on code 1 at slow and code 6 at fast, so both ends keep a spare code.
+xfix p n cap_cmim w=26.4u l=26.4u
 
 * code 0, one unit
 xb0 p n code0 code0_b vss wq_bank_unit

@@ -2,7 +2,7 @@
 
 * One oscillator. Its coupling pair injects +v(cp, cn) into the tank with a phase lead set by
 * the capacitor between the split coupling sources, so that only the I-leads-Q mode is stable.
-.subckt wq_core_half p n cp cn vtune vb nbias en vss
+.subckt wq_core_half p n cp cn vtune nbias en vss
 
 * cross pair, 3.2 mA switched fully at 0.5 V of gate swing
 xcross_p p n cs vss sg13_lv_nmos w=24u l=0.13u ng=12
@@ -39,13 +39,14 @@ xfoot_n sn_ft en vss vss sg13_lv_nmos w=20u l=0.13u ng=10
 * 2*omega*Cs equals the pair's switching gm. This sets the designed sequence.
 xcs sp sn cap_cmim w=14u l=14u
 
-* varactors, AC-coupled, wells on vtune, gates held near vb
+* Varactors in accumulation. Wells sit on vss and each gate takes vtune through the rppd,
+* so gate-to-well is vtune itself at any supply, on the accumulation side of the C-V minimum.
 xcc_p p gp cap_cmim w=45u l=45u
 xcc_n n gn cap_cmim w=45u l=45u
-xrvb_p gp vb vss rppd w=0.5u l=38u
-xrvb_n gn vb vss rppd w=0.5u l=38u
-xvar_p gp vtune wq_varactor16
-xvar_n gn vtune wq_varactor16
+xrvt_p gp vtune vss rppd w=0.5u l=38u
+xrvt_n gn vtune vss rppd w=0.5u l=38u
+xvar_p gp vss wq_varactor16
+xvar_n gn vss wq_varactor16
 .ends wq_core_half
 
 * 16 separate devices, because the kit draws w and l once per instance
@@ -69,7 +70,7 @@ xv16 well g well well sg13_lv_pmos w=16u l=0.5u ng=8
 .ends wq_varactor16
 
 * I is driven by Q as it is, Q by I inverted
-.subckt wq_core ip in qp qn vtune vb nbias en vss
-xi ip in qp qn vtune vb nbias en vss wq_core_half
-xq qp qn in ip vtune vb nbias en vss wq_core_half
+.subckt wq_core ip in qp qn vtune nbias en vss
+xi ip in qp qn vtune nbias en vss wq_core_half
+xq qp qn in ip vtune nbias en vss wq_core_half
 .ends wq_core

@@ -23,16 +23,17 @@ name a run that is on the pending list and not yet built.
        misses the band by about 18 MHz at each end.
      - high
      - Varactor of 16 devices a node (w=16u, l=0.5u) AC-coupled through
-       3 pF, bank step of about 34 MHz. The figure is the best single
+       3 pF, bank step of 32 to 42 MHz. The figure is the best single
        code's margin.
      - tune at every corner prints each code's margin and the best one.
    * - DR-2
      - A varactor gate at the tank's DC level leaves the gate-to-well voltage
        below the accumulation edge at 1.08 V and moves the curve with vdda.
      - high
-     - Wells on vtune, gate AC-coupled through cap_cmim and held at vss
-       through 20 kohm of rppd, so the device works on its inversion edge
-       at every corner.
+     - Gate AC-coupled through cap_cmim. The first cut held the gate at
+       vss with the well on vtune, which DR-12 replaced by wells on vss and
+       the gate at vtune through 20 kohm of rppd, so the gate-to-well
+       voltage is vtune and does not move with either supply.
      - ``make cv`` (C-V at three corners, recorded in the varactor note),
        tune at every corner.
    * - DR-3
@@ -40,7 +41,7 @@ name a run that is on the pending list and not yet built.
        the planned range left the fast corner's lowest frequency at the
        band edge.
      - high
-     - Typical range widened to about 2.25 to 2.67 GHz.
+     - Typical range widened to 2.24 to 2.64 GHz.
      - tune at the fast corner (code 7) and the slow corner (code 0).
    * - DR-4
      - With no coupling phase the parallel QVCO has two stable states of
@@ -137,3 +138,65 @@ name a run that is on the pending list and not yet built.
        pull-downs are NMOS, and PMOS gates see only analog nodes.
      - pdown at the fast corner with vddd at 1.08 V (row
        powerdown_current_low_vddd).
+   * - DR-12
+     - The first cut held the varactor gate at vss with the well on vtune,
+       so the device worked on its inversion edge and was not the
+       accumulation-mode varactor that the design calls for.
+     - high
+     - Wells on vss, each gate at vtune through 20 kohm of rppd, so the
+       gate-to-well voltage is vtune (0.2 to 1.0 V) on the accumulation
+       side of the C-V floor at every corner.
+     - ``make cv`` prints the DC gate-to-well voltage of the node as wired
+       at both vtune ends, and C over the range, at three corners
+       (recorded in the varactor note); tune at every corner.
+   * - DR-13
+     - In accumulation the varactor gives less capacitance at vtune 1.0 V,
+       the band rises, and at the fast corner only code 7 reaches
+       2.400 GHz, with about 12 MHz to spare before the layout adds or
+       removes any capacitance.
+     - high
+     - Fixed MIM of each bank grown from 25 um to 26.4 um square, which
+       moves the band down by about 4%. The best codes are 1 (slow),
+       3 (typical) and 6 (fast), and at slow and fast a second code covers
+       the band too. The tank wiring outside the drawn core keeps its own
+       12 fF a node in the top level; the 8 fF a node inside the core goes
+       when the core is drawn.
+     - tune at every corner prints each code's margin and the best one.
+   * - DR-14
+     - The drawn core's symmetry sets the quadrature error.
+     - high
+     - Not built yet. The core is still a schematic.
+     - *pending* (layout): the core bench on the extracted core at every
+       corner.
+   * - DR-15
+     - ready and fault can be high together when amp_ok comes at the edge
+       where the time-out expires.
+     - medium
+     - Not built yet.
+     - *pending* (seqtb): amp_ok swept in 0.1 ns steps across the
+       expiring edge.
+   * - DR-16
+     - A small-signal coupling strength puts the model about twice off.
+     - medium
+     - Not built yet.
+     - *pending* (model): m and its phase from the pairs' drain-current
+       fundamentals, and the free-running comparison.
+   * - DR-17
+     - A circuit fault in the core stops reaching the simulation once the
+       core is drawn.
+     - medium
+     - Not built yet. The core is still a schematic, so the planted
+       coupling fault still reaches the benches.
+     - *pending* (layout, fault_model).
+   * - DR-18
+     - Splitting the tune bench does not shorten the CI run, since the
+       runs ahead of wake hold the slots.
+     - medium
+     - Not built yet.
+     - *pending*: each bench's wall and CPU time in the README.
+   * - DR-19
+     - Post scripts take their window from the record's own last point,
+       so a transient that stops short is measured on what it reached.
+     - low
+     - Not built yet.
+     - *pending*: a tcltest case with a short record.

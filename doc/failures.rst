@@ -59,3 +59,25 @@ The bias block bench read the buffer tail units at 306 uA (typical) and
 while every buffer tail sits on a footer switch, so the tails saw about 20 mV
 less gate drive than the diode. The diode now has a footer at the same
 current density as the buffers' footers.
+
+Varactor on its inversion edge
+------------------------------
+
+The first cut put the varactor's well on ``vtune`` and held its gate at vss,
+so the gate-to-well voltage was ``-vtune`` and the device tuned on its
+inversion edge. That is not the accumulation-mode varactor that the design
+calls for. The wells now sit on vss and each gate takes ``vtune`` through its
+``rppd``, so the gate-to-well voltage is ``vtune`` (``make cv``, which also
+reads the DC gate-to-well voltage in the node as wired).
+
+The accumulation branch gives about 1255 fF a node at 1.0 V against about
+1575 fF on the inversion plateau, while the 0.2 V end barely moves, so the
+band rose by about 2%. A sweep of codes 0, 3, 4 and 7 at both ``vtune`` ends
+(a scratch deck like the tune bench's frequency runs, at all three corners)
+read 2.309 to 2.754 GHz at typical and 2.388 to 2.832 GHz at fast. At fast
+only code 7 still reached 2.400 GHz, with 12 MHz to spare, and nothing was
+left for the layout's own capacitance. The fixed capacitor of each bank grew
+from 25 um to 26.4 um square (about 105 fF more across the tank), which moves
+the band down by about 4%. The best code is now code 1 at slow, code 3 at
+typical and code 6 at fast, and at slow and at fast one more code also
+covers the band (code 0 at slow, code 5 at fast).

@@ -10,7 +10,7 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
        │   ┌─────────┴───┴───────┴──────────────┴──────────┴───┴───────┐ │
        │   │ wq_core: cross pair I + coupling pair I (gates on qp/qn)   │ │
        │   │          cross pair Q + coupling pair Q (gates on in/ip)   │ │
-       │   │          varactors (wells on vtune), tails on footers      │ │
+       │   │          varactors (wells on vss), tails on footers        │ │
        │   └────────────────────────────────────────────────────────────┘ │
        │   wq_bank (I), wq_bank (Q)       <── code[2:0]                    │
        │   wq_buffer (I) ──> lo_ip lo_in    wq_buffer (Q) ──> lo_qp lo_qn  │
