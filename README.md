@@ -33,30 +33,30 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 ## Results
 
-Figures below are from the schematic (kit models, estimated wire loads of 20 fF a tank node, no layout yet), made by `signoff run signoff/wader_quad.toml`. No figure comes from the model or an extracted layout yet. The specification's limits are in signoff/wader_quad.limits.toml.
+Figures below are from the schematic (kit models, estimated wire loads of 20 fF a tank node, of which 12 fF stay once the core is drawn, no layout yet), made by `signoff run signoff/wader_quad.toml`. No figure comes from the model or an extracted layout yet. The specification's limits are in signoff/wader_quad.limits.toml.
 
 The run is the clean-clone CI run of the commit that added these tables (`bash .ci/run`, configuration signoff/wader_quad.toml, 8 cores). Its verdict is SIGNOFF OPEN: every row that has a bench is met at every corner, and the rows still without a bench are on the pending list.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Coverage, best single code's margin | at least 0 MHz | 43.5 (code 4) | 65.4 (code 2) | 23.2 (code 6) | tune |
-| Tuning range, all codes and vtune | | 2.255 to 2.682 GHz | 2.175 to 2.632 GHz | 2.344 to 2.722 GHz | tune |
-| LO amplitude at the mixer gate, least | at least 300 mV | 548 mV | 453 mV | 599 mV | tune |
-| Start-up to 10% from either kick, designed sequence | at most 100 ns | 15.6 ns | 17.4 ns | 17.5 ns | tune |
-| Quadrature error, worst of 30 mismatch samples | at most 4 deg (stretch 2) | 0.81 deg | 0.62 deg | 1.06 deg | qmc |
-| Enable to ready, slowest refclk phase | at most 100 ns | 80.4 ns | 88.3 ns | 71.6 ns | wake |
-| Amplitude departure from ready on | at most 10% | 0.17% | 0.23% | 0.10% | wake |
-| Quadrature error from ready on | at most 4 deg | 0.027 deg | 0.020 deg | 0.023 deg | wake |
-| Final quadrature error, whole circuit | at most 4 deg | 0.001 deg | 0.0002 deg | 0.0009 deg | wake |
-| Active power, vdda and vddd | at most 25 mW (typical) | 19.3 mW | 15.3 mW | 23.1 mW | wake |
+| Coverage, best single code's margin | at least 0 MHz | 40.4 (code 3) | 29.7 (code 1) | 26.0 (code 6) | tune |
+| Tuning range, all codes and vtune | | 2.240 to 2.644 GHz | 2.164 to 2.556 GHz | 2.321 to 2.728 GHz | tune |
+| LO amplitude at the mixer gate, least | at least 300 mV | 543 mV | 453 mV | 589 mV | tune |
+| Start-up to 10% from either kick, designed sequence | at most 100 ns | 16.2 ns | 18.0 ns | 18.1 ns | tune |
+| Quadrature error, worst of 30 mismatch samples | at most 4 deg (stretch 2) | 0.77 deg | 0.58 deg | 1.00 deg | qmc |
+| Enable to ready, slowest refclk phase | at most 100 ns | 79.7 ns | 87.4 ns | 71.0 ns | wake |
+| Amplitude departure from ready on | at most 10% | 0.20% | 0.23% | 0.17% | wake |
+| Quadrature error from ready on | at most 4 deg | 0.041 deg | 0.013 deg | 0.038 deg | wake |
+| Final quadrature error, whole circuit | at most 4 deg | 0.0018 deg | 0.0025 deg | 0.0003 deg | wake |
+| Active power, vdda and vddd | at most 25 mW (typical) | 19.3 mW | 15.2 mW | 23.1 mW | wake |
 | Power-down vdda current | at most 3 uA (fast) | | | 1.14 uA (1.14 uA with vddd at 1.08 V) | pdown |
 | Model against transistors, 1% imbalance | at most 1.5 deg | not built | | | model (pending) |
 | Sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | | seqtb, flow (pending) |
 | Phase noise at 1 MHz, Leeson estimate | at most -112 dBc/Hz (stretch) | not built | | | pnoise (pending) |
 
-The run carries one note that is not a failure. In qmc sample 17 at the slow corner, ngspice found the operating point only through its transient fallback, after gmin and source stepping failed. That sample's figures (0.26 deg, 468 mV) are in line with the other 29, and the qmc figure does not depend on the monitor's latch, which is what such a start could leave unsettled.
+The run carries one note that is not a failure. In qmc sample 17 at the slow corner, ngspice found the operating point only through its transient fallback, after gmin and source stepping failed. That sample's figures (0.25 deg, 469 mV) are in line with the other 29, and the qmc figure does not depend on the monitor's latch, which is what such a start could leave unsettled.
 
-The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 11.6 ns, amp_ok comes 38.6 ns after enable, and the refclk edge 0.5 ns before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 0.5 ns after amp_ok, ready comes at 64.3 ns and the LO has settled by then.
+The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 11.6 ns, amp_ok comes 37.7 ns after enable, and the refclk edge 0.5 ns before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 0.5 ns after amp_ok, ready comes at 63.4 ns and the LO has settled by then.
 
 The specification's tuning, amplitude and start-up rows are for the extracted core. The core is not drawn yet, so these are schematic figures and the layout stands on the pending list. Other runs are recorded in doc/: the varactor C-V at three corners (`make cv`) and the re-enable run on transistors (`make reenable`, both cases pass at typical).
 
@@ -76,7 +76,7 @@ make typical    # builds the sequencer model and runs the whole circuit at typic
 make test       # the measurement package's tcltest cases, then signoff run signoff/wader_quad.toml
 ```
 
-`make cv` records the varactor's C-V at three corners (doc/varactor_cv.rst), and `make seq-smoke` runs the sequencer alone in d_cosim.
+`make cv` records the varactor's C-V at three corners (doc/varactor_cv.rst; its plot needs Python 3 with matplotlib, named by `PYTHON=`), and `make seq-smoke` runs the sequencer alone in d_cosim.
 
 ## Bench times
 
@@ -84,16 +84,16 @@ Wall time of each bench in that CI run, from its run folders (runs of one bench 
 
 | Bench | Runs | Longest run | CPU time, all runs |
 |---|---|---|---|
-| tune | 3 | 603 s | 30 min |
-| wake | 3 | 413 s | 20 min |
-| qmc | 90 | 37 s | 49 min |
-| monitor | 3 | 47 s | 2 min |
-| core | 3 | 23 s | 1 min |
-| bias | 3 | 9 s | 0.4 min |
+| tune | 3 | 565 s | 28 min |
+| wake | 3 | 469 s | 23 min |
+| qmc | 90 | 38 s | 47 min |
+| monitor | 3 | 56 s | 3 min |
+| core | 3 | 30 s | 1.4 min |
+| bias | 3 | 14 s | 0.6 min |
 | buffer | 3 | 4 s | 0.2 min |
-| pdown | 2 | 3 s | 0.1 min |
+| pdown | 2 | 4 s | 0.1 min |
 
-The spec check took 17 minutes and the planted fault (coupling_not_inverted, one wake run at typical) 9 minutes, so the whole `.ci/run` took 25 minutes. The run before it, on the same benches, gave the same figures in 27 minutes.
+The spec check took 17 minutes and the planted fault (coupling_not_inverted, one wake run at typical) 10 minutes, so the whole `.ci/run` took 27 minutes.
 
 ## Layout of the repository
 
