@@ -1,20 +1,18 @@
 wq_varactor16 C-V, one tank node
 
-* the node as the core wires it: tank at vdd, coupling cap, gate at vtune through rppd, well on vss
+* one node as the core has it, tank at vdd
 vtank tank 0 dc {vdd} ac 1
-xcc tank gate cap_cmim w=45u l=45u
-vvt vtsrc 0 dc 0.6
-xrvt gate vtsrc 0 rppd w=0.5u l=38u
-vprobe gate gate_dev 0
-xvar gate_dev 0 wq_varactor16
+vvt vtune 0 dc 0.6
+xnode tank vtune 0 wq_varactor_node
 
-* device alone for the gate-to-well sweep, well at 0 V
+* the device alone, well at 0 V, its gate set to the node's DC gate voltage
 vgate bare 0 dc 0 ac 1
 xbare bare 0 wq_varactor16
 
 * signoff supplies only the cells that a deck instantiates, and this deck
 * instantiates none of the listed ones, so the varactor comes in with the core
-* schematic. signoff drops wq_core itself from it and keeps wq_varactor16.
+* schematic. signoff drops wq_core itself from it and keeps the subcircuits
+* that it uses.
 .include ../cells/wq_core.spice
 
 .control
@@ -24,8 +22,9 @@ set wr_vecnames
 
 * Each DC point is its own AC run at 2.44 GHz, so the sweep results are kept in
 * a plot of their own and every AC plot is dropped as soon as it has been read.
-* C of the device is imag(i/v) at its gate over omega; C at the tank is the
-* coupling cap and the device in series, as the tank sees them. Both in fF.
+* C at the tank is the coupling cap and the device in series, as the tank sees
+* them, and C of the device is read on the bare copy at the same DC
+* gate-to-well voltage. Both in fF.
 
 * tuning sweep, vtune 0.2 to 1.0 V, with the DC gate-to-well voltage that results
 setplot new
@@ -40,11 +39,13 @@ while k < 81
   let vnow = vtune[k]
   alter vvt dc = $&vnow
   op
-  let {$sweep}.v_gw[{$sweep}.k] = v(gate_dev)
+  let {$sweep}.v_gw[{$sweep}.k] = v(xnode.g)
   destroy
   setplot $sweep
+  let vgnow = v_gw[k]
+  alter vgate dc = $&vgnow
   ac lin 1 2.44e9 2.44e9
-  let {$sweep}.c_dev[{$sweep}.k] = imag(i(vprobe)/v(gate))/(2*pi*2.44e9)*1e15
+  let {$sweep}.c_dev[{$sweep}.k] = -imag(i(vgate))/(2*pi*2.44e9)*1e15
   let {$sweep}.c_node[{$sweep}.k] = -imag(i(vtank))/(2*pi*2.44e9)*1e15
   destroy
   setplot $sweep

@@ -39,15 +39,19 @@ xfoot_n sn_ft en vss vss sg13_lv_nmos w=20u l=0.13u ng=10
 * 2*omega*Cs equals the pair's switching gm. This sets the designed sequence.
 xcs sp sn cap_cmim w=14u l=14u
 
-* Varactors in accumulation. Wells sit on vss and each gate takes vtune through the rppd,
-* so gate-to-well is vtune itself at any supply, on the accumulation side of the C-V minimum.
-xcc_p p gp cap_cmim w=45u l=45u
-xcc_n n gn cap_cmim w=45u l=45u
-xrvt_p gp vtune vss rppd w=0.5u l=38u
-xrvt_n gn vtune vss rppd w=0.5u l=38u
-xvar_p gp vss wq_varactor16
-xvar_n gn vss wq_varactor16
+* varactors
+xvar_p p vtune vss wq_varactor_node
+xvar_n n vtune vss wq_varactor_node
 .ends wq_core_half
+
+* One tank node's varactor in accumulation. The wells sit on vss and the gate takes vtune
+* through the rppd, so gate-to-well is vtune itself at any supply, on the accumulation side
+* of the C-V minimum.
+.subckt wq_varactor_node tank vtune vss
+xcc tank g cap_cmim w=45u l=45u
+xrvt g vtune vss rppd w=0.5u l=38u
+xvar g vss wq_varactor16
+.ends wq_varactor_node
 
 * 16 separate devices, because the kit draws w and l once per instance
 .subckt wq_varactor16 g well

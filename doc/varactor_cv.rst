@@ -13,14 +13,15 @@ frequency falls as ``vtune`` rises.
 Bench
 -----
 
-``benches/varactor_cv.sp`` wires one node as the core does: a tank node at
-``vdd`` with an AC source on it, the coupling capacitor, the ``rppd`` to
-``vtune`` and the 16 devices. At every DC point it solves the operating point,
-reads the DC gate-to-well voltage, and runs an AC analysis at 2.44 GHz. The
-device's C is the imaginary part of its gate admittance over omega, and the C
-at the tank is that of the coupling capacitor and the device in series, as the
-tank sees them. These are small-signal values. Two sweeps are made, both in
-10 mV steps:
+``benches/varactor_cv.sp`` drives the core's own node subcircuit
+(``wq_varactor_node``: coupling capacitor, ``rppd`` to ``vtune`` and the 16
+devices) from a tank node at ``vdd`` with an AC source on it. At every DC point
+it solves the operating point, reads the DC gate-to-well voltage, and runs an
+AC analysis at 2.44 GHz. The C at the tank is that of the coupling capacitor
+and the device in series, as the tank sees them. The device's C is the
+imaginary part of the gate admittance over omega of a bare copy of the 16
+devices, held at the same DC gate-to-well voltage. These are small-signal
+values. Two sweeps are made, both in 10 mV steps:
 
 * ``vtune`` from 0.2 to 1.0 V in the node as wired,
 * gate-to-well voltage from -1.3 to +1.3 V on the device alone.

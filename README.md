@@ -35,7 +35,7 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 Figures below are from the schematic (kit models, estimated wire loads of 20 fF a tank node, of which 12 fF stay once the core is drawn, no layout yet), made by `signoff run signoff/wader_quad.toml`. No figure comes from the model or an extracted layout yet. The specification's limits are in signoff/wader_quad.limits.toml.
 
-The run is the clean-clone CI run of the commit that added these tables (`bash .ci/run`, configuration signoff/wader_quad.toml, 8 cores). Its verdict is SIGNOFF OPEN: every row that has a bench is met at every corner, and the rows still without a bench are on the pending list.
+The run is the clean-clone CI run of the commit that moved the varactor into accumulation (`bash .ci/run`, configuration signoff/wader_quad.toml, 8 cores). The commit that added these tables changed only this README and a reason in the pending list. Its verdict is SIGNOFF OPEN: every row that has a bench is met at every corner, and the rows still without a bench are on the pending list.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
