@@ -156,7 +156,7 @@ name a run that is on the pending list and not yet built.
        removes any capacitance.
      - high
      - Fixed MIM of each bank grown from 25 um to 26.4 um square, which
-       moves the band down by about 4%. The best codes are 1 (slow),
+       moves the band down by 3 to 4%. The best codes are 1 (slow),
        3 (typical) and 6 (fast), and at slow and fast a second code covers
        the band too. The tank wiring outside the drawn core keeps its own
        12 fF a node in the top level; the 8 fF a node inside the core goes

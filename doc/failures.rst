@@ -70,14 +70,16 @@ calls for. The wells now sit on vss and each gate takes ``vtune`` through its
 ``rppd``, so the gate-to-well voltage is ``vtune`` (``make cv``, which also
 reads the DC gate-to-well voltage in the node as wired).
 
-The accumulation branch gives about 1255 fF a node at 1.0 V against about
-1575 fF on the inversion plateau, while the 0.2 V end barely moves, so the
-band rose by about 2%. A sweep of codes 0, 3, 4 and 7 at both ``vtune`` ends
-(a scratch deck like the tune bench's frequency runs, at all three corners)
-read 2.309 to 2.754 GHz at typical and 2.388 to 2.832 GHz at fast. At fast
-only code 7 still reached 2.400 GHz, with 12 MHz to spare, and nothing was
-left for the layout's own capacitance. The fixed capacitor of each bank grew
-from 25 um to 26.4 um square (about 105 fF more across the tank), which moves
-the band down by about 4%. The best code is now code 1 at slow, code 3 at
-typical and code 6 at fast, and at slow and at fast one more code also
-covers the band (code 0 at slow, code 5 at fast).
+The accumulation branch gives about 1255 fF a node at 1.0 V against about 1575
+fF on the inversion plateau, while the 0.2 V end barely moves, so the band
+rose by about 2.5%. A sweep of codes 0, 3, 4 and 7 at both ``vtune`` ends read
+2.309 to 2.754 GHz at typical and 2.388 to 2.832 GHz at fast. It was ``signoff
+sim`` at the three corners of a scratch copy of the tune bench's frequency run
+(26 ns in place of 30 ns, one code and ``vtune`` a run), which is not kept in
+the project. At fast only code 7 still reached 2.400 GHz, with 12 MHz to
+spare, and nothing was left for the layout's own capacitance. The fixed
+capacitor of each bank grew from 25 um to 26.4 um square (about 105 fF more
+across the tank), which moves the band down by 3 to 4% (tune bench, every
+corner). The best code is now code 1 at slow, code 3 at typical and code 6 at
+fast, and at slow and at fast one more code also covers the band (code 0 at
+slow, code 5 at fast).

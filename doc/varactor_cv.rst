@@ -115,8 +115,9 @@ stays on the accumulation branch, and no leakage through the ``rppd`` moves
 the gate (the DC gate-to-well voltage equals ``vtune`` to 1 mV). The branch is
 shallower than the inversion edge that the first cut used, and its steep part
 moves with the corner (0.785 to 0.885 V). At the tank the node swings by about
-470 fF at every corner, against about 630 fF on the inversion edge, and the
-large-signal span of one code on the tune bench is 135 to 200 MHz. The
+470 fF at every corner (about 630 fF on the inversion edge, worked out from
+the first cut's device figures through the same capacitor), and the
+large-signal span of one code on the tune bench is 132 to 198 MHz. The
 accumulation branch also gives less capacitance at 1.0 V than the inversion
 plateau did, which moved the band up. The bank's fixed capacitor was grown to
 bring it back (see the design failure notes).
