@@ -35,7 +35,7 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 Figures below are from the schematic (kit models, estimated wire loads of 20 fF a tank node, of which 12 fF stay once the core is drawn, no layout yet), made by `signoff run signoff/wader_quad.toml`. No figure comes from the model or an extracted layout yet. The specification's limits are in signoff/wader_quad.limits.toml.
 
-The run is the clean-clone CI run of the commit that moved the varactor into accumulation (`bash .ci/run`, configuration signoff/wader_quad.toml, 8 cores). The commit that added these tables changed only this README and a reason in the pending list. Its verdict is SIGNOFF OPEN: every row that has a bench is met at every corner, and the rows still without a bench are on the pending list.
+The run is the clean-clone CI run of the commit that made the varactor node one subcircuit (`bash .ci/run`, configuration signoff/wader_quad.toml, 8 cores). The commits after it changed only documents. The run before it, of the commit that moved the varactor into accumulation, gave the same figures except for qmc, whose mismatch draws changed with the netlist's hierarchy (0.77, 0.58 and 1.00 deg there). Its verdict is SIGNOFF OPEN: every row that has a bench is met at every corner, and the rows still without a bench are on the pending list.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The run is the clean-clone CI run of the commit that moved the varactor into acc
 | Tuning range, all codes and vtune | | 2.240 to 2.644 GHz | 2.164 to 2.556 GHz | 2.321 to 2.728 GHz | tune |
 | LO amplitude at the mixer gate, least | at least 300 mV | 543 mV | 453 mV | 589 mV | tune |
 | Start-up to 10% from either kick, designed sequence | at most 100 ns | 16.2 ns | 18.0 ns | 18.1 ns | tune |
-| Quadrature error, worst of 30 mismatch samples | at most 4 deg (stretch 2) | 0.77 deg | 0.58 deg | 1.00 deg | qmc |
+| Quadrature error, worst of 30 mismatch samples | at most 4 deg (stretch 2) | 0.67 deg | 0.55 deg | 0.89 deg | qmc |
 | Enable to ready, slowest refclk phase | at most 100 ns | 79.7 ns | 87.4 ns | 71.0 ns | wake |
 | Amplitude departure from ready on | at most 10% | 0.20% | 0.23% | 0.17% | wake |
 | Quadrature error from ready on | at most 4 deg | 0.041 deg | 0.013 deg | 0.038 deg | wake |
@@ -54,7 +54,7 @@ The run is the clean-clone CI run of the commit that moved the varactor into acc
 | Sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | | seqtb, flow (pending) |
 | Phase noise at 1 MHz, Leeson estimate | at most -112 dBc/Hz (stretch) | not built | | | pnoise (pending) |
 
-The run carries one note that is not a failure. In qmc sample 17 at the slow corner, ngspice found the operating point only through its transient fallback, after gmin and source stepping failed. That sample's figures (0.25 deg, 469 mV) are in line with the other 29, and the qmc figure does not depend on the monitor's latch, which is what such a start could leave unsettled.
+The run carries one note that is not a failure. In qmc sample 17 at the slow corner, ngspice found the operating point only through its transient fallback, after gmin and source stepping failed. That sample's figures (0.39 deg, 468 mV) are in line with the other 29, and the qmc figure does not depend on the monitor's latch, which is what such a start could leave unsettled.
 
 The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 11.6 ns, amp_ok comes 37.7 ns after enable, and the refclk edge 0.5 ns before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 0.5 ns after amp_ok, ready comes at 63.4 ns and the LO has settled by then.
 
@@ -84,16 +84,16 @@ Wall time of each bench in that CI run, from its run folders (runs of one bench 
 
 | Bench | Runs | Longest run | CPU time, all runs |
 |---|---|---|---|
-| tune | 3 | 565 s | 28 min |
-| wake | 3 | 469 s | 23 min |
-| qmc | 90 | 38 s | 47 min |
-| monitor | 3 | 56 s | 3 min |
-| core | 3 | 30 s | 1.4 min |
-| bias | 3 | 14 s | 0.6 min |
+| tune | 3 | 643 s | 31 min |
+| wake | 3 | 549 s | 26 min |
+| qmc | 90 | 50 s | 54 min |
+| monitor | 3 | 54 s | 2.5 min |
+| core | 3 | 30 s | 1.3 min |
+| bias | 3 | 10 s | 0.5 min |
 | buffer | 3 | 4 s | 0.2 min |
 | pdown | 2 | 4 s | 0.1 min |
 
-The spec check took 17 minutes and the planted fault (coupling_not_inverted, one wake run at typical) 10 minutes, so the whole `.ci/run` took 27 minutes.
+The spec check took 20 minutes and the planted fault (coupling_not_inverted, one wake run at typical) 10 minutes, so the whole `.ci/run` took 30 minutes, at the edge of the 30-minute aim. The run before it, on the same benches with an equivalent netlist, took 27 minutes (spec check 17 minutes). Cutting the CPU queued ahead of wake is on the pending list (DR-18).
 
 ## Layout of the repository
 
