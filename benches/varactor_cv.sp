@@ -79,8 +79,6 @@ let c_lo = c_dev[0]
 let c_hi = c_dev[80]
 let cnode_lo = c_node[0]
 let cnode_hi = c_node[80]
-let cmin = vecmin(c_dev)
-let cmax = vecmax(c_dev)
 
 * steepest slope, between neighbouring points
 let slope = abs(c_dev[1,80] - c_dev[0,79])
@@ -98,8 +96,6 @@ echo "vgw_lo_v = $&vgw_lo"
 echo "vgw_hi_v = $&vgw_hi"
 echo "c_lo_ff = $&c_lo"
 echo "c_hi_ff = $&c_hi"
-echo "cmin_ff = $&cmin"
-echo "cmax_ff = $&cmax"
 echo "cnode_lo_ff = $&cnode_lo"
 echo "cnode_hi_ff = $&cnode_hi"
 echo "steep_vtune = $&steep"
