@@ -93,7 +93,7 @@ Wall time of each bench in that CI run, from its run folders (runs of one bench 
 | buffer | 3 | 4 s | 0.2 min |
 | pdown | 2 | 4 s | 0.1 min |
 
-The spec check took 20 minutes and the planted fault (coupling_not_inverted, one wake run at typical) 10 minutes, so the whole `.ci/run` took 30 minutes, at the edge of the 30-minute aim. The run before it, on the same benches with an equivalent netlist, took 27 minutes (spec check 17 minutes). Cutting the CPU queued ahead of wake is on the pending list (DR-18).
+The spec check took 20 minutes and the planted fault (coupling_not_inverted, one wake run at typical) 10 minutes, so the whole `.ci/run` took 30 minutes, at the edge of the 30-minute aim. The run before it, on the same benches with an equivalent netlist, took 27 minutes (spec check 17 minutes). The run after it, of a commit that changed only the C-V deck outside CI, gave the same figures and took 34 minutes (spec check 21, fault 12), over the aim. Cutting the CPU queued ahead of wake is on the pending list (DR-18).
 
 ## Layout of the repository
 
