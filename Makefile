@@ -60,9 +60,82 @@ test: unit signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
+	$(PYTHON_EXE) tests/rule_margins_test.py build/rule_cases
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG) < /dev/null
+# The core's own configuration first, then the whole macro; both always run.
+signoff: rtl layout
+	status=0; \
+	$(SIGNOFF) run signoff/wq_core.toml < /dev/null || status=1; \
+	$(SIGNOFF) run $(CONFIG) < /dev/null || status=1; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
+# Drawn core: Magic layout, EXTBlock over the resistors, Magic's extraction
+# with the parallel fingers merged
+# ---------------------------------------------------------------------------
+
+MAGIC        ?= magic
+MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_BUILD := build/layout
+LAYOUT_GDS   := $(LAYOUT_BUILD)/wq_core.gds
+LAYOUT_PEX   := $(LAYOUT_BUILD)/wq_core_pex.spice
+
+# Magic's extraction comes from a configuration that names the layout alone,
+# since the project's configurations simulate the merged netlist made here.
+define MAGIC_TOML
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[cell]]
+name = "wq_core"
+schematic = "cells/wq_core.spice"
+layout = "$(LAYOUT_GDS)"
+
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 1.08
+temp = -40
+
+[[corner]]
+name = "fast"
+process = "ff"
+vdd = 1.32
+temp = 125
+endef
+export MAGIC_TOML
+
+.PHONY: layout clean-layout
+all: layout
+layout: $(LAYOUT_PEX)
+
+$(LAYOUT_GDS): layout/wq_core.tcl layout/extblock.py
+	rm -rf $(LAYOUT_BUILD)
+	mkdir -p $(LAYOUT_BUILD)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/wq_core.tcl \
+		< /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1
+	grep -q "^wq_core bbox" $(LAYOUT_BUILD)/magic.log
+	$(PYTHON_EXE) layout/extblock.py $@
+
+$(LAYOUT_PEX): $(LAYOUT_GDS) cells/wq_core.spice layout/merge_fingers.py
+	printf '%s\n' "$$MAGIC_TOML" > $(LAYOUT_BUILD)/magic.toml
+	$(SIGNOFF) extract $(LAYOUT_BUILD)/magic.toml wq_core --to $(LAYOUT_BUILD)/magic < /dev/null
+	$(PYTHON) layout/merge_fingers.py $(LAYOUT_BUILD)/magic/wq_core.spice $@
+
+clean-layout:
+	rm -rf $(LAYOUT_BUILD)
+
+# the drawn core for the documents
+.PHONY: layout-png
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) wq_core \
+		$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout.png 900
 
 # ---------------------------------------------------------------------------
 # Varactor C-V at the typical, slow and fast corners

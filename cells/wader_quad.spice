@@ -39,12 +39,6 @@ cwire_in in vss 12f
 cwire_qp qp vss 12f
 cwire_qn qn vss 12f
 
-* estimated wire load inside the core, until the core is drawn
-cdraw_ip ip vss 8f
-cdraw_in in vss 8f
-cdraw_qp qp vss 8f
-cdraw_qn qn vss 8f
-
 * LO buffers
 xbuf_i vdda vss ip in nbuf buf_on lo_ip lo_in wq_buffer
 xbuf_q vdda vss qp qn nbuf buf_on lo_qp lo_qn wq_buffer
