@@ -3,9 +3,9 @@
 package require Tcl 8.6
 
 namespace eval wqmeas {
-    namespace export read_waveform column differential rising_crossings \
-        frequency cycle_amplitudes mean_amplitude cycle_quadrature_errors \
-        quadrature_phase quadrature_error wrap_degrees final_amplitude \
+    namespace export read_waveform planned_stop column differential \
+        rising_crossings frequency cycle_amplitudes mean_amplitude \
+        cycle_quadrature_errors quadrature_phase quadrature_error wrap_degrees final_amplitude \
         largest_departure startup_time largest_error_after code_margin \
         coverage_margin least largest largest_magnitude
 
@@ -105,7 +105,31 @@ proc wqmeas::CheckCycles {cycles what} {
 
 # Waveform files
 
-proc wqmeas::read_waveform {path} {
+# A record must end where its deck planned, within the printed precision. One
+# that ends early comes from a transient that stopped short, and one that runs
+# on means that the plan beside it is not the deck's.
+proc wqmeas::CheckStop {path time stop} {
+    CheckNumber $stop "the planned stop of \"$path\""
+    set first [lindex $time 0]
+    set last [lindex $time end]
+    lassign [lmap value [list $first $last $stop] {format %.7g $value}] \
+        first_text last_text stop_text
+    if {$stop <= $first} {
+        error "waveform file \"$path\": planned stop $stop_text is not after\
+            its first time $first_text"
+    }
+    set slack [expr {1e-6 * $stop}]
+    if {$last < $stop - $slack} {
+        error "waveform file \"$path\" ends at $last_text, before its planned\
+            stop $stop_text (the transient stopped short)"
+    }
+    if {$last > $stop + $slack} {
+        error "waveform file \"$path\" runs to $last_text, past its planned\
+            stop $stop_text"
+    }
+}
+
+proc wqmeas::read_waveform {path {stop ""}} {
     variable number_pattern
 
     if {![file exists $path]} {
@@ -176,6 +200,10 @@ proc wqmeas::read_waveform {path} {
         }
     }
 
+    if {$stop ne ""} {
+        CheckStop $path $columns(0) $stop
+    }
+
     set waveform [dict create]
     set index 0
     foreach name $names {
@@ -183,6 +211,32 @@ proc wqmeas::read_waveform {path} {
         incr index
     }
     return $waveform
+}
+
+# The decks write the stop time of NAME.txt into NAME.stop, as one number in seconds.
+proc wqmeas::planned_stop {path} {
+    variable number_pattern
+
+    set plan [file rootname $path].stop
+    if {![file exists $plan]} {
+        error "no planned stop for \"$path\": \"$plan\" does not exist"
+    }
+    if {[catch {open $plan r} channel]} {
+        error "cannot open \"$plan\": $channel"
+    }
+    try {
+        set text [string trim [read $channel]]
+    } finally {
+        close $channel
+    }
+    if {![regexp $number_pattern $text]} {
+        error "\"$plan\" holds no stop time: \"$text\""
+    }
+    set stop [scan $text %e]
+    if {$stop <= 0} {
+        error "\"$plan\" holds a stop time that is not positive: $stop"
+    }
+    return $stop
 }
 
 proc wqmeas::column {waveform name} {

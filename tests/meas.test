@@ -40,6 +40,14 @@ proc second {pairs} {
     lmap pair $pairs {lindex $pair 1}
 }
 
+proc scratch_folder {} {
+    global env
+    set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+        wqmeas-cases-[pid]]
+    file mkdir $folder
+    return $folder
+}
+
 # Figures of the generated cases
 set frequency 2.44e9
 set period [expr {1.0 / $frequency}]
@@ -127,6 +135,70 @@ test read-2.3 {single-ended value of the first row} -body {
 test read-2.4 {differential from two columns} -body {
     lindex $in_phase 0
 } -match near -result {-0.39971579 1e-12}
+
+# Planned stop
+
+test stop-1.1 {planned stop beside a record, as a deck echoes it} -body {
+    wqmeas::planned_stop [case full_record.txt]
+} -match near -result {10e-9 1e-20}
+
+test stop-1.2 {record that ends at its planned stop} -body {
+    set full_record [wqmeas::read_waveform [case full_record.txt] 10e-9]
+    lindex [wqmeas::column $full_record time] end
+} -match near -result {10e-9 1e-20}
+
+test stop-1.3 {record that stopped short of its planned stop} -body {
+    wqmeas::read_waveform [case short_record.txt] \
+        [wqmeas::planned_stop [case short_record.txt]]
+} -returnCodes error -match glob -result {waveform file "*short_record.txt" ends at 8.997465e-09,\
+    before its planned stop 1e-08 (the transient stopped short)}
+
+# Without its plan, the short record gives the same figure as the full one.
+test stop-1.4 {short record measured on its own last 8 ns} -body {
+    set short_record [wqmeas::read_waveform [case short_record.txt]]
+    set short_record_time [wqmeas::column $short_record time]
+    set short_record_end [lindex $short_record_time end]
+    wqmeas::quadrature_error $short_record_time \
+        [wqmeas::column $short_record v(lo_ip)-v(lo_in)] \
+        [wqmeas::column $short_record v(lo_qp)-v(lo_qn)] \
+        [expr {$short_record_end - 8e-9}] $short_record_end
+} -match near -result {-3 0.05}
+
+test stop-1.5 {record that runs past its planned stop} -body {
+    wqmeas::read_waveform [case full_record.txt] 9e-9
+} -returnCodes error -match glob -result {*runs to 1e-08, past its planned stop 9e-09}
+
+test stop-1.6 {planned stop that is not a number} -body {
+    wqmeas::read_waveform [case full_record.txt] 10n
+} -returnCodes error -match glob -result {*planned stop*is not a finite number: "10n"}
+
+test stop-1.7 {planned stop before the record starts} -body {
+    wqmeas::read_waveform [case full_record.txt] -1e-9
+} -returnCodes error -match glob -result {*planned stop -1e-09 is not after its first time 0}
+
+test stop-2.1 {record with no planned stop beside it} -body {
+    wqmeas::planned_stop [case quadrature.txt]
+} -returnCodes error -match glob -result {no planned stop for "*quadrature.txt": "*quadrature.stop" does not exist}
+
+test stop-2.2 {planned stop file that holds no number} -setup {
+    set folder [scratch_folder]
+    set channel [open [file join $folder record.stop] w]
+    puts $channel "1E-O8"
+    close $channel
+} -body {
+    wqmeas::planned_stop [file join $folder record.txt]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*record.stop" holds no stop time: "1E-O8"}
+
+test stop-2.3 {empty planned stop file} -setup {
+    set folder [scratch_folder]
+    close [open [file join $folder record.stop] w]
+} -body {
+    wqmeas::planned_stop [file join $folder record.txt]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*record.stop" holds no stop time: ""}
 
 # Zero crossings
 
@@ -414,13 +486,11 @@ test worst-2.2 {value that is not a number} -body {
 # Generated cases
 
 test cases-1.1 {committed cases match their generator} -setup {
-    set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-        wqmeas-cases-[pid]]
-    file mkdir $scratch
+    set scratch [scratch_folder]
 } -body {
     exec [info nameofexecutable] [case make_cases.tcl] $scratch
-    set committed [lsort [lmap path [glob -directory $cases *.txt] {file tail $path}]]
-    set generated [lsort [lmap path [glob -directory $scratch *.txt] {file tail $path}]]
+    set committed [lsort [lmap path [glob -directory $cases *.txt *.stop] {file tail $path}]]
+    set generated [lsort [lmap path [glob -directory $scratch *.txt *.stop] {file tail $path}]]
     set differing {}
     foreach name $generated {
         set channels [list [open [file join $cases $name] rb] \
