@@ -32,12 +32,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(ip) v(in) v(qp) v(qn)
-tran 5p 30n 0 5p
+set tstop = 30e-9
+tran 5p $tstop 0 5p
 wrdata core_forward.txt v(ip)-v(in) v(qp)-v(qn)
+echo "$tstop" > core_forward.stop
 destroy all
 alterparam kick=-1
 reset
-tran 5p 30n 0 5p
+tran 5p $tstop 0 5p
 wrdata core_reverse.txt v(ip)-v(in) v(qp)-v(qn)
+echo "$tstop" > core_reverse.stop
 .endc
 .end

@@ -13,8 +13,7 @@ foreach argument $argv {
         set prefix ${name}_
         set path $file
     }
-    lassign [lo_pair $path] time in_phase quadrature
-    set stop [lindex $time end]
+    lassign [lo_pair $path] time in_phase quadrature stop
     set start [expr {$stop - $window}]
     set error [quadrature_error $time $in_phase $quadrature $start $stop]
     figure ${prefix}qerr_deg [expr {abs($error)}]

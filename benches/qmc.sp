@@ -11,7 +11,9 @@ xtie_buf buf_en vddd 0 sg13g2_tiehi
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 5p 40n 0 5p
+set tstop = 40e-9
+tran 5p $tstop 0 5p
 wrdata qmc.txt v(lo_ip)-v(lo_in) v(lo_qp)-v(lo_qn)
+echo "$tstop" > qmc.stop
 .endc
 .end

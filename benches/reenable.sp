@@ -5,6 +5,8 @@ Wader-Quad re-enable bench, whole macro with the sequencer
 .param tkick={ten + 4.6n}
 .param tdclk={trelease + 0.5n - 25n*floor((trelease + 0.5n)/25n)}
 .param tstop={trelease + 130n}
+* tstop as a vector too, so the control block can write it beside the record
+.csparam tstop={tstop}
 .include benches/harness.spice
 
 * bench-side cells on their own supply
@@ -75,6 +77,7 @@ echo "tank_at_release_mv = $&tank_at_release_mv"
 echo "amp_ok_ns = $&amp_ok_ns"
 
 wrdata reenable_lo.txt v(lo_ip)-v(lo_in) v(lo_qp)-v(lo_qn)
+echo "$&tstop" > reenable_lo.stop
 echo "t_enable $&tenable" > reenable_marks.txt
 echo "t_fall $&tfalling" >> reenable_marks.txt
 echo "t_ready_first $&tready1" >> reenable_marks.txt

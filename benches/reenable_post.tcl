@@ -19,7 +19,7 @@ if {$lag < 0.4e-9 || $lag > 0.6e-9} {
 }
 
 # settling from ready on
-lassign [lo_pair reenable_lo.txt] time in_phase quadrature
-lassign [settling $time $in_phase $quadrature $t_ready] departure error
+lassign [lo_pair reenable_lo.txt] time in_phase quadrature stop
+lassign [settling $time $in_phase $quadrature $t_ready $stop] departure error
 figure settle_amp_pct $departure
 figure settle_qerr_deg $error

@@ -12,19 +12,22 @@ set wr_vecnames
 option numdgt=7
 
 * frequency only
+set tstop = 30e-9
 foreach c 1 2 3 4 5 6
   foreach v 0.2 1.0
     alterparam code=$c
     alterparam vt=$v
     alterparam kick=1
     reset
-    tran 5p 30n 0 5p
+    tran 5p $tstop 0 5p
     wrdata tune_c{$c}_v{$v}_k1.txt v(lo_ip)-v(lo_in) v(lo_qp)-v(lo_qn)
+    echo "$tstop" > tune_c{$c}_v{$v}_k1.stop
     destroy all
   end
 end
 
 * band ends: frequency, amplitude and start-up from both kicks
+set tstop = 40e-9
 foreach c 0 7
   foreach v 0.2 1.0
     foreach k 1 -1
@@ -32,8 +35,9 @@ foreach c 0 7
       alterparam vt=$v
       alterparam kick=$k
       reset
-      tran 5p 40n 0 5p
+      tran 5p $tstop 0 5p
       wrdata tune_c{$c}_v{$v}_k{$k}.txt v(lo_ip)-v(lo_in) v(lo_qp)-v(lo_qn)
+      echo "$tstop" > tune_c{$c}_v{$v}_k{$k}.stop
       destroy all
     end
   end

@@ -9,8 +9,7 @@ set codes {}
 foreach code {0 1 2 3 4 5 6 7} {
     set ends {}
     foreach vtune {0.2 1.0} end {lo hi} {
-        lassign [lo_pair tune_c${code}_v${vtune}_k1.txt] time in_phase quadrature
-        set stop [lindex $time end]
+        lassign [lo_pair tune_c${code}_v${vtune}_k1.txt] time in_phase quadrature stop
         set hertz [frequency $time $in_phase [expr {$stop - $window}] $stop]
         figure f_c${code}_${end}_mhz [expr {$hertz / 1e6}]
         lappend ends $hertz
@@ -29,8 +28,7 @@ set reversed 0
 foreach code {0 7} {
     foreach vtune {0.2 1.0} {
         foreach kick {1 -1} {
-            lassign [lo_pair tune_c${code}_v${vtune}_k${kick}.txt] time in_phase quadrature
-            set stop [lindex $time end]
+            lassign [lo_pair tune_c${code}_v${vtune}_k${kick}.txt] time in_phase quadrature stop
             set error [quadrature_error $time $in_phase $quadrature [expr {$stop - $window}] $stop]
             if {abs($error) > 45} {
                 puts "code $code, vtune $vtune, kick $kick: ended [format %.1f $error] degrees from quadrature, not in the designed sequence"
@@ -38,7 +36,7 @@ foreach code {0 7} {
             }
             foreach signal [list $in_phase $quadrature] {
                 lappend amplitudes [mean_amplitude $time $signal [expr {$stop - $window}] $stop]
-                set settled [startup_time [cycle_amplitudes $time $signal] 10]
+                set settled [startup_time [cycle_amplitudes $time $signal "" $stop] 10]
                 lappend startups [expr {$settled - $kick_time}]
             }
         }

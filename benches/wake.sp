@@ -28,13 +28,15 @@ save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(ibias) v(enable) v(refclk) v(clksrc) 
 * pass 1, no kick: when the core's tail current reaches half its final value
 alterparam tkick=1u
 reset
-tran 20p 30n 0 50p
+set tstop = 30e-9
+tran 20p $tstop 0 50p
 let vhalf = mean(v(vddd))/2
 meas tran ifinal avg i(vdda) from=25n to=30n
 let ihalf = ifinal/2
 meas tran thalf when i(vdda)=$&ihalf fall=1
 meas tran tenable when v(enable)=$&vhalf rise=1
 wrdata wake_bias.txt v(ibias)
+echo "$tstop" > wake_bias.stop
 set t_half = $&thalf
 set t_enable = $&tenable
 destroy all
@@ -56,7 +58,8 @@ destroy all
 * A Verilated flop has no setup window, so an edge just after would be the fastest case.
 alterparam tdclk=$t_dslow
 reset
-tran 5p 140n 0 5p
+set tstop = 140e-9
+tran 5p $tstop 0 5p
 let vhalf = mean(v(vddd))/2
 meas tran tok3 when v(amp_ok)=$&vhalf rise=1
 meas tran tbuf3 when v(buf_en)=$&vhalf rise=1
@@ -68,6 +71,7 @@ let cycle = tok3 - $t_dslow - 50e-12 - $d_clk
 let lead = cycle - 25e-9*floor(cycle/25e-9)
 let missed = (tbuf3 - tok3) gt 12.5e-9
 wrdata wake_slow.txt v(lo_ip)-v(lo_in) v(lo_qp)-v(lo_qn)
+echo "$tstop" > wake_slow.stop
 set t_ok3 = $&tok3
 set t_ready3 = $&tready3
 set power_s = $&power
@@ -89,10 +93,12 @@ destroy all
 * pass 5, reverse kick and the fastest phase: an edge 0.5 ns after amp_ok, least settling time
 alterparam tdclk=$t_dfast
 reset
-tran 5p 110n 0 5p
+set tstop = 110e-9
+tran 5p $tstop 0 5p
 let vhalf = mean(v(vddd))/2
 meas tran tready5 when v(ready)=$&vhalf rise=1
 wrdata wake_fast.txt v(lo_ip)-v(lo_in) v(lo_qp)-v(lo_qn)
+echo "$tstop" > wake_fast.stop
 
 * figures
 let ready_ns = ($t_ready3 - $t_enable)*1e9

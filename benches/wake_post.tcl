@@ -8,14 +8,13 @@ set marks [read_marks wake_marks.txt]
 set departures {}
 set errors {}
 foreach pass {slow fast} {
-    lassign [lo_pair wake_${pass}.txt] time in_phase quadrature
-    lassign [settling $time $in_phase $quadrature [dict get $marks t_ready_$pass]] worst error
+    lassign [lo_pair wake_${pass}.txt] time in_phase quadrature stop
+    lassign [settling $time $in_phase $quadrature [dict get $marks t_ready_$pass] $stop] worst error
     figure settle_amp_${pass}_pct $worst
     figure settle_qerr_${pass}_deg $error
     lappend departures $worst
     lappend errors $error
     if {$pass eq "slow"} {
-        set stop [lindex $time end]
         set final [quadrature_error $time $in_phase $quadrature [expr {$stop - $window}] $stop]
         figure qerr_deg [expr {abs($final)}]
         figure amp_mv [expr {1e3 * [mean_amplitude $time $in_phase [expr {$stop - $window}] $stop]}]
@@ -25,10 +24,10 @@ figure settle_amp_pct [largest $departures]
 figure settle_qerr_deg [largest $errors]
 
 # bias line settling: last time outside 5% of its final value, from enable
-set wave [read_waveform wake_bias.txt]
+set stop [planned_stop wake_bias.txt]
+set wave [read_waveform wake_bias.txt $stop]
 set time [column $wave time]
 set line [column $wave [lindex [dict keys $wave] 1]]
-set stop [lindex $time end]
 set sum 0.0
 set count 0
 foreach t $time v $line {
