@@ -48,6 +48,34 @@ proc scratch_folder {} {
     return $folder
 }
 
+# A bench's post script run on case files, as signoff runs it in a run folder
+proc run_post {script args} {
+    global env cases here
+    set had_folder [info exists env(SIGNOFF_DIR)]
+    if {$had_folder} {
+        set saved $env(SIGNOFF_DIR)
+    }
+    set env(SIGNOFF_DIR) $cases
+    try {
+        exec [info nameofexecutable] [file join [file dirname $here] benches $script] \
+            {*}$args 2>@1
+    } finally {
+        if {$had_folder} {
+            set env(SIGNOFF_DIR) $saved
+        } else {
+            unset env(SIGNOFF_DIR)
+        }
+    }
+}
+
+proc figures {output} {
+    set values [dict create]
+    foreach {line name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $output] {
+        dict set values $name $value
+    }
+    return $values
+}
+
 # Figures of the generated cases
 set frequency 2.44e9
 set period [expr {1.0 / $frequency}]
@@ -482,6 +510,26 @@ test worst-2.1 {no values} -body {
 test worst-2.2 {value that is not a number} -body {
     wqmeas::largest {1.0 fail 2.0}
 } -returnCodes error -match glob -result {*not a finite number: "fail"}
+
+# Post scripts
+# The pair post measures the last 8 ns before the planned stop, here 2 to 10 ns.
+
+test post-1.1 {pair post on a record that ends at its planned stop} -body {
+    set values [figures [run_post pair_post.tcl full_record.txt]]
+    list [near {3 0.05} [dict get $values qerr_deg]] \
+        [near {-3 0.05} [dict get $values qerr_signed_deg]] \
+        [near {2440 0.1} [dict get $values f_mhz]] \
+        [near {400 1} [dict get $values amp_mv]]
+} -result {1 1 1 1}
+
+test post-1.2 {pair post on a record that stopped short} -body {
+    run_post pair_post.tcl full:full_record.txt short:short_record.txt
+} -returnCodes error -match glob -result {*full_qerr_deg = *"short_record.txt" ends at 8.997465e-09,\
+    before its planned stop 1e-08 (the transient stopped short)*}
+
+test post-1.3 {pair post on a record with no planned stop} -body {
+    run_post pair_post.tcl quadrature.txt
+} -returnCodes error -match glob -result {*no planned stop for "quadrature.txt"*}
 
 # Generated cases
 
