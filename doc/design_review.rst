@@ -198,5 +198,10 @@ name a run that is on the pending list and not yet built.
      - Post scripts take their window from the record's own last point,
        so a transient that stops short is measured on what it reached.
      - low
-     - Not built yet.
-     - *pending*: a tcltest case with a short record.
+     - Each deck sets a record's stop time once and writes it beside the
+       record (NAME.stop next to NAME.txt). The posts read the record
+       against it and end every window there, and wqmeas refuses a record
+       that ends before its planned stop or runs past it.
+     - tests/meas.test: a pair that stops at 9 ns of a planned 10 ns is
+       refused by the package and by the pair post, and the full pair
+       passes.
