@@ -8,11 +8,18 @@ xtie_bias bias_en vddd 0 sg13g2_tiehi
 xtie_buf buf_en vddd 0 sg13g2_tiehi
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-set tstop = 40e-9
-tran 5p $tstop 0 5p
+save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+
+* Start-up ends by 19 ns and the phase has settled by 22 ns, so the post's last
+* 8 ns end at 30 ns. Storing starts 1 ns ahead of that window. A 7 ps step
+* reads the frequency 3 to 4 MHz low and moves the quadrature error by about
+* 0.001 deg.
+set tstop = 30e-9
+tran 7p $tstop 21n 7p
 wrdata qmc.txt v(lo_ip)-v(lo_in) v(lo_qp)-v(lo_qn)
 echo "$tstop" > qmc.stop
 .endc
