@@ -192,7 +192,9 @@ name a run that is on the pending list and not yet built.
      - Splitting the tune bench does not shorten the CI run, since the
        runs ahead of wake hold the slots.
      - medium
-     - Not built yet.
+     - qmc stops at 30 ns with a 7 ps step and saves only the LO nodes,
+       which takes a run from about 43 s to 23 s of CPU. The wake bench's
+       passes and the fault's bench are not cut yet.
      - *pending*: each bench's wall and CPU time in the README.
    * - DR-19
      - Post scripts take their window from the record's own last point,
