@@ -106,3 +106,5 @@ The spec check took 20 minutes and the planted fault (coupling_not_inverted, one
 | tests/ | tcltest cases, their generated inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configuration, the copied locked limits and the pending list |
 | doc/ | design review table, failure notes, varactor C-V note |
+
+A deck that writes a record for a post script also writes the stop time it planned for it, as one number in NAME.stop beside NAME.txt. The post scripts end their windows at that time, and `wqmeas` refuses a record that ends before it or runs past it, so a transient that stops short fails its post rather than being measured on what it reached.
