@@ -192,11 +192,18 @@ name a run that is on the pending list and not yet built.
      - Splitting the tune bench does not shorten the CI run, since the
        runs ahead of wake hold the slots.
      - medium
-     - Not built yet.
+     - qmc stops at 30 ns with a 7 ps step and saves only the LO nodes,
+       which takes a run from about 43 s to 23 s of CPU. The wake bench's
+       passes and the fault's bench are not cut yet.
      - *pending*: each bench's wall and CPU time in the README.
    * - DR-19
      - Post scripts take their window from the record's own last point,
        so a transient that stops short is measured on what it reached.
      - low
-     - Not built yet.
-     - *pending*: a tcltest case with a short record.
+     - Each deck sets a record's stop time once and writes it beside the
+       record (NAME.stop next to NAME.txt). The posts read the record
+       against it and end every window there, and wqmeas refuses a record
+       that ends before its planned stop or runs past it.
+     - tests/meas.test: a pair that stops at 9 ns of a planned 10 ns is
+       refused by the package and by the pair post, and the full pair
+       passes.
