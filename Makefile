@@ -138,6 +138,30 @@ layout-png: $(LAYOUT_GDS)
 		$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout.png 900
 
 # ---------------------------------------------------------------------------
+# Worst tuning setting of the mismatch bench: 30 samples a setting
+# ---------------------------------------------------------------------------
+
+QMC_BUILD    := build/qmc_setting
+QMC_JOBS     ?= 8
+# corner:code:vtune, each run with the CI bench's 30 fixed seeds. The corner is
+# chosen on code 0 at 1.0 V, then every setting runs there.
+QMC_SETTINGS ?= typical:0:1.0 slow:0:1.0 fast:0:1.0 \
+	typical:0:0.2 typical:7:0.2 typical:7:1.0 typical:2:0.2 typical:2:1.0
+
+.PHONY: qmc-setting
+qmc-setting: rtl layout
+	mkdir -p $(QMC_BUILD)
+	rm -f $(QMC_BUILD)/summary.txt
+	for setting in $(QMC_SETTINGS); do \
+		corner=$${setting%%:*}; rest=$${setting#*:}; code=$${rest%%:*}; vt=$${rest#*:}; \
+		out=$(QMC_BUILD)/$$corner-code$$code-vt$$vt; \
+		$(SIGNOFF) sim $(CONFIG) qmc --corner $$corner --samples 30 --at code=$$code --at vt=$$vt \
+			-j $(QMC_JOBS) --out $$out < /dev/null > $$out.log || exit 1; \
+		grep "^qmc .* mismatch: " $$out.log >> $(QMC_BUILD)/summary.txt || exit 1; \
+	done
+	cat $(QMC_BUILD)/summary.txt
+
+# ---------------------------------------------------------------------------
 # Varactor C-V at the typical, slow and fast corners
 # ---------------------------------------------------------------------------
 
@@ -208,3 +232,227 @@ reenable: rtl
 		[ $$status -eq 0 ] || exit 1; \
 		cp -r $(REENABLE_RUNS)/. $(REENABLE_BUILD)/toff_$${toff}ns/ || exit 1; \
 	done
+
+# ---------------------------------------------------------------------------
+# Crossings of process, temperature and supply beyond the locked corners
+# ---------------------------------------------------------------------------
+
+CROSSING_BUILD   := build/crossings
+CROSSING_CONFIG  := $(CROSSING_BUILD)/crossings.toml
+CROSSING_NAMES   := ss_cold_high ff_hot_low ss_hot_low ss_mos_fast_passives ff_mos_slow_passives
+CROSSING_BLOCKS  := bias buffer monitor core pdown
+CROSSING_JOBS    ?= 4
+
+# The runs take the drawn core's extraction; SIM_NETLIST=--schematic takes the schematic.
+SIM_NETLIST      ?=
+
+# vddd stays at the value of the locked corner with the same MOS process.
+define CROSSING_TOML
+include = "signoff/wader_quad.toml"
+
+[[corner]]
+name = "ss_cold_high"
+process = "ss"
+vdd = 1.32
+temp = -40
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = {vddd = 1.08}
+
+[[corner]]
+name = "ff_hot_low"
+process = "ff"
+vdd = 1.08
+temp = 125
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+params = {vddd = 1.32}
+
+[[corner]]
+name = "ss_hot_low"
+process = "ss"
+vdd = 1.08
+temp = 125
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = {vddd = 1.08}
+
+[[corner]]
+name = "ss_mos_fast_passives"
+process = "ss"
+vdd = 1.08
+temp = -40
+res = "bcs"
+cap = "bcs"
+hbt = "wcs"
+params = {vddd = 1.08}
+
+[[corner]]
+name = "ff_mos_slow_passives"
+process = "ff"
+vdd = 1.32
+temp = 125
+res = "wcs"
+cap = "wcs"
+hbt = "bcs"
+params = {vddd = 1.32}
+endef
+export CROSSING_TOML
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSING_LIST := $(subst $(space),$(comma),$(CROSSING_NAMES))
+
+.PHONY: crossings crossings-config crossings-blocks crossings-wake
+crossings: crossings-blocks crossings-wake
+
+crossings-config:
+	mkdir -p $(CROSSING_BUILD)
+	printf '%s\n' "$$CROSSING_TOML" > $(CROSSING_CONFIG)
+
+# block benches, each at every crossing
+crossings-blocks: crossings-config
+	$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BLOCKS) --corner $(CROSSING_LIST) $(SIM_NETLIST) \
+		-j $(CROSSING_JOBS) --out $(CROSSING_BUILD)/blocks < /dev/null \
+		> $(CROSSING_BUILD)/blocks.log; status=$$?; \
+		cat $(CROSSING_BUILD)/blocks.log; exit $$status
+
+# whole circuit, one wake run a crossing
+crossings-wake: crossings-config rtl
+	$(SIGNOFF) sim $(CROSSING_CONFIG) wake --corner $(CROSSING_LIST) $(SIM_NETLIST) \
+		-j $(CROSSING_JOBS) --out $(CROSSING_BUILD)/wake < /dev/null \
+		> $(CROSSING_BUILD)/wake.log; status=$$?; \
+		cat $(CROSSING_BUILD)/wake.log; exit $$status
+
+# ---------------------------------------------------------------------------
+# Wake-up over the refclk phase at the slow corner
+# ---------------------------------------------------------------------------
+
+PHASE_BUILD  := build/wake_phase
+PHASE_DECK   := $(PHASE_BUILD)/wake_phase.sp
+PHASE_CONFIG := $(PHASE_BUILD)/wake_phase.toml
+PHASE_TEN    := 2
+PHASE_STEPS  := 0 2.5 5 7.5 10 12.5 15 17.5 20 22.5
+PHASE_JOBS   ?= 3
+PHASE_TDCLK  := $(subst $(space),$(comma),$(foreach phase,$(PHASE_STEPS),$(shell echo '$(PHASE_TEN) + $(phase)' | bc)n))
+
+define PHASE_TOML
+include = "signoff/wader_quad.toml"
+
+[[bench]]
+name = "wake_phase"
+deck = "$(PHASE_DECK)"
+post = "tclsh benches/wake_post.tcl"
+minutes = 20
+endef
+export PHASE_TOML
+
+.PHONY: wake-phase wake-phase-sweep wake-phase-reference wake-phase-table
+
+# The wake bench's third pass moves refclk to its own slowest phase, which would
+# override --at tdclk. The sweep runs a copy of the bench without that one line,
+# so the third pass keeps the swept phase and everything else is the CI bench.
+wake-phase-sweep: rtl
+	mkdir -p $(PHASE_BUILD)
+	[ "$$(grep -c '^alterparam tdclk=$$t_dslow$$' benches/wake.sp)" = 1 ]
+	grep -v '^alterparam tdclk=$$t_dslow$$' benches/wake.sp > $(PHASE_DECK)
+	printf '%s\n' "$$PHASE_TOML" > $(PHASE_CONFIG)
+	$(SIGNOFF) sim $(PHASE_CONFIG) wake_phase --corner slow $(SIM_NETLIST) --at ten=$(PHASE_TEN)n \
+		--at tdclk=$(PHASE_TDCLK) -j $(PHASE_JOBS) --out $(PHASE_BUILD)/sweep < /dev/null \
+		> $(PHASE_BUILD)/sweep.log; status=$$?; \
+		cat $(PHASE_BUILD)/sweep.log; exit $$status
+
+# the CI bench itself, which searches the slowest phase
+wake-phase-reference: rtl
+	mkdir -p $(PHASE_BUILD)
+	$(SIGNOFF) sim $(CONFIG) wake --corner slow $(SIM_NETLIST) -j 1 --out $(PHASE_BUILD)/reference < /dev/null \
+		> $(PHASE_BUILD)/reference.log; status=$$?; \
+		cat $(PHASE_BUILD)/reference.log; exit $$status
+
+# make -j2 wake-phase runs the reference beside the sweep, PHASE_JOBS + 1 simulations in all
+wake-phase: wake-phase-sweep wake-phase-reference
+	@$(MAKE) --no-print-directory wake-phase-table
+
+# the table alone, from the logs of the last sweep and reference
+wake-phase-table:
+	printf '%s\n' "$$PHASE_TABLE_AWK" > $(PHASE_BUILD)/table.awk
+	awk -v ten=$(PHASE_TEN) -v steps=$(words $(PHASE_STEPS)) -f $(PHASE_BUILD)/table.awk \
+		$(PHASE_BUILD)/reference.log $(PHASE_BUILD)/sweep.log > $(PHASE_BUILD)/table.txt; \
+		status=$$?; cat $(PHASE_BUILD)/table.txt; exit $$status
+
+# phase table from the figures that signoff sim printed
+define PHASE_TABLE_AWK
+function read_figures(line, into,    pairs, count, i, pair) {
+    sub(/^[^:]*: /, "", line)
+    count = split(line, pairs, ", ")
+    for (i = 1; i <= count; i++) {
+        split(pairs[i], pair, "=")
+        into[pair[1]] = pair[2]
+    }
+}
+
+/^wake slow: / {
+    read_figures($$0, reference)
+}
+
+/^wake_phase slow .*tdclk=/ {
+    match($$0, /tdclk=[0-9.]+n/)
+    runs++
+    phase[runs] = substr($$0, RSTART + 6, RLENGTH - 7) - ten
+    delete figures
+    read_figures($$0, figures)
+    if (figures["ready_ns"] == "")
+        missing++
+    for (name in figures)
+        value[runs, name] = figures[name]
+}
+
+END {
+    columns = "ready_ns amp_ok_ns kick_ns bias_ns power_mw settle_amp_slow_pct settle_qerr_slow_deg qerr_deg amp_mv"
+    count = split(columns, column, " ")
+    printf "%-9s", "phase_ns"
+    for (i = 1; i <= count; i++)
+        printf " %21s", column[i]
+    printf " %21s\n", "ready_after_amp_ok_ns"
+    worst = 1
+    for (run = 1; run <= runs; run++) {
+        printf "%-9s", phase[run]
+        for (i = 1; i <= count; i++)
+            printf " %21.5g", value[run, column[i]]
+        printf " %21.2f\n", value[run, "ready_ns"] - value[run, "amp_ok_ns"]
+        if (value[run, "ready_ns"] + 0 > value[worst, "ready_ns"] + 0)
+            worst = run
+    }
+    printf "\nworst ready_ns %s at phase %s ns; the wake bench's own slowest phase gives %s\n",
+        value[worst, "ready_ns"], phase[worst], reference["ready_ns"]
+    if (runs != steps || missing || reference["ready_ns"] == "") {
+        print "a run of the sweep or the reference gave no figures"
+        exit 1
+    }
+    if (value[worst, "ready_ns"] + 0 > reference["ready_ns"] + 0) {
+        print "the sweep found a later ready than the wake bench's slowest phase"
+        exit 1
+    }
+}
+endef
+export PHASE_TABLE_AWK
+
+# ---------------------------------------------------------------------------
+# Wake-up at the lowest frequency, every corner
+# ---------------------------------------------------------------------------
+
+LOWEST_BUILD := build/wake_lowest
+LOWEST_JOBS  ?= 3
+
+# Code 7 with vtune at 1.0 V is the lowest frequency at every corner (tune bench).
+.PHONY: wake-lowest
+wake-lowest: rtl
+	mkdir -p $(LOWEST_BUILD)
+	$(SIGNOFF) sim $(CONFIG) wake --corner typical,slow,fast $(SIM_NETLIST) --at code=7 --at vt=1.0 \
+		-j $(LOWEST_JOBS) --out $(LOWEST_BUILD)/runs < /dev/null \
+		> $(LOWEST_BUILD)/sim.log; status=$$?; \
+		cat $(LOWEST_BUILD)/sim.log; exit $$status

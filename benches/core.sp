@@ -7,7 +7,7 @@ vtune vtune 0 0.6
 
 * bench bias: 100 uA into the reference unit, footer on
 iref vdda nbias 100u
-xref nbias nbias ref_ft 0 sg13_lv_nmos w=5u l=0.5u ng=2
+xref nbias nbias ref_ft 0 sg13_lv_nmos w=5u l=0.5u ng=1
 xref_foot ref_ft vddd 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
 xcore ip in qp qn vtune nbias vddd 0 wq_core
 xcoil_i ip in vdda wq_coil

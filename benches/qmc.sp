@@ -1,6 +1,7 @@
 Wader-Quad quadrature bench with mismatch
-* first guess at the worst setting: most capacitance, varactor at its largest share
-.param code=7 vt=1.0 kick=1 tkick=0.5n tq=102p
+* The worst setting of the search over codes 0, 7 and the typical corner's best
+* code 2 at both vtune ends, 30 samples each (make qmc-setting, recorded in doc/qmc.rst)
+.param code=0 vt=0.2 kick=1 tkick=0.5n tq=102p
 .include benches/harness.spice
 
 * buffers and bias on from the start

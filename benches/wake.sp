@@ -25,6 +25,11 @@ save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(ibias) v(enable) v(refclk) v(clksrc) 
 * Times pass from one analysis to the next in control variables, because a plot's
 * vectors are gone after the next tran. Comparisons use gt, since > redirects.
 
+* The refclk edge of the slowest and fastest phases lies this close to amp_ok at the
+* flop. An edge missed by less comes later still, so the phase sweep found ready up to
+* 0.45 ns later than with the first cut's 0.5 ns.
+set edge_gap = 50e-12
+
 * pass 1, no kick: when the core's tail current reaches half its final value
 alterparam tkick=1u
 reset
@@ -41,20 +46,21 @@ set t_half = $&thalf
 set t_enable = $&tenable
 destroy all
 
-* pass 2, kick at t_half: when amp_ok crosses the flop's threshold, and the clock cell's delay
+* Pass 2, kick at t_half: when amp_ok crosses the flop's threshold, and the clock cell's
+* delay. amp_ok comes by 40 ns at the slow corner, so the pass stops at 55 ns.
 alterparam tkick=$t_half
 reset
-tran 5p 70n 0 5p
+tran 5p 55n 0 5p
 let vhalf = mean(v(vddd))/2
 meas tran tok when v(amp_ok)=$&vhalf rise=1
 meas tran dclk trig v(clksrc) val=$&vhalf rise=1 targ v(refclk) val=$&vhalf rise=1
-let edge = tok - 0.5e-9 - dclk - 50e-12
+let edge = tok - $edge_gap - dclk - 50e-12
 let tdslow = edge - 25e-9*floor(edge/25e-9)
 set t_dslow = $&tdslow
 set d_clk = $&dclk
 destroy all
 
-* Pass 3, slowest phase: a refclk edge 0.5 ns before amp_ok at the flop, so it is missed.
+* Pass 3, slowest phase: a refclk edge just before amp_ok at the flop, so it is missed.
 * A Verilated flop has no setup window, so an edge just after would be the fastest case.
 alterparam tdclk=$t_dslow
 reset
@@ -82,15 +88,15 @@ destroy all
 * pass 4, reverse kick: when amp_ok comes
 alterparam kick=-1
 reset
-tran 5p 70n 0 5p
+tran 5p 55n 0 5p
 let vhalf = mean(v(vddd))/2
 meas tran tokr when v(amp_ok)=$&vhalf rise=1
-let edge = tokr + 0.5e-9 - $d_clk - 50e-12
+let edge = tokr + $edge_gap - $d_clk - 50e-12
 let tdfast = edge - 25e-9*floor(edge/25e-9)
 set t_dfast = $&tdfast
 destroy all
 
-* pass 5, reverse kick and the fastest phase: an edge 0.5 ns after amp_ok, least settling time
+* pass 5, reverse kick and the fastest phase: an edge just after amp_ok, least settling time
 alterparam tdclk=$t_dfast
 reset
 set tstop = 110e-9

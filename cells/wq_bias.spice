@@ -1,8 +1,9 @@
 * Wader-Quad bias: tail mirror reference, power-down shunt, start-up boost, buffer and monitor lines
 .subckt wq_bias vdda vss nbias nbuf nmon en pd boost
 
-* reference diode, 100 uA from the ibias pin, 1:4 to the w=20u tail units
-xref nbias nbias ref_ft vss sg13_lv_nmos w=5u l=0.5u ng=2
+* reference diode, 100 uA from the ibias pin, 1:4 to the w=20u tail units, with their
+* 5 um fingers, since the mirror ratio moves by about 10% between 2.5 and 5 um fingers
+xref nbias nbias ref_ft vss sg13_lv_nmos w=5u l=0.5u ng=1
 * footer scaled 1:4 to the tails' footers, so the mirror sees the same drop
 xref_foot ref_ft en vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 
@@ -15,7 +16,7 @@ xshunt nbias pd vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xboost vdda boost nbias vss sg13_lv_nmos w=10u l=0.13u ng=4
 
 * buffer and monitor lines, fed from their own PMOS branch so the boost never reaches them
-xsink pbias nbias sink_ft vss sg13_lv_nmos w=5u l=0.5u ng=2
+xsink pbias nbias sink_ft vss sg13_lv_nmos w=5u l=0.5u ng=1
 xsink_foot sink_ft en vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xpdiode pbias pbias vdda vdda sg13_lv_pmos w=16u l=0.5u ng=4
 xpbuf nbuf pbias vdda vdda sg13_lv_pmos w=32u l=0.5u ng=8

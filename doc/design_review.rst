@@ -63,9 +63,9 @@ name a run that is on the pending list and not yet built.
      - high
      - 16 separate varactors a node at l=0.5u, tails as separate unit
        devices, m = 0.5.
-     - qmc, 30 samples at each corner. The setting is a first guess
-       (code 7, vtune 1.0 V); the search for the worst setting is
-       *pending*.
+     - qmc, 30 samples at each corner, at code 0 and vtune 0.2 V, the
+       worst setting of the search over codes 0, 7 and 2 at both vtune ends
+       (``make qmc-setting``, recorded in the qmc note).
    * - DR-6
      - The series-loss coil's parallel resistance falls as the square of
        frequency, so the lowest-frequency setting at the slow corner gives
@@ -80,10 +80,15 @@ name a run that is on the pending list and not yet built.
      - A Verilated flop has no setup window, so an edge just after amp_ok is
        the fastest case, and the bench would hide 25 ns.
      - high
-     - Pass 3 of the wake bench puts a refclk edge 0.5 ns before amp_ok
-       crosses the flop's threshold, and checks that it is missed.
-     - wake at every corner, with the row wake_missed_edge. The phase sweep
-       in 2.5 ns steps at the slow corner is *pending*.
+     - Pass 3 of the wake bench puts a refclk edge 50 ps before amp_ok
+       crosses the flop's threshold, and checks that it is missed. The
+       first cut put it 0.5 ns before, and the phase sweep found a later
+       ready than the bench (87.67 against 87.35 ns at the slow corner),
+       since an edge missed by less comes later still.
+     - wake at every corner, with the row wake_missed_edge; the phase sweep
+       in 2.5 ns steps at the slow corner (``make wake-phase``, recorded in
+       the corners note), which fails when it finds a later ready than the
+       bench.
    * - DR-8
      - With 100 uA into 2.5 pF of gate line and the 0.5 pF pin, the bias
        settles in 21 to 26 ns at the slow corner and ready comes at 91 to
@@ -156,18 +161,26 @@ name a run that is on the pending list and not yet built.
        removes any capacitance.
      - high
      - Fixed MIM of each bank grown from 25 um to 26.4 um square, which
-       moves the band down by 3 to 4%. The best codes are 1 (slow),
-       3 (typical) and 6 (fast), and at slow and fast a second code covers
-       the band too. The tank wiring outside the drawn core keeps its own
-       12 fF a node in the top level; the 8 fF a node inside the core goes
-       when the core is drawn.
-     - tune at every corner prints each code's margin and the best one.
+       moves the band down by 3 to 4%. The drawn core then added about
+       100 fF of wiring a tank node in place of the 8 fF estimate, and the
+       band moved down by another 1%. On the extracted core the best codes
+       are 0 (slow), 2 (typical) and 5 (fast), with 26 to 30 MHz of margin
+       at every corner. The tank wiring outside the drawn core keeps its
+       own 12 fF a node in the top level.
+     - tune at every corner, on the extracted core, prints each code's
+       margin and the best one.
    * - DR-14
      - The drawn core's symmetry sets the quadrature error.
      - high
-     - Not built yet. The core is still a schematic.
-     - *pending* (layout): the core bench on the extracted core at every
-       corner.
+     - Mirrored halves, cross and coupling pairs in common-centroid rows,
+       tail units and varactors interleaved about one centroid, tank trunks
+       in two sets between vss shields, and every trunk of the source and
+       varactor-gate channels shielded, in the order in which the I-to-Q
+       rotation maps the nets (the layout note). The first extraction read
+       1.28 degrees before the shields.
+     - core bench on the extracted core at every corner
+       (``signoff/wq_core.toml``: rows core_quadrature, at most 1 degree,
+       and tank_capacitance_spread, at most 3.5 fF).
    * - DR-15
      - ready and fault can be high together when amp_ok comes at the edge
        where the time-out expires.
@@ -185,9 +198,13 @@ name a run that is on the pending list and not yet built.
      - A circuit fault in the core stops reaching the simulation once the
        core is drawn.
      - medium
-     - Not built yet. The core is still a schematic, so the planted
-       coupling fault still reaches the benches.
-     - *pending* (layout, fault_model).
+     - ``coupling_not_inverted`` patches the schematic and the layout
+       script alike, and the fault's build draws and extracts the copy's
+       core again (``make layout``). It is aimed at the core bench's row
+       core_reverse_start, which runs in seconds. The second circuit fault,
+       which must move a figure of the model, is not built yet.
+     - faults check of ``signoff/wader_quad.toml``; the second fault is
+       *pending* (fault_model).
    * - DR-18
      - Splitting the tune bench does not shorten the CI run, since the
        runs ahead of wake hold the slots.

@@ -83,3 +83,51 @@ across the tank), which moves the band down by 3 to 4% (tune bench, every
 corner). The best code is now code 1 at slow, code 3 at typical and code 6 at
 fast, and at slow and at fast one more code also covers the band (code 0 at
 slow, code 5 at fast).
+
+Coupling capacitors above the kit's largest MIM
+-----------------------------------------------
+
+The schematic drew each varactor node's coupling capacitor as one
+45 um square, but the kit's ``cap_cmim`` generator in Magic stops at 30 um, so
+the first drawn core had 30 um squares and LVS found six capacitors where the
+schematic had four of another size. Each coupling capacitor is now four
+22.5 um squares in parallel, in the schematic and in the layout alike.
+
+One device a finger in the extracted netlist
+--------------------------------------------
+
+Magic extracts every finger as its own transistor, which turns the core's 102
+devices into about 370. A scratch copy of the core schematic with each finger
+written out as its own instance (ng=1) made the core bench take 220 s at
+typical against 25 s (``signoff sim`` on a scratch configuration, same deck),
+and the frequency fell by 0.9% because each lone finger gets the junction
+areas of an unshared diffusion. The benches now simulate Magic's extraction
+with parallel fingers merged into one device each (``make layout``), which
+keeps the summed width and junction areas, with ng set to the finger count.
+
+Quadrature error of the first extracted core
+--------------------------------------------
+
+On its first extraction the core bench read 1.28 degrees at typical and 1.52
+at slow, against 0.002 degrees on the schematic (``signoff sim
+signoff/wq_core.toml core``). The varactor gate trunks of ip and qp ran side
+by side with 17 fF between them, and behind the 3 pF coupling capacitors that
+acts as capacitance from the I tank to the Q tank. The source trunks of the I
+and Q coupling pairs lay side by side in the same way. Every trunk of those
+channels now lies between vss shields, in the order in which the I-to-Q
+rotation maps the nets onto each other, and the varactor instances alternate
+so that their neighbours add no net capacitance from I to Q. The error fell to
+0.57 degrees at typical. What is left comes from about 2.6 fF more capacitance
+between ip and qp and between in and qn than between ip and qn and between in
+and qp.
+
+Tail mirror off by 10% with wider fingers
+-----------------------------------------
+
+To fit 48 tail units in one row, the drawn tails use two 5 um fingers a unit
+where the schematic had four of 2.5 um, while the reference diode in the bias
+block kept 2.5 um fingers. The core bench's amplitude on the schematic rose
+from 832 to 911 mV at typical, because the narrow-width effect moves the
+mirror ratio by about 10% between the two finger widths. The reference diode
+and the monitor and buffer sink now use one 5 um finger, like the tail units,
+and the amplitude is back at 842 mV (core bench, schematic, typical).

@@ -1,0 +1,201 @@
+Drawn core
+==========
+
+The core (``wq_core``: both oscillators, the coupling pairs and their source
+capacitors, the tails and footers, and the varactors with their coupling
+capacitors and vtune resistors) is drawn by ``layout/wq_core.tcl``. The
+script runs in Magic with the kit's rcfile, places the kit's own generators
+(``sg13_lv_nmos``, ``sg13_lv_pmos``, ``cap_cmim``, ``rppd``) and draws the
+wires between them. ``make layout`` writes ``build/layout/wq_core.gds`` and
+the netlist that every bench simulates. The coils, banks, buffers, monitor
+and bias stay schematic.
+
+.. image:: layout.png
+   :width: 100%
+
+The picture is made by ``make layout-png`` (``layout/plot_layout.py`` with
+the kit's KLayout layer colours).
+
+Floorplan
+---------
+
+The core is 228 um wide and 175.75 um tall (40,071 um\ :sup:`2`). The I
+half lies at x < 0 and the Q half is its mirror image. Rows of devices
+alternate with channels of horizontal trunks, and each device drops its
+drain, source and gate on Metal3 straight to a trunk of the channel beside
+it. From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Band
+     - Contents
+     - Trunks
+   * - footer row
+     - the six footers (w=80u and two of w=20u a half, l=0.13u)
+     -
+   * - channel 1
+     - Metal4, one set of footer-drain trunks for the footers below and one
+       for the tails above, joined outside the footers
+     - en, six tail-source nets twice, nbias
+   * - tail row
+     - 48 tail units of w=10u, l=0.5u
+     -
+   * - channel 2
+     - Metal4 with a vss shield beside every trunk; the two source
+       capacitors (14 um) sit at its ends
+     - cs_i, cs_q, sp and sn of both halves twice
+   * - coupling row
+     - 16 segments of the coupling pairs, w=3u each
+     -
+   * - channel 3
+     - the tank trunks, wide Metal5 between vss shields, one set for the
+       coupling pairs below and one for the cross pairs above
+     - ip, qp, in, qn twice
+   * - cross row
+     - 16 segments of the cross pairs, w=6u each
+     -
+   * - channel 4
+     - Metal4
+     - cs_i, cs_q
+   * - varactor row
+     - 16 varactors of w=64u, l=0.5u in one NWell on vss, a dummy at each
+       end, NWell tie strip below
+     -
+   * - channel 5
+     - Metal4 between vss shields
+     - the four varactor gate nets
+   * - capacitor row
+     - four coupling capacitors a node (22.5 um squares) in blocks ordered
+       in, ip, qp, qn, the vtune resistors at the sides, vtune above
+     -
+
+A channel that serves a row above and a row below gives each row its own set
+of trunks, lower for the row below and upper for the row above, so that a
+drop from one side never meets a drop from the other. The two sets of a net
+are joined by a Metal3 link outside the rows. Every NMOS row has a substrate
+tie strip above and below it, and the strips and the shields run out to two
+vss spines on Metal3 at the sides. The tank nodes reach their capacitors on
+TopMetal1, which ends above the capacitor row as the tank ports, on the side
+that faces the coils.
+
+Matching
+--------
+
+Mirrored halves
+    Every device, trunk link and gate exit of the Q half is the mirror image
+    of the I half. The cross-pair segments have an odd finger count, so the
+    Q side swaps their drain and source columns to stay a mirror image.
+
+Common centroid
+    The four cross-pair devices of the two cores (ip, in, qp, qn drains) are
+    cut into four segments each and placed in one row as
+    ``Ip In Qp Qn Qn Qp In Ip Qp Qn Ip In In Ip Qn Qp``. The four positions
+    of each device sum to zero about the centre line, and mirroring maps the
+    I devices onto the Q devices. The coupling pairs use the same order.
+
+Tail units
+    The 48 units (16 core-tail units a half and 4 for each coupling source)
+    follow an order in which every group's positions sum to zero and the Q
+    groups mirror the I groups, so that all six tails share one centroid.
+
+Varactors
+    The order ``in qp ip qn`` repeats four times with a dummy at each end.
+    Neighbours then alternate between pairs that couple I to Q with one sign
+    (ip and qp, in and qn) and pairs of the other sign (ip and qn, in and
+    qp), and the varactor under each tank's TopMetal1 run is that tank's own.
+
+Channel order
+    The tank trunks, and the sp and sn trunks, follow the order in which the
+    rotation from I to Q maps the nets onto each other (ip, qp, in, qn), in
+    both sets. With a drop count that is the same for every net, every pair
+    of nets then sees the same number of crossings, and the link between a
+    net's two sets has the same length for all four tank nodes.
+
+Extracted netlist
+-----------------
+
+Magic extracts every finger as its own transistor, and a core of one device a
+finger simulates about eight times slower (see the design failures). ``make
+layout`` therefore runs ``signoff extract`` on a configuration that names the
+layout alone, and ``layout/merge_fingers.py`` merges parallel fingers into one
+device with the summed width and junction areas and ng set to the finger
+count. The capacitors are kept as Magic found them. Both configurations name
+that file as the core's ``extracted`` netlist, so signoff matches it against
+the schematic and against Magic's own capacitance before any bench runs.
+Magic writes the rppd bodies without their EXTBlock layer, which
+``layout/extblock.py`` adds to the GDS.
+
+Tank nodes
+----------
+
+The core bench on the extracted core prints each tank node's wiring
+capacitance (the sum of the extracted capacitors at the node) and the largest
+difference between them. The architecture budgets that difference at about
+3.5 fF, 0.1% of the tank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ip, in, qp, qn
+     - 100.05, 100.50, 99.50, 99.01 fF
+   * - largest difference
+     - 1.49 fF
+   * - quadrature error, typical, slow, fast
+     - 0.53, 0.36, 0.37 degrees (forward kick)
+
+The figures come from ``signoff run signoff/wq_core.toml`` (core bench, the
+extracted core with its banks and coils, no mismatch). The quadrature error
+is systematic, since the schematic reads 0.002 degrees on the same bench. It
+comes from about 2.6 fF more wiring capacitance between ip and qp and between
+in and qn than between ip and qn and between in and qp. The cross row and
+the capacitor row are the likely sources, and they are not yet balanced.
+
+Rule margins
+------------
+
+``layout/rule_margins.py`` measures on the GDS, with the kit's layers, the
+margins of rule LU.b and of the wide-metal spacing rules. It first checks that
+the layout's NMOS gate width equals the simulated netlist's, so the figures
+belong to the circuit under test. It fails on a layout it can't read and on
+a layer that has shapes wider than a rule's threshold where it finds no wide
+line. ``tests/rule_margins_test.py`` runs it on generated layouts with known
+margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Required
+     - Margin (um)
+   * - LU.b, every N+ point within reach of a substrate tie
+     - 20 um
+     - 16.55
+   * - Metal1 wider than 0.3 um, run above 1 um
+     - 0.22 um
+     - 2.00 (166 wide lines)
+   * - Metal2 to Metal5 wider than 0.39 um
+     - 0.24 um
+     - 0.46 (1,049 wide lines)
+   * - Metal1 to Metal5, width and run above 10 um
+     - 0.6 um
+     - 2.00 (6 wide lines)
+   * - TopMetal2 wider than 5 um, run above 50 um
+     - 5 um
+     - no TopMetal2 in the core
+
+A margin of 2 um means that no neighbour was found within 2 um of the
+required space, which is where the script stops looking. The core has no
+TopMetal2, which the coils carry, so that rule has nothing to measure here.
+
+Planted faults
+--------------
+
+``tail_unit_on_wrong_net`` types one coupling-tail unit of the I half as
+``Ni`` in the tail order table, and LVS catches it. ``coupling_not_inverted``
+connects the Q coupling pair to the I tank without the inversion, in the
+schematic and the layout script alike, and the core bench's row
+``core_reverse_start`` catches it on the re-extracted core.

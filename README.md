@@ -65,7 +65,7 @@ The specification's tuning, amplitude and start-up rows are for the extracted co
 The project needs, on the machine:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the pending list (signoff/pending).
-- ngspice 45 with XSPICE d_cosim, Verilator (through `ngspice vlnggen`), the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make and tclsh 8.6 with tcltest.
+- ngspice 45 with XSPICE d_cosim, Verilator (through `ngspice vlnggen`), Magic with the kit's tech files, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, tclsh 8.6 with tcltest, Python 3, and a Python named by `$PYTHON_EXE` that has the klayout module.
 
 ## Use
 
@@ -73,10 +73,12 @@ Two commands do all the set-up and work:
 
 ```
 make typical    # builds the sequencer model and runs the whole circuit at typical, printing its figures
-make test       # the measurement package's tcltest cases, then signoff run signoff/wader_quad.toml
+make test       # the unit tests, then signoff run on signoff/wq_core.toml and signoff/wader_quad.toml
 ```
 
-`make cv` records the varactor's C-V at three corners (doc/varactor_cv.rst; its plot needs Python 3 with matplotlib, named by `PYTHON=`), and `make seq-smoke` runs the sequencer alone in d_cosim.
+`make layout` draws the core (layout/wq_core.tcl in Magic), extracts it and writes the netlist that every bench simulates; `make test` builds it first.
+
+`make cv` records the varactor's C-V at three corners (doc/varactor_cv.rst; its plot needs Python 3 with matplotlib, named by `PYTHON=`), and `make seq-smoke` runs the sequencer alone in d_cosim. The long runs outside CI are make targets too: `make qmc-setting` (doc/qmc.rst), `make wake-phase`, `make wake-lowest` and `make crossings` (doc/corners.rst), `make reenable` (doc/reenable.rst) and `make layout-png` (doc/layout.rst).
 
 ## Bench times
 
@@ -104,7 +106,8 @@ The spec check took 20 minutes and the planted fault (coupling_not_inverted, one
 | benches/ | ngspice decks, their shared harness and the Tcl post scripts |
 | meas/ | the Tcl measurement package (`wqmeas`) |
 | tests/ | tcltest cases, their generated inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the configuration, the copied locked limits and the pending list |
-| doc/ | design review table, failure notes, varactor C-V note |
+| layout/ | the Magic script that draws the core, the GDS and netlist fix-ups after it, the rule-margin script and the layout plot |
+| signoff/ | the macro's configuration, the drawn core's own configuration (wq_core.toml), the copied locked limits and the pending list |
+| doc/ | design review table, failure notes, notes on the varactor C-V, the drawn core, the qmc setting, corners and re-enable |
 
 A deck that writes a record for a post script also writes the stop time it planned for it, as one number in NAME.stop beside NAME.txt. The post scripts end their windows at that time, and `wqmeas` refuses a record that ends before it or runs past it, so a transient that stops short fails its post rather than being measured on what it reached.
