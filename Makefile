@@ -143,10 +143,12 @@ layout-png: $(LAYOUT_GDS)
 
 QMC_BUILD    := build/qmc_setting
 QMC_JOBS     ?= 8
-# corner:code:vtune, each run with the CI bench's 30 fixed seeds. The corner is
-# chosen on code 0 at 1.0 V, then every setting runs there.
+# corner:code:vtune, each run with the CI bench's 30 fixed seeds: code 0 at every
+# corner, then codes 0, 7 and the corner's best code at both vtune ends at typical
+# and at fast, where the worst setting turned out to be
 QMC_SETTINGS ?= typical:0:1.0 slow:0:1.0 fast:0:1.0 \
-	typical:0:0.2 typical:7:0.2 typical:7:1.0 typical:2:0.2 typical:2:1.0
+	typical:0:0.2 typical:7:0.2 typical:7:1.0 typical:2:0.2 typical:2:1.0 \
+	fast:0:0.2 fast:7:0.2 fast:7:1.0 fast:5:0.2 fast:5:1.0
 
 .PHONY: qmc-setting
 qmc-setting: rtl layout

@@ -211,8 +211,11 @@ name a run that is on the pending list and not yet built.
      - medium
      - qmc stops at 30 ns with a 7 ps step and saves only the LO nodes,
        which takes a run from about 43 s to 23 s of CPU. The wake bench's
-       passes and the fault's bench are not cut yet.
-     - *pending*: each bench's wall and CPU time in the README.
+       passes 2 and 4 stop at 55 ns, the planted coupling fault is caught
+       by the core bench instead of the wake bench, and the drawn core's
+       merged netlist made the tune bench faster (468 s a corner).
+     - The clean-clone ``.ci/run`` took 15 minutes with the drawn core;
+       each bench's wall and CPU time is in the README.
    * - DR-19
      - Post scripts take their window from the record's own last point,
        so a transient that stops short is measured on what it reached.

@@ -117,7 +117,7 @@ and Q coupling pairs lay side by side in the same way. Every trunk of those
 channels now lies between vss shields, in the order in which the I-to-Q
 rotation maps the nets onto each other, and the varactor instances alternate
 so that their neighbours add no net capacitance from I to Q. The error fell to
-0.57 degrees at typical. What is left comes from about 2.6 fF more capacitance
+0.57 degrees at typical, and to 0.53 after the tail mirror fix below. What is left comes from about 2.6 fF more capacitance
 between ip and qp and between in and qn than between ip and qn and between in
 and qp.
 
@@ -131,3 +131,27 @@ from 832 to 911 mV at typical, because the narrow-width effect moves the
 mirror ratio by about 10% between the two finger widths. The reference diode
 and the monitor and buffer sink now use one 5 um finger, like the tail units,
 and the amplitude is back at 842 mV (core bench, schematic, typical).
+
+Wake bench short of the slowest refclk phase
+--------------------------------------------
+
+The wake bench placed the refclk edge of its slowest phase 0.5 ns before
+amp_ok at the flop. The phase sweep in 2.5 ns steps at the slow corner
+(``make wake-phase``, schematic of the commit before the core was drawn)
+found ready at 87.67 ns with the edge 0.19 ns before amp_ok, against the
+bench's 87.35 ns, and 87.80 ns in one more run with the edge 0.06 ns before.
+Any edge that amp_ok just misses gives a later ready, and the closer it is,
+the later. The bench now puts the edge 50 ps before amp_ok, and the fastest
+phase's edge 50 ps after it. At the slow corner on the extracted core,
+ready moved from 85.90 to 86.35 ns.
+
+qmc setting chosen at the wrong corner
+--------------------------------------
+
+The search for the worst qmc setting chose its corner on code 0 at 1.0 V,
+where the three corners lay within 0.1 degree, and then searched the
+settings at typical. Code 0 at 0.2 V came out worst there (1.69 degrees) and
+went into the CI bench, and the CI run then read 3.54 degrees at the fast
+corner at that setting. The same settings then ran at the fast corner too
+(the qmc note), and none was worse. The target's list now holds both
+corners' settings.

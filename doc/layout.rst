@@ -43,8 +43,9 @@ it. From the bottom up:
      - 48 tail units of w=10u, l=0.5u
      -
    * - channel 2
-     - Metal4 with a vss shield beside every trunk; the two source
-       capacitors (14 um) sit at its ends
+     - Metal4 with a vss shield beside every trunk, and the two source
+       capacitors (14 um squares) over it on either side of the coupling
+       row
      - cs_i, cs_q, sp and sn of both halves twice
    * - coupling row
      - 16 segments of the coupling pairs, w=3u each
@@ -57,7 +58,7 @@ it. From the bottom up:
      - 16 segments of the cross pairs, w=6u each
      -
    * - channel 4
-     - Metal4
+     - Metal4 with a vss shield between the trunks
      - cs_i, cs_q
    * - varactor row
      - 16 varactors of w=64u, l=0.5u in one NWell on vss, a dummy at each
@@ -86,7 +87,9 @@ Matching
 Mirrored halves
     Every device, trunk link and gate exit of the Q half is the mirror image
     of the I half. The cross-pair segments have an odd finger count, so the
-    Q side swaps their drain and source columns to stay a mirror image.
+    Q side swaps their drain and source columns to stay a mirror image. Only
+    the trunks, which run across both halves, are not mirrored, and the
+    channel order below takes care of them.
 
 Common centroid
     The four cross-pair devices of the two cores (ip, in, qp, qn drains) are
@@ -107,9 +110,9 @@ Varactors
     qp), and the varactor under each tank's TopMetal1 run is that tank's own.
 
 Channel order
-    The tank trunks, and the sp and sn trunks, follow the order in which the
-    rotation from I to Q maps the nets onto each other (ip, qp, in, qn), in
-    both sets. With a drop count that is the same for every net, every pair
+    The tank trunks, the sp and sn trunks and the varactor gate trunks
+    follow the order in which the rotation from I to Q maps the nets onto
+    each other (ip, qp, in, qn for the tanks), in both sets. With a drop count that is the same for every net, every pair
     of nets then sees the same number of crossings, and the link between a
     net's two sets has the same length for all four tank nodes.
 
@@ -147,8 +150,9 @@ difference between them. The architecture budgets that difference at about
    * - quadrature error, typical, slow, fast
      - 0.53, 0.36, 0.37 degrees (forward kick)
 
-The figures come from ``signoff run signoff/wq_core.toml`` (core bench, the
-extracted core with its banks and coils, no mismatch). The quadrature error
+The figures come from ``signoff run signoff/wq_core.toml`` in the
+clean-clone CI run named in the README (core bench, the extracted core with
+its banks and coils, no mismatch). The quadrature error
 is systematic, since the schematic reads 0.002 degrees on the same bench. It
 comes from about 2.6 fF more wiring capacitance between ip and qp and between
 in and qn than between ip and qn and between in and qp. The cross row and
@@ -187,7 +191,7 @@ margins.
      - 5 um
      - no TopMetal2 in the core
 
-A margin of 2 um means that no neighbour was found within 2 um of the
+The margins come from the rules bench of the same run. A margin of 2 um means that no neighbour was found within 2 um of the
 required space, which is where the script stops looking. The core has no
 TopMetal2, which the coils carry, so that rule has nothing to measure here.
 

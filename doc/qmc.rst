@@ -14,13 +14,15 @@ How it was run
 ``--samples 30`` for each corner, code and vtune in ``QMC_SETTINGS`` and
 collects the summary lines in ``build/qmc_setting/summary.txt``. The core is
 the extracted layout (merged fingers) and the other blocks are schematic.
-The corner was chosen first on code 0 at 1.0 V, the setting where the
-varactor's share of the tank is largest at the band's upper codes, and then
-codes 0 and 7 and the typical corner's best code (2) ran at both vtune ends
-there. The runs were made in two calls of the target, with
-``QMC_SETTINGS="typical:0:1.0 slow:0:1.0 fast:0:1.0" QMC_JOBS=3`` and then
-with the five typical settings and ``QMC_JOBS=4``; the target's default list
-is the union of the two.
+The corner was chosen first on code 0 at 1.0 V, then codes 0 and 7 and
+the corner's best code ran at both vtune ends there. That picked typical,
+with the three corners within 0.1 degree of each other, and the worst
+typical setting (code 0 at 0.2 V) went into the CI bench. The CI run at
+that setting then read 3.54 degrees at the fast corner, so the same
+settings ran at fast as well, with fast's best code (5). The runs were made
+in three calls of the target (``QMC_SETTINGS`` holding the three corners at
+code 0 and 1.0 V, then the five typical settings, then the five fast
+settings); the target's default list is their union.
 
 Results
 -------
@@ -95,14 +97,54 @@ the frequency of the setting.
      - -1.35 to 0.91
      - 0.64
 
-The three corners lie within 0.1 degree of each other, and typical is the
-worst of them. At typical, code 0 with vtune at 0.2 V is the worst setting,
-at 1.69 degrees, and the CI bench now runs there at every corner. The
-signed errors lean negative because the drawn core adds a systematic error
-of about -0.5 degrees (the layout note). The sigma is largest at code 0,
-where the bank adds the least capacitance, which fits the core's own
-mismatch having its largest share of the tank there.
+   * - fast
+     - 0
+     - 0.2
+     - 2685
+     - 3.54
+     - -3.54 to 1.34
+     - 1.31
+   * - fast
+     - 7
+     - 0.2
+     - 2447
+     - 1.15
+     - -1.15 to 0.77
+     - 0.53
+   * - fast
+     - 7
+     - 1.0
+     - 2302
+     - 1.04
+     - -1.04 to 0.88
+     - 0.57
+   * - fast
+     - 5
+     - 0.2
+     - 2509
+     - 1.48
+     - -1.48 to 0.89
+     - 0.60
+   * - fast
+     - 5
+     - 1.0
+     - 2356
+     - 1.10
+     - -1.10 to 0.91
+     - 0.61
 
-Code 0 at 0.2 V lies above the band (2.607 GHz at typical), so the CI figure
-is a bound on the error in use, not the error at a frequency in the band.
-Inside the band at typical (code 2), the worst is 1.35 degrees.
+At code 0 and 1.0 V the three corners lie within 0.1 degree of each other.
+The worst setting of all is code 0 with vtune at 0.2 V, the top of the
+tuning range, and there the fast corner is far worse than typical (3.54
+against 1.69 degrees) with twice the sigma. The CI bench runs that setting
+at every corner, so its figure bounds every other setting searched, with
+0.46 degree to spare under the 4-degree limit and the 2-degree stretch goal
+missed. The signed errors lean negative because the drawn core adds a
+systematic error of about -0.5 degrees (the layout note).
+
+Code 0 at 0.2 V lies above the band (2.685 GHz at fast, 2.607 GHz at
+typical). Inside the band the worst is 1.48 degrees at fast (code 5) and
+1.35 degrees at typical (code 2). The error grows quickly towards the top of
+the range at the fast corner, which we have not explained yet. The coupling
+pair's phase lead grows with frequency, so a weaker lock there is one
+candidate.

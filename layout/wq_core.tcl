@@ -1,8 +1,4 @@
 # Wader-Quad core layout: magic -dnull -noconsole -rcfile <kit magicrc> layout/wq_core.tcl
-#
-# The I half sits at x < 0 and the Q half is its mirror image at x > 0. Each
-# device row drops its drains, sources and gates on Metal3 to horizontal
-# Metal4 trunks in the channel beside it; the tank trunks are wide Metal5.
 
 set build build/layout
 file mkdir $build
@@ -126,9 +122,10 @@ proc tie {y x1 x2} {
 # Floorplan
 # ----------------------------------------------------------------------------
 
+# The I half sits at x < 0 and the Q half is its mirror image. Each row drops
+# its drains, sources and gates on Metal3 to the trunks of the channel beside it.
 set half 86.0
 set spine [expr {$half + 2.0}]
-set pitch_trunk 1.2
 
 # Trunks of a channel from its bottom edge, each {key extent} on the given
 # metal; returns the channel's top edge. A channel shared by two rows gives
@@ -181,7 +178,7 @@ proc slots {count width} {
 # ----------------------------------------------------------------------------
 
 set w_foot 5.0
-set y [expr {0.5}]
+set y 0.5
 tie $y [expr {-$half}] $half
 set y_foot [expr {$y + 0.25 + 1.3 + $w_foot / 2.0}]
 set y_c1 [expr {$y_foot + $w_foot / 2.0 + 1.2}]
@@ -237,9 +234,9 @@ set order {
 }
 array set tail_drain {Ti cs_i Tq cs_q Pi sp_i Pq sp_q Ni sn_i Nq sn_q}
 array set tail_source {Ti cs_ft_i Tq cs_ft_q Pi sp_ft_i Pq sp_ft_q Ni sn_ft_i Nq sn_ft_q}
-# Each trunk of C2 and C5 lies between vss shields, and the nets follow the
-# order in which the I-to-Q rotation maps them onto each other (sp_i, sp_q,
-# sn_i, sn_q), so that every pair of nets sees the same crossings.
+# Every trunk lies between vss shields, and the nets follow the order in which
+# the I-to-Q rotation maps them onto each other (sp_i, sp_q, sn_i, sn_q), so
+# that every pair of nets sees the same crossings.
 set c2 {}
 foreach net {cs_i cs_q sp_i sp_q sn_i sn_q} {lappend c2 [list $net $half] {vss 0}}
 foreach net {sp_i sp_q sn_i sn_q} {lappend c2 [list upper_$net 35] {vss 0}}
@@ -285,11 +282,11 @@ set centroid {Ip In Qp Qn Qn Qp In Ip Qp Qn Ip In In Ip Qn Qp}
 # node's drops add up to the same length. vss shields lie between them.
 set c3 {}
 foreach net {ip qp in qn} {
-    lappend c3 [list vss 36] [list lower_$net 33]
+    lappend c3 {vss 0} [list lower_$net 33]
 }
-lappend c3 [list vss 80]
+lappend c3 {vss 0}
 foreach net {ip qp in qn} {
-    lappend c3 [list $net 70] [list vss 80]
+    lappend c3 [list $net 70] {vss 0}
 }
 set top_c3 [channel $y_c3 $c3 5 1.7 1.0]
 foreach net {ip in qp qn} x {-30.0 -31.5 30.0 31.5} {

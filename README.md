@@ -33,32 +33,47 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 ## Results
 
-Figures below are from the schematic (kit models, estimated wire loads of 20 fF a tank node, of which 12 fF stay once the core is drawn, no layout yet), made by `signoff run signoff/wader_quad.toml`. No figure comes from the model or an extracted layout yet. The specification's limits are in signoff/wader_quad.limits.toml.
+The core is drawn (layout/wq_core.tcl, doc/layout.rst) and every bench simulates its extracted netlist, with parallel fingers merged and all of Magic's capacitance. The coils, banks, buffers, monitor, bias and interface cells stay schematic, and the tank wiring outside the core keeps an estimated 12 fF a node in the top level. So the "extracted core" figures below come from the extracted core inside an otherwise schematic macro, and the block rows come from the schematic. No figure comes from a model yet. The specification's limits are in signoff/wader_quad.limits.toml.
 
-The run is the clean-clone CI run of the commit that made the varactor node one subcircuit (`bash .ci/run`, configuration signoff/wader_quad.toml, 8 cores). The commits after it changed only documents. The run before it, of the commit that moved the varactor into accumulation, gave the same figures except for qmc, whose mismatch draws changed with the netlist's hierarchy (0.77, 0.58 and 1.00 deg there). Its verdict is SIGNOFF OPEN: every row that has a bench is met at every corner, and the rows still without a bench are on the pending list.
+All figures are from the clean-clone CI run of the commit that set the worst qmc setting and moved the wake bench's edge to 50 ps from amp_ok (`bash .ci/run`, 8 cores), which runs `signoff run signoff/wq_core.toml` and then `signoff run signoff/wader_quad.toml`. The first ends in SIGNOFF PASS. The second ends in SIGNOFF OPEN: every row that has a bench is met at every corner, the stretch row on quadrature error (2 deg) is missed at the fast corner, and the rows still without a bench are on the pending list.
 
-| Row | Limit | typical | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Coverage, best single code's margin | at least 0 MHz | 40.4 (code 3) | 29.7 (code 1) | 26.0 (code 6) | tune |
-| Tuning range, all codes and vtune | | 2.240 to 2.644 GHz | 2.164 to 2.556 GHz | 2.321 to 2.728 GHz | tune |
-| LO amplitude at the mixer gate, least | at least 300 mV | 543 mV | 453 mV | 589 mV | tune |
-| Start-up to 10% from either kick, designed sequence | at most 100 ns | 16.2 ns | 18.0 ns | 18.1 ns | tune |
-| Quadrature error, worst of 30 mismatch samples | at most 4 deg (stretch 2) | 0.67 deg | 0.55 deg | 0.89 deg | qmc |
-| Enable to ready, slowest refclk phase | at most 100 ns | 79.7 ns | 87.4 ns | 71.0 ns | wake |
-| Amplitude departure from ready on | at most 10% | 0.20% | 0.23% | 0.17% | wake |
-| Quadrature error from ready on | at most 4 deg | 0.041 deg | 0.013 deg | 0.038 deg | wake |
-| Final quadrature error, whole circuit | at most 4 deg | 0.0018 deg | 0.0025 deg | 0.0003 deg | wake |
-| Active power, vdda and vddd | at most 25 mW (typical) | 19.3 mW | 15.2 mW | 23.1 mW | wake |
-| Power-down vdda current | at most 3 uA (fast) | | | 1.14 uA (1.14 uA with vddd at 1.08 V) | pdown |
-| Model against transistors, 1% imbalance | at most 1.5 deg | not built | | | model (pending) |
-| Sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | | seqtb, flow (pending) |
-| Phase noise at 1 MHz, Leeson estimate | at most -112 dBc/Hz (stretch) | not built | | | pnoise (pending) |
+| Row | Limit | typical | slow | fast | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| Coverage, best single code's margin | at least 0 MHz | 26.2 (code 2) | 30.1 (code 0) | 29.7 (code 5) | extracted core | tune |
+| Tuning range, all codes and vtune | | 2.229 to 2.612 GHz | 2.154 to 2.528 GHz | 2.306 to 2.690 GHz | extracted core | tune |
+| LO amplitude at the mixer gate, least | at least 300 mV | 564 mV | 472 mV | 602 mV | extracted core | tune |
+| Start-up to 10% from either kick, designed sequence | at most 100 ns | 17.1 ns | 18.6 ns | 19.1 ns | extracted core | tune |
+| Quadrature error, worst of 30 mismatch samples (code 0, vtune 0.2 V) | at most 4 deg (stretch 2) | 1.69 deg | 1.34 deg | 3.54 deg | extracted core | qmc |
+| Enable to ready, slowest refclk phase | at most 100 ns | 78.7 ns | 86.3 ns | 70.7 ns | extracted core | wake |
+| Amplitude departure from ready on | at most 10% | 0.19% | 0.24% | 0.15% | extracted core | wake |
+| Quadrature error from ready on | at most 4 deg | 0.59 deg | 0.42 deg | 0.44 deg | extracted core | wake |
+| Final quadrature error, whole circuit | at most 4 deg | 0.59 deg | 0.42 deg | 0.43 deg | extracted core | wake |
+| Active power, vdda and vddd | at most 25 mW (typical) | 19.4 mW | 15.4 mW | 23.3 mW | extracted core | wake |
+| Power-down vdda current | at most 3 uA (fast) | | | 1.31 uA (1.31 uA with vddd at 1.08 V) | extracted core | pdown |
+| Model against transistors, 1% imbalance | at most 1.5 deg | not built | | | | model (pending) |
+| Sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | | | seqtb, flow (pending) |
+| Phase noise at 1 MHz, Leeson estimate | at most -112 dBc/Hz (stretch) | not built | | | | pnoise (pending) |
 
-The run carries one note that is not a failure. In qmc sample 17 at the slow corner, ngspice found the operating point only through its transient fallback, after gmin and source stepping failed. That sample's figures (0.39 deg, 468 mV) are in line with the other 29, and the qmc figure does not depend on the monitor's latch, which is what such a start could leave unsettled.
+The project's own rows in the same run:
 
-The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 11.6 ns, amp_ok comes 37.7 ns after enable, and the refclk edge 0.5 ns before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 0.5 ns after amp_ok, ready comes at 63.4 ns and the LO has settled by then.
+| Row | Limit | typical | slow | fast | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| Core alone, systematic quadrature error | at most 1 deg | 0.53 deg | 0.36 deg | 0.37 deg | extracted core | core (wq_core.toml) |
+| Core alone, largest difference of the tank nodes' wiring capacitance | at most 3.5 fF | 1.49 fF | | | extracted core | core (wq_core.toml) |
+| Core alone, reverse-kick quadrature error | at most 4 deg | 0.53 deg | 0.38 deg | 0.38 deg | extracted core | core |
+| Rule LU.b margin, worst N+ point | at least 0 um | 16.55 um | | | drawn core | rules (wq_core.toml) |
+| Wide-metal spacing margins, Metal1, Metal2 to 5, 10 um lines | at least 0 um | 2.00, 0.46, 2.00 um | | | drawn core | rules (wq_core.toml) |
+| Bias line settling | at most 20 ns | | 9.06 ns (worst) | | schematic | bias |
+| Buffer gain into the mixer load | at least 0.65 | | 0.731 (worst) | | schematic | buffer |
+| Monitor delay, 0.45 V to amp_ok | at most 8 ns | 6.30 ns (worst) | | | schematic | monitor |
 
-The specification's tuning, amplitude and start-up rows are for the extracted core. The core is not drawn yet, so these are schematic figures and the layout stands on the pending list. Other runs are recorded in doc/: the varactor C-V at three corners (`make cv`) and the re-enable run on transistors (`make reenable`, both cases pass at typical).
+The wq_core configuration also passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro's planted fault (coupling_not_inverted) patches the schematic and the layout script alike and is caught by the core bench in 23 s.
+
+The qmc setting is the worst of a search at typical (doc/qmc.rst). In CI the fast corner turns out much worse at that setting (3.54 deg at 2.684 GHz, 200 MHz above the band) than at typical, so the search's choice of corner, made on code 0 at 1.0 V, did not find the worst corner for this setting. The run carries one note that is not a failure: a qmc sample's operating point converged only through ngspice's transient fallback.
+
+The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 10.6 ns, amp_ok comes 36.2 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 50 ps after amp_ok, ready comes at 61.5 ns and the LO has settled by then.
+
+Other runs are recorded in doc/: the varactor C-V at three corners (`make cv`), the qmc setting search (`make qmc-setting`), the refclk phase sweep, the wake-up at the lowest frequency and the crossings (doc/corners.rst), the drawn core (doc/layout.rst) and the re-enable run on transistors (`make reenable`, both cases pass at typical, before the core was drawn).
 
 ## Tools
 
@@ -82,20 +97,21 @@ make test       # the unit tests, then signoff run on signoff/wq_core.toml and s
 
 ## Bench times
 
-Wall time of each bench in that CI run, from its run folders (runs of one bench go in parallel across corners and samples):
+Wall time of each bench in that CI run, from its run folders. Each run is one ngspice thread, so the sum of the run times is the bench's CPU time; runs of one bench go in parallel across corners and samples on 8 slots.
 
-| Bench | Runs | Longest run | CPU time, all runs |
-|---|---|---|---|
-| tune | 3 | 643 s | 31 min |
-| wake | 3 | 549 s | 26 min |
-| qmc | 90 | 50 s | 54 min |
-| monitor | 3 | 54 s | 2.5 min |
-| core | 3 | 30 s | 1.3 min |
-| bias | 3 | 10 s | 0.5 min |
-| buffer | 3 | 4 s | 0.2 min |
-| pdown | 2 | 4 s | 0.1 min |
+| Bench | Runs | Longest run | CPU time, all runs | Starts, ends (s into the spec check) |
+|---|---|---|---|---|
+| wake | 3 | 537 s | 27 min | 306, 846 |
+| qmc | 90 | 24 s | 26 min | 0, 312 |
+| tune | 3 | 468 s | 23 min | 0, 468 |
+| monitor | 3 | 43 s | 2.1 min | 328, 414 |
+| core | 3 | 10 s | 0.5 min | 373, 401 |
+| bias | 3 | 8 s | 0.4 min | 312, 328 |
+| buffer | 3 | 3 s | 0.2 min | 321, 330 |
+| pdown | 2 | 2 s | 0.1 min | 310, 403 |
+| core and rules (wq_core.toml) | 6 | 11 s | 0.7 min | |
 
-The spec check took 20 minutes and the planted fault (coupling_not_inverted, one wake run at typical) 10 minutes, so the whole `.ci/run` took 30 minutes, at the edge of the 30-minute aim. The run before it, on the same benches with an equivalent netlist, took 27 minutes (spec check 17 minutes). The run after it, of a commit that changed only the C-V deck outside CI, gave the same figures and took 34 minutes (spec check 21, fault 12), over the aim. Cutting the CPU queued ahead of wake is on the pending list (DR-18).
+The whole `.ci/run` took 15 minutes (903 s): the wq_core configuration about 1 minute, the macro's spec check 14 minutes and its planted fault 23 s. qmc now takes 24 s a run instead of about 45 s, so wake starts after 5 minutes instead of 10, and the planted fault runs the core bench instead of the wake bench. The wake bench is the critical path.
 
 ## Layout of the repository
 
