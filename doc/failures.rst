@@ -117,9 +117,12 @@ and Q coupling pairs lay side by side in the same way. Every trunk of those
 channels now lies between vss shields, in the order in which the I-to-Q
 rotation maps the nets onto each other, and the varactor instances alternate
 so that their neighbours add no net capacitance from I to Q. The error fell to
-0.57 degrees at typical, and to 0.53 after the tail mirror fix below. What is left comes from about 2.6 fF more capacitance
-between ip and qp and between in and qn than between ip and qn and between in
-and qp.
+0.57 degrees at typical, and to 0.53 after the tail mirror fix below. The
+rest followed the two tanks' totals: the TopMetal1 run from each tank's trunk
+to its capacitors started at that trunk, so the lowest trunk had the longest
+run, and ip and in together carried 2.0 fF more than qp and qn. All four runs
+now start at the lowest trunk, the tanks are 1.1 fF apart, and the error is
+0.37 degrees at typical.
 
 Tail mirror off by 10% with wider fingers
 -----------------------------------------

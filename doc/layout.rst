@@ -109,6 +109,11 @@ Varactors
     (ip and qp, in and qn) and pairs of the other sign (ip and qn, in and
     qp), and the varactor under each tank's TopMetal1 run is that tank's own.
 
+Tank runs
+    Each tank node reaches its capacitor block on TopMetal1 from the lowest
+    trunk of the upper tank set, with a via to its own trunk on the way, so
+    the four runs are equally long and cross the same trunks.
+
 Channel order
     The tank trunks, the sp and sn trunks and the varactor gate trunks
     follow the order in which the rotation from I to Q maps the nets onto
@@ -144,19 +149,25 @@ difference between them. The architecture budgets that difference at about
    * - Figure
      - Value
    * - ip, in, qp, qn
-     - 100.05, 100.50, 99.50, 99.01 fF
+     - 100.64, 101.95, 100.53, 100.95 fF
    * - largest difference
-     - 1.49 fF
+     - 1.42 fF
    * - quadrature error, typical, slow, fast
-     - 0.53, 0.36, 0.37 degrees (forward kick)
+     - 0.37, 0.23, 0.20 degrees (forward kick)
 
 The figures come from ``signoff run signoff/wq_core.toml`` in the
 clean-clone CI run named in the README (core bench, the extracted core with
 its banks and coils, no mismatch). The quadrature error
 is systematic, since the schematic reads 0.002 degrees on the same bench. It
-comes from about 2.6 fF more wiring capacitance between ip and qp and between
-in and qn than between ip and qn and between in and qp. The cross row and
-the capacitor row are the likely sources, and they are not yet balanced.
+follows the difference between the two tanks rather than between single
+nodes: ip and in together carry 1.1 fF more than qp and qn. Two trials on
+the way there show how sensitive it is. Making the four TopMetal1 runs
+equally long took the tanks from 2.0 to 1.1 fF apart and the error at
+typical from 0.53 to 0.37 degrees. A vss shield between the ip and qp
+capacitor blocks, which face each other across the centre line, took 0.9 fF
+off the capacitance from ip to qp and raised the error to 0.64 degrees (with
+the runs of unequal length), so that capacitance works against the tank
+difference and the shield was left out.
 
 Rule margins
 ------------

@@ -145,6 +145,9 @@ systematic error of about -0.5 degrees (the layout note).
 Code 0 at 0.2 V lies above the band (2.685 GHz at fast, 2.607 GHz at
 typical). Inside the band the worst is 1.48 degrees at fast (code 5) and
 1.35 degrees at typical (code 2). The error grows quickly towards the top of
-the range at the fast corner, which we have not explained yet. The coupling
+the range at the fast corner, and most of it belongs to the circuit, not the
+layout: with the schematic core the same 30 samples read up to 2.88 degrees
+(``signoff sim signoff/wader_quad.toml qmc --corner fast --samples 30
+--schematic``). We have not explained it yet. The coupling
 pair's phase lead grows with frequency, so a weaker lock there is one
 candidate.

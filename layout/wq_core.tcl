@@ -418,10 +418,12 @@ foreach node {in ip qp qn} xc {-81.0 -27.0 27.0 81.0} xr {-112.0 -109.0 109.0 11
 
     # Top plates joined on TopMetal1 that crosses the gaps square on, since a
     # strip along a plate's edge would break the TopMetal1 to MIM space. The
-    # inner column takes the tank trunk from below and the port above.
+    # inner column takes the tank trunk from below and the port above. Every
+    # tank's run starts at the lowest upper tank trunk, so all four are equally
+    # long and cross the same trunks.
     set inner [expr {$xc < 0 ? $xc + 12.25 : $xc - 12.25}]
     set outer [expr {$xc < 0 ? $xc - 12.25 : $xc + 12.25}]
-    vline metal6 $inner $trunk($node) $y_top 2.0
+    vline metal6 $inner [expr {$trunk(ip) - 0.5}] $y_top 2.0
     vline metal6 $outer [expr {$y_mim - 12.25}] [expr {$y_mim + 12.25}] 2.0
     hline metal6 [expr {$y_mim - 12.25}] $inner $outer 2.0
     hline metal6 [expr {$y_mim + 12.25}] $inner $outer 2.0
