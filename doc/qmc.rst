@@ -148,6 +148,13 @@ typical). Inside the band the worst is 1.48 degrees at fast (code 5) and
 the range at the fast corner, and most of it belongs to the circuit, not the
 layout: with the schematic core the same 30 samples read up to 2.88 degrees
 (``signoff sim signoff/wader_quad.toml qmc --corner fast --samples 30
---schematic``). We have not explained it yet. The coupling
-pair's phase lead grows with frequency, so a weaker lock there is one
-candidate.
+--schematic``). It follows vtune rather than frequency. At the same fast
+corner and about the same frequency, code 1 at 0.2 V (2.646 GHz) reads up to
+2.88 degrees and code 0 at 0.5 V (2.644 GHz) up to 1.96 degrees (``signoff
+sim signoff/wader_quad.toml qmc --corner fast --samples 30 --at code=1 --at
+vt=0.2``, and likewise for the other). So the cause lies with the varactor's
+bias rather than the coupling pair's phase. At the fast corner 0.2 V is just
+above the floor of the varactor's C-V (at 0.00 V there, the varactor note),
+but we have not found the mechanism. These two runs started while the layout was
+being revised (tank wiring within about 1 fF of the final one).
+
