@@ -35,19 +35,19 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 The core is drawn (layout/wq_core.tcl, doc/layout.rst) and every bench simulates its extracted netlist, with parallel fingers merged and all of Magic's capacitance. The coils, banks, buffers, monitor, bias and interface cells stay schematic, and the tank wiring outside the core keeps an estimated 12 fF a node in the top level. So the "extracted core" figures below come from the extracted core inside an otherwise schematic macro, and the block rows come from the schematic. No figure comes from a model yet. The specification's limits are in signoff/wader_quad.limits.toml.
 
-All figures are from the clean-clone CI run of the commit that set the worst qmc setting and moved the wake bench's edge to 50 ps from amp_ok (`bash .ci/run`, 8 cores), which runs `signoff run signoff/wq_core.toml` and then `signoff run signoff/wader_quad.toml`. The first ends in SIGNOFF PASS. The second ends in SIGNOFF OPEN: every row that has a bench is met at every corner, the stretch row on quadrature error (2 deg) is missed at the fast corner, and the rows still without a bench are on the pending list.
+All figures are from the clean-clone CI run of the commit that added the corners note on the extracted core (`bash .ci/run`, 8 cores, after the equal TopMetal1 tank runs), which runs `signoff run signoff/wq_core.toml` and then `signoff run signoff/wader_quad.toml`. The first ends in SIGNOFF PASS. The second ends in SIGNOFF OPEN: every row that has a bench is met at every corner, the stretch row on quadrature error (2 deg) is missed at the fast corner, and the rows still without a bench are on the pending list.
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Coverage, best single code's margin | at least 0 MHz | 26.2 (code 2) | 30.1 (code 0) | 29.7 (code 5) | extracted core | tune |
-| Tuning range, all codes and vtune | | 2.229 to 2.612 GHz | 2.154 to 2.528 GHz | 2.306 to 2.690 GHz | extracted core | tune |
+| Coverage, best single code's margin | at least 0 MHz | 26.7 (code 2) | 30.6 (code 0) | 29.1 (code 5) | extracted core | tune |
+| Tuning range, all codes and vtune | | 2.228 to 2.611 GHz | 2.154 to 2.527 GHz | 2.306 to 2.689 GHz | extracted core | tune |
 | LO amplitude at the mixer gate, least | at least 300 mV | 564 mV | 472 mV | 602 mV | extracted core | tune |
 | Start-up to 10% from either kick, designed sequence | at most 100 ns | 17.1 ns | 18.6 ns | 19.1 ns | extracted core | tune |
-| Quadrature error, worst of 30 mismatch samples (code 0, vtune 0.2 V) | at most 4 deg (stretch 2) | 1.69 deg | 1.34 deg | 3.54 deg | extracted core | qmc |
-| Enable to ready, slowest refclk phase | at most 100 ns | 78.7 ns | 86.3 ns | 70.7 ns | extracted core | wake |
-| Amplitude departure from ready on | at most 10% | 0.19% | 0.24% | 0.15% | extracted core | wake |
-| Quadrature error from ready on | at most 4 deg | 0.59 deg | 0.42 deg | 0.44 deg | extracted core | wake |
-| Final quadrature error, whole circuit | at most 4 deg | 0.59 deg | 0.42 deg | 0.43 deg | extracted core | wake |
+| Quadrature error, worst of 30 mismatch samples (code 0, vtune 0.2 V) | at most 4 deg (stretch 2) | 1.47 deg | 1.17 deg | 3.09 deg | extracted core | qmc |
+| Enable to ready, slowest refclk phase | at most 100 ns | 78.7 ns | 86.4 ns | 70.7 ns | extracted core | wake |
+| Amplitude departure from ready on | at most 10% | 0.19% | 0.23% | 0.16% | extracted core | wake |
+| Quadrature error from ready on | at most 4 deg | 0.42 deg | 0.30 deg | 0.25 deg | extracted core | wake |
+| Final quadrature error, whole circuit | at most 4 deg | 0.43 deg | 0.29 deg | 0.25 deg | extracted core | wake |
 | Active power, vdda and vddd | at most 25 mW (typical) | 19.4 mW | 15.4 mW | 23.3 mW | extracted core | wake |
 | Power-down vdda current | at most 3 uA (fast) | | | 1.31 uA (1.31 uA with vddd at 1.08 V) | extracted core | pdown |
 | Model against transistors, 1% imbalance | at most 1.5 deg | not built | | | | model (pending) |
@@ -58,9 +58,9 @@ The project's own rows in the same run:
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Core alone, systematic quadrature error | at most 1 deg | 0.53 deg | 0.36 deg | 0.37 deg | extracted core | core (wq_core.toml) |
-| Core alone, largest difference of the tank nodes' wiring capacitance | at most 3.5 fF | 1.49 fF | | | extracted core | core (wq_core.toml) |
-| Core alone, reverse-kick quadrature error | at most 4 deg | 0.53 deg | 0.38 deg | 0.38 deg | extracted core | core |
+| Core alone, systematic quadrature error | at most 1 deg | 0.37 deg | 0.23 deg | 0.20 deg | extracted core | core (wq_core.toml) |
+| Core alone, largest difference of the tank nodes' wiring capacitance | at most 3.5 fF | 1.42 fF | | | extracted core | core (wq_core.toml) |
+| Core alone, reverse-kick quadrature error | at most 4 deg | 0.37 deg | 0.27 deg | 0.21 deg | extracted core | core |
 | Rule LU.b margin, worst N+ point | at least 0 um | 16.55 um | | | drawn core | rules (wq_core.toml) |
 | Wide-metal spacing margins, Metal1, Metal2 to 5, 10 um lines | at least 0 um | 2.00, 0.46, 2.00 um | | | drawn core | rules (wq_core.toml) |
 | Bias line settling | at most 20 ns | | 9.06 ns (worst) | | schematic | bias |
@@ -69,7 +69,7 @@ The project's own rows in the same run:
 
 The wq_core configuration also passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro's planted fault (coupling_not_inverted) patches the schematic and the layout script alike and is caught by the core bench in 23 s.
 
-The qmc setting is the worst of a search at typical (doc/qmc.rst). In CI the fast corner turns out much worse at that setting (3.54 deg at 2.684 GHz, 200 MHz above the band) than at typical, so the search's choice of corner, made on code 0 at 1.0 V, did not find the worst corner for this setting. The run carries one note that is not a failure: a qmc sample's operating point converged only through ngspice's transient fallback.
+The qmc setting is the worst of a search at typical (doc/qmc.rst). In CI the fast corner turns out much worse at that setting (3.09 deg at 2.685 GHz, 200 MHz above the band, 3.54 deg before the equal TopMetal1 runs) than at typical, so the search's choice of corner, made on code 0 at 1.0 V, did not find the worst corner for this setting. The run carries one note that is not a failure: a qmc sample's operating point converged only through ngspice's transient fallback.
 
 The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 10.6 ns, amp_ok comes 36.2 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 50 ps after amp_ok, ready comes at 61.5 ns and the LO has settled by then.
 
@@ -97,7 +97,7 @@ make test       # the unit tests, then signoff run on signoff/wq_core.toml and s
 
 ## Bench times
 
-Wall time of each bench in that CI run, from its run folders. Each run is one ngspice thread, so the sum of the run times is the bench's CPU time; runs of one bench go in parallel across corners and samples on 8 slots.
+Wall time of each bench in the CI run of the commit before the equal TopMetal1 runs (903 s), from its run folders. Each run is one ngspice thread, so the sum of the run times is the bench's CPU time; runs of one bench go in parallel across corners and samples on 8 slots.
 
 | Bench | Runs | Longest run | CPU time, all runs | Starts, ends (s into the spec check) |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ Wall time of each bench in that CI run, from its run folders. Each run is one ng
 | pdown | 2 | 2 s | 0.1 min | 310, 403 |
 | core and rules (wq_core.toml) | 6 | 11 s | 0.7 min | |
 
-The whole `.ci/run` took 15 minutes (903 s): the wq_core configuration about 1 minute, the macro's spec check 14 minutes and its planted fault 23 s. qmc now takes 24 s a run instead of about 45 s, so wake starts after 5 minutes instead of 10, and the planted fault runs the core bench instead of the wake bench. The wake bench is the critical path.
+The whole `.ci/run` of the commit before the equal TopMetal1 runs took 15 minutes (903 s), and the final run 13.6 minutes (814 s): the wq_core configuration about 1 minute, the macro's spec check 14 minutes and its planted fault 23 s. qmc now takes 24 s a run instead of about 45 s, so wake starts after 5 minutes instead of 10, and the planted fault runs the core bench instead of the wake bench. The wake bench is the critical path.
 
 ## Layout of the repository
 
