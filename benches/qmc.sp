@@ -1,6 +1,6 @@
 Wader-Quad quadrature bench with mismatch
-* The worst setting of the search over codes 0, 7 and the typical corner's best
-* code 2 at both vtune ends, 30 samples each (make qmc-setting, recorded in doc/qmc.rst)
+* The worst setting of the search over codes 0, 7 and each corner's best code at both
+* vtune ends, at typical and fast, 30 samples each (make qmc-setting, doc/qmc.rst)
 .param code=0 vt=0.2 kick=1 tkick=0.5n tq=102p
 .include benches/harness.spice
 
