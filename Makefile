@@ -46,6 +46,25 @@ seq-smoke: rtl
 	cd $(RTL_BUILD)/smoke && $(NGSPICE) -b seq_smoke.sp < /dev/null | grep ' = '
 
 # ---------------------------------------------------------------------------
+# Verilog-A envelope model
+# ---------------------------------------------------------------------------
+
+OPENVAF      ?= openvaf
+MODEL_BUILD  := build/model
+MODEL_OSDI   := $(MODEL_BUILD)/wq_osc.osdi
+
+.PHONY: model clean-model
+all: model
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/wq_osc.va
+	mkdir -p $(MODEL_BUILD)
+	$(OPENVAF) $< -o $@
+
+clean-model:
+	rm -rf $(MODEL_BUILD)
+
+# ---------------------------------------------------------------------------
 # Whole circuit at typical, and the tests
 # ---------------------------------------------------------------------------
 
@@ -63,7 +82,7 @@ unit:
 	$(PYTHON_EXE) tests/rule_margins_test.py build/rule_cases
 
 # The core's own configuration first, then the whole macro; both always run.
-signoff: rtl layout
+signoff: rtl layout model
 	status=0; \
 	$(SIGNOFF) run signoff/wq_core.toml < /dev/null || status=1; \
 	$(SIGNOFF) run $(CONFIG) < /dev/null || status=1; \

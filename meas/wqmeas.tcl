@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval wqmeas {
     namespace export read_waveform planned_stop column differential \
         rising_crossings frequency cycle_amplitudes mean_amplitude \
-        cycle_quadrature_errors quadrature_phase quadrature_error wrap_degrees final_amplitude \
+        cycle_quadrature_errors quadrature_phase quadrature_error wrap_degrees phasor final_amplitude \
         largest_departure startup_time largest_error_after code_margin \
         coverage_margin least largest largest_magnitude
 
@@ -152,9 +152,10 @@ proc wqmeas::read_waveform {path {stop ""}} {
 
     # header
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "waveform file \"$path\" line 1: header must start with \"time\",\
-            found \"[lindex $names 0]\" (deck without wr_vecnames?)"
+    # a transient's record, or an ac sweep's real and imaginary parts
+    if {[lindex $names 0] ni {time frequency}} {
+        error "waveform file \"$path\" line 1: header must start with \"time\"\
+            or \"frequency\", found \"[lindex $names 0]\" (deck without wr_vecnames?)"
     }
     if {[llength $names] < 2} {
         error "waveform file \"$path\" has a time column and no signals"
@@ -456,6 +457,37 @@ proc wqmeas::quadrature_phase {time in_phase quadrature t0 t1 {minimum_cycles 4}
     lassign $radians in_phase_angle quadrature_angle
     return [wrap_degrees [expr {($in_phase_angle - $quadrature_angle)
         * 180.0 / acos(-1.0)}]]
+}
+
+# Complex amplitude of the component at omega over [t0, t1], as the list
+# {real imaginary} of a signal read as real*cos(omega*(t - t0)) - imaginary*sin(...).
+# The window must hold at least two whole periods, and a ratio of two phasors
+# from the same window and omega is the complex ratio of the two signals.
+proc wqmeas::phasor {time signal t0 t1 omega} {
+    CheckSignal $time $signal
+    CheckNumbers $signal "signal"
+    CheckNumber $omega "omega"
+    if {$omega <= 0} {
+        error "omega must be positive, got $omega"
+    }
+    lassign [Window $time $t0 $t1] t0 t1
+    set periods [expr {$omega * ($t1 - $t0) / (2.0 * acos(-1.0))}]
+    if {$periods < 2.0} {
+        error "the window holds [format %.3g $periods] periods, need at least 2"
+    }
+
+    set start_index [lsearch -bisect -real $time $t0]
+    incr start_index
+    set stop_index [lsearch -bisect -real $time $t1]
+    if {[lindex $time $stop_index] < $t1} {
+        incr stop_index
+    }
+    set stop_index [expr {min($stop_index, [llength $time] - 1)}]
+    set start_index [expr {max($start_index, 1)}]
+    lassign [Fundamental $time $signal $t0 $start_index $t1 $stop_index $omega] \
+        real imaginary
+    set scale [expr {2.0 / ($t1 - $t0)}]
+    return [list [expr {$scale * $real}] [expr {$scale * $imaginary}]]
 }
 
 proc wqmeas::quadrature_error {time in_phase quadrature t0 t1 {minimum_cycles 4}} {

@@ -31,6 +31,20 @@ proc each_near {expected actual} {
 }
 customMatch each_near each_near
 
+# A list of {value tolerance} pairs, one for each element in order
+proc all_near {expected actual} {
+    if {[llength $actual] != [llength $expected]} {
+        return 0
+    }
+    foreach pair $expected element $actual {
+        if {![near $pair $element]} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch all_near all_near
+
 proc case {name} {
     global cases
     return [file join $cases $name]
@@ -116,7 +130,17 @@ test read-1.3 {header and no data} -body {
 
 test read-1.4 {no header, as from a deck without wr_vecnames} -body {
     wqmeas::read_waveform [case no_header.txt]
-} -returnCodes error -match glob -result {*line 1: header must start with "time"*}
+} -returnCodes error -match glob -result {*line 1: header must start with "time" or "frequency"*}
+
+test read-1.12 {ac sweep, real and imaginary parts over frequency} -setup {
+    set sweep_path [file join [scratch_folder] sweep.txt]
+    set channel [open $sweep_path w]
+    puts $channel "frequency zr zi\n2.4e9 1.0 2.0\n2.5e9 3.0 -4.0"
+    close $channel
+} -body {
+    set sweep [wqmeas::read_waveform $sweep_path]
+    list {*}[wqmeas::column $sweep frequency] {*}[wqmeas::column $sweep zi]
+} -result {2400000000.0 2500000000.0 2.0 -4.0}
 
 test read-1.5 {garbled number} -body {
     wqmeas::read_waveform [case nonnumeric.txt]
@@ -367,6 +391,51 @@ test quadrature-4.3 {Q that never crosses zero, every cycle} -body {
 test wrap-1.1 {wrapping into (-180, 180]} -body {
     lmap angle {180 -180 190 -190 540 -3 0} {wqmeas::wrap_degrees $angle}
 } -result {180.0 180.0 -170.0 170.0 180.0 -3.0 0.0}
+
+# Phasor
+# A sampled sine of known amplitude and phase at 1 ps steps, 2 ns long
+
+proc sampled {amplitude degrees {points 2001}} {
+    global frequency
+    set time {}
+    set signal {}
+    for {set index 0} {$index < $points} {incr index} {
+        set t [expr {$index * 1e-12}]
+        lappend time $t
+        lappend signal [expr {$amplitude * cos(2.0 * acos(-1.0) * $frequency * $t
+            + $degrees * acos(-1.0) / 180.0)}]
+    }
+    return [list $time $signal]
+}
+set omega [expr {2.0 * acos(-1.0) * $frequency}]
+set phasor_end [expr {4.0 / $frequency}]
+
+test phasor-1.1 {amplitude and phase of a sine, four periods} -body {
+    lassign [sampled 0.3 30] sine_time sine
+    lassign [wqmeas::phasor $sine_time $sine 0 $phasor_end $omega] real imaginary
+    list [expr {hypot($real, $imaginary)}] [expr {atan2($imaginary, $real) * 180 / acos(-1.0)}]
+} -match all_near -result {{0.3 1e-4} {30 0.05}}
+
+test phasor-1.2 {a lag gives a negative phase, a factor of 2 doubles it} -body {
+    lassign [sampled 0.6 -45] sine_time sine
+    lassign [wqmeas::phasor $sine_time $sine 0 $phasor_end $omega] real imaginary
+    list $real $imaginary
+} -match all_near -result {{0.4243 1e-3} {-0.4243 1e-3}}
+
+test phasor-1.3 {window past the end of a short record} -body {
+    lassign [sampled 0.3 0 1001] sine_time sine
+    wqmeas::phasor $sine_time $sine 0 $phasor_end $omega
+} -returnCodes error -match glob -result {*after the record ends*}
+
+test phasor-1.4 {window shorter than two periods} -body {
+    lassign [sampled 0.3 0] sine_time sine
+    wqmeas::phasor $sine_time $sine 0 [expr {1.5 / $frequency}] $omega
+} -returnCodes error -match glob -result {*need at least 2}
+
+test phasor-1.5 {garbled value} -body {
+    lassign [sampled 0.3 0] sine_time sine
+    wqmeas::phasor $sine_time [lreplace $sine 5 5 nan] 0 $phasor_end $omega
+} -returnCodes error -match glob -result {*not a finite number*}
 
 # Settling
 # The per-cycle amplitude is dated at the middle of its cycle, so the last

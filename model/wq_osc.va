@@ -1,0 +1,149 @@
+// Wader-Quad envelope model: two LC oscillators locked in quadrature by
+// phase-shifted coupling pairs. The state is each tank's voltage phasor in a
+// frame turning at f_ref, so a run of microseconds takes a few hundred steps.
+// Each tank follows
+//   dV/dt = j(w0 - w_ref) V + (Geff(|V|) - G) V / 2C + s m Geff(|V_o|) e^(j phi) V_o / 2C
+// with s = +1 for I (driven by Q) and -1 for Q (driven by I inverted), which is
+// Adler's equation for two mutually injected tanks with the amplitude kept.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module wq_osc(en, vtune, ai, aq, qerr, freq);
+    inout en, vtune, ai, aq, qerr, freq;
+    electrical en, vtune, ai, aq, qerr, freq;
+    electrical xi, yi, xq, yq, bias;
+
+    // tank capacitance, differential, at code 3 and vtune 0.6 V, in operation
+    parameter real c_i = 1.7p from (0:inf);
+    parameter real c_q = 1.7p from (0:inf);
+    parameter real c_lsb = 49f;
+    parameter real cv1 = 0.0;
+    parameter real cv2 = 0.0;
+    parameter real cv3 = 0.0;
+    parameter real l_tank = 2.5n from (0:inf);
+    parameter integer code = 3 from [0:7];
+
+    // Swing-dependent capacitance: c_i and c_q hold at a_ref, and the part
+    // dc above the pairs' small-signal value goes as a power p of the amplitude.
+    parameter real a_ref_i = 0.9 from (0:inf);
+    parameter real a_ref_q = 0.9 from (0:inf);
+    parameter real dc_i = 0.0 from [0:inf);
+    parameter real dc_q = 0.0 from [0:inf);
+    parameter real p_i = 2.0 from (0:inf);
+    parameter real p_q = 2.0 from (0:inf);
+
+    // tank loss, small-signal active conductance and its current limit
+    parameter real g_i = 2.6m from (0:inf);
+    parameter real g_q = 2.6m from (0:inf);
+    parameter real ga_i = 6m from (0:inf);
+    parameter real ga_q = 6m from (0:inf);
+    parameter real imax_i = 2m from (0:inf);
+    parameter real imax_q = 2m from (0:inf);
+
+    // coupling strength and phase lead, degrees
+    parameter real m_i = 0.5 from (0:inf);
+    parameter real m_q = 0.5 from (0:inf);
+    parameter real phi_i = 45.0;
+    parameter real phi_q = 45.0;
+
+    // imposed capacitance rise of each tank, relative
+    parameter real imb_i = 0.0;
+    parameter real imb_q = 0.0;
+
+    // bias enable and start-up
+    parameter real en_th = 0.6;
+    parameter real tau_bias = 3n from (0:inf);
+    parameter real a_seed = 1m from (0:inf);
+    parameter real f_ref = 2.44G from (0:inf);
+
+    real w_ref, d, c_shift, ci, cq, wi, wq, cphi_i, sphi_i, cphi_q, sphi_q;
+    real b, gm_scale, on, ami, amq, gi_eff, gq_eff, gio_eff, gqo_eff;
+    real vxi, vyi, vxq, vyq;
+    real dxi, dyi, dxq, dyq, seed;
+    real phase, error, fi;
+
+    // tanh(u)/u, the describing function's shape
+    analog function real tanhc;
+        input u;
+        real u;
+        begin
+            if (u < 1e-4)
+                tanhc = 1.0 - u * u / 3.0;
+            else
+                tanhc = tanh(u) / u;
+        end
+    endfunction
+
+    analog begin
+        w_ref = 2.0 * `M_PI * f_ref;
+
+        // tank capacitance over code and vtune
+
+        cphi_i = cos(phi_i * `M_PI / 180.0);
+        sphi_i = sin(phi_i * `M_PI / 180.0);
+        cphi_q = cos(phi_q * `M_PI / 180.0);
+        sphi_q = sin(phi_q * `M_PI / 180.0);
+
+        // bias: tail current fraction, first order after en
+        on = 0.5 * (1.0 + tanh((V(en) - en_th) / 0.02));
+        I(bias) <+ tau_bias * ddt(V(bias)) + V(bias) - on;
+        b = 0.5 * (V(bias) + sqrt(V(bias) * V(bias) + 1e-8));
+        gm_scale = sqrt(b + 1e-6);
+
+        vxi = V(xi);
+        vyi = V(yi);
+        vxq = V(xq);
+        vyq = V(yq);
+        ami = sqrt(vxi * vxi + vyi * vyi + 1e-18);
+        amq = sqrt(vxq * vxq + vyq * vyq + 1e-18);
+
+        // tank capacitance over code, vtune and swing
+        d = V(vtune) - 0.6;
+        c_shift = c_lsb * (code - 3) + cv1 * d + cv2 * d * d + cv3 * d * d * d;
+        ci = (c_i + c_shift + dc_i * (pow(ami / a_ref_i, p_i) - 1.0)) * (1.0 + imb_i);
+        cq = (c_q + c_shift + dc_q * (pow(amq / a_ref_q, p_q) - 1.0)) * (1.0 + imb_q);
+        wi = 1.0 / sqrt(l_tank * ci);
+        wq = 1.0 / sqrt(l_tank * cq);
+
+        // Active conductance: gm goes as the gm_scale of the tail current, the
+        // limit as the current itself.
+        gi_eff = ga_i * gm_scale * tanhc(ga_i * gm_scale * ami / (imax_i * b + 1e-12));
+        gq_eff = ga_q * gm_scale * tanhc(ga_q * gm_scale * amq / (imax_q * b + 1e-12));
+        // each half's coupling pair, driven by the other tank
+        gio_eff = ga_i * gm_scale * tanhc(ga_i * gm_scale * amq / (imax_i * b + 1e-12));
+        gqo_eff = ga_q * gm_scale * tanhc(ga_q * gm_scale * ami / (imax_q * b + 1e-12));
+
+        // A seed of a_seed on I while the bias is off stands for the benches'
+        // 1 mV kick, so the tanks never sit at exactly zero.
+        seed = (1.0 - b) * a_seed * g_i / (2.0 * ci);
+
+        dxi = -(wi - w_ref) * vyi + (gi_eff - g_i) * vxi / (2.0 * ci)
+            + m_i * gio_eff * (vxq * cphi_i - vyq * sphi_i) / (2.0 * ci) + seed;
+        dyi = (wi - w_ref) * vxi + (gi_eff - g_i) * vyi / (2.0 * ci)
+            + m_i * gio_eff * (vxq * sphi_i + vyq * cphi_i) / (2.0 * ci);
+        dxq = -(wq - w_ref) * vyq + (gq_eff - g_q) * vxq / (2.0 * cq)
+            - m_q * gqo_eff * (vxi * cphi_q - vyi * sphi_q) / (2.0 * cq);
+        dyq = (wq - w_ref) * vxq + (gq_eff - g_q) * vyq / (2.0 * cq)
+            - m_q * gqo_eff * (vxi * sphi_q + vyi * cphi_q) / (2.0 * cq);
+
+        // states in volts, rates scaled to volts a nanosecond
+        I(xi) <+ 1e-9 * ddt(V(xi)) - 1e-9 * dxi;
+        I(yi) <+ 1e-9 * ddt(V(yi)) - 1e-9 * dyi;
+        I(xq) <+ 1e-9 * ddt(V(xq)) - 1e-9 * dxq;
+        I(yq) <+ 1e-9 * ddt(V(yq)) - 1e-9 * dyq;
+
+        // I leads Q by 90 degrees plus the error
+        phase = atan2(vyi * vxq - vxi * vyq, vxi * vxq + vyi * vyq) * 180.0 / `M_PI;
+        error = phase - 90.0;
+        if (error < -180.0)
+            error = error + 360.0;
+
+        fi = (w_ref + (vxi * dyi - vyi * dxi) / (ami * ami)) / (2.0 * `M_PI);
+
+        V(ai) <+ ami;
+        V(aq) <+ amq;
+        V(qerr) <+ error;
+        V(freq) <+ fi * 1e-9;
+    end
+endmodule
