@@ -2,9 +2,7 @@
 # the model's own runs, and the model against the transistors
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root meas]
-package require wqmeas
-namespace import wqmeas::*
+source [file join $root model common.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD PDK_ROOT} {
     if {![info exists env($name)]} {
@@ -17,7 +15,6 @@ if {![file exists $osdi]} {
 }
 cd $env(SIGNOFF_DIR)
 
-set pi [expr {acos(-1.0)}]
 set vdd $env(SIGNOFF_VDD)
 set vddd $env(SIGNOFF_VDDD)
 
@@ -30,36 +27,6 @@ foreach library [lsort [glob [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngsp
 }
 puts $channel "osdi $osdi"
 close $channel
-
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
-# Write a deck and run it. A run that exits non-zero, reports an error or
-# leaves an expected file unwritten stops the bench.
-proc spice {name text outputs} {
-    set channel [open $name.sp w]
-    puts $channel $text
-    close $channel
-    foreach output $outputs {
-        file delete $output
-    }
-    set status [catch {exec ngspice -b $name.sp < /dev/null > $name.log 2>@1} message]
-    set channel [open $name.log]
-    set log [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice failed on $name.sp: $message"
-    }
-    if {[regexp -line {^.*(Error|error:|failed).*$} $log line]} {
-        error "ngspice reported on $name.sp: $line"
-    }
-    foreach output $outputs {
-        if {![file exists $output]} {
-            error "$name.sp wrote no $output"
-        }
-    }
-}
 
 proc header {title} {
     global env
@@ -141,41 +108,6 @@ proc tank_runs {name settings extra} {
     spice $name $text $outputs
 }
 
-# f0, Q, Rp and C of one sweep
-proc resonance {tag} {
-    global pi
-    set sweep [read_waveform tank_$tag.txt]
-    set frequency [column $sweep frequency]
-    set real [column $sweep zr]
-    set imaginary [column $sweep zi]
-    for {set index 1} {$index < [llength $frequency]} {incr index} {
-        set before [lindex $imaginary [expr {$index - 1}]]
-        set after [lindex $imaginary $index]
-        if {$before > 0 && $after <= 0} {
-            break
-        }
-    }
-    if {$index >= [llength $frequency] - 1} {
-        error "tank $tag: no resonance between 2.0 and 3.2 GHz"
-    }
-    set f_before [lindex $frequency [expr {$index - 1}]]
-    set f_after [lindex $frequency $index]
-    set fraction [expr {$before / ($before - $after)}]
-    set f0 [expr {$f_before + $fraction * ($f_after - $f_before)}]
-    set rp [expr {[lindex $real [expr {$index - 1}]]
-        + $fraction * ([lindex $real $index] - [lindex $real [expr {$index - 1}]])}]
-
-    set slope_from [expr {$index - 2}]
-    set slope_to [expr {$index + 1}]
-    set phase_from [expr {atan2([lindex $imaginary $slope_from], [lindex $real $slope_from])}]
-    set phase_to [expr {atan2([lindex $imaginary $slope_to], [lindex $real $slope_to])}]
-    set slope [expr {($phase_to - $phase_from)
-        / ([lindex $frequency $slope_to] - [lindex $frequency $slope_from])}]
-    set q [expr {-$f0 * $slope / 2.0}]
-    set c [expr {$q / (2.0 * $pi * $f0 * $rp)}]
-    return [list $f0 $q $rp $c]
-}
-
 # Linear tank at the operating frequency: conductance, and the capacitance and
 # resonance of the straight line that matches the susceptance and its slope
 # there. The coil's series loss makes the tank's parallel loss move with
@@ -221,12 +153,12 @@ tank_runs tank_imbalance {{imbalance i 3 0.6}} $imbalance_caps
 
 foreach setting $settings {
     set tag [lindex $setting 0]
-    set tank_of($tag) [resonance $tag]
+    set tank_of($tag) [resonance tank_$tag.txt]
 }
 set tank_of(c3) $tank_of(v0.6)
 lassign $tank_of(v0.6) f0_i q_i - c_off_i
 lassign $tank_of(q) f0_q q_q - c_off_q
-lassign [resonance imbalance] f0_imbalance
+lassign [resonance tank_imbalance.txt] f0_imbalance
 set imbalance [expr {pow($f0_i / $f0_imbalance, 2) - 1.0}]
 
 # bank step: least-squares slope of C over the codes
