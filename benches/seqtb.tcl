@@ -37,7 +37,15 @@ set edge_gap 0.05
 # an output's change belongs to the refclk edge at most this long before it
 set settle 1.0
 
+# A run still going in the background is ended first, so that nothing writes
+# into the run folder after the bench has failed.
+set running {}
+
 proc fail_run {message} {
+    global running
+    foreach channel $running {
+        catch {exec kill {*}[pid $channel]}
+    }
     puts stderr "error: $message"
     exit 1
 }
@@ -283,11 +291,16 @@ proc model_deck {name timed stop} {
 
 # ngspice in the background, its log in NAME.log
 proc start_run {name} {
-    return [open "|ngspice -b -o $name.log $name.sp < /dev/null 2>@1" r]
+    global running
+    set channel [open "|ngspice -b -o $name.log $name.sp < /dev/null 2>@1" r]
+    lappend running $channel
+    return $channel
 }
 
 proc finish_run {name channel} {
+    global running
     set output [read $channel]
+    set running [lsearch -all -inline -exact -not $running $channel]
     set status [catch {close $channel} message]
     set log [open $name.log a]
     puts -nonewline $log $output
