@@ -9,16 +9,17 @@ set table [file join $root tests/cases/seqtb/cases.txt]
 if {[llength $argv] > 0} {
     set table [file normalize [lindex $argv 0]]
 }
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "error: SIGNOFF_DIR is not set"
-    exit 1
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_VDDD} {
+    if {![info exists env($name)]} {
+        puts stderr "error: $name is not set"
+        exit 1
+    }
 }
-set work $env(SIGNOFF_DIR)
-cd $work
+cd $env(SIGNOFF_DIR)
 
 set cosim [file join $root build/rtl/wq_seq_cosim.so]
 set sources [lmap name {wq_seq.sv wq_seq_cosim.sv} {file join $root rtl $name}]
-set vddd [expr {[info exists env(SIGNOFF_VDDD)] ? $env(SIGNOFF_VDDD) : 1.2}]
+set vddd $env(SIGNOFF_VDDD)
 
 # refclk at 40 MHz, rising (mid-swing) at first_edge + k * period
 set period 25.0
@@ -87,6 +88,14 @@ proc read_table {path} {
                 fail_run "$path line $number: bad edge for $output"
             }
         }
+        if {[dict exists $expected wait]
+                && ![regexp {^[0-9.]+:[0-9.]+$} [dict get $expected wait]]} {
+            fail_run "$path line $number: wait must be least:most in ns"
+        }
+        if {[dict exists $expected within]
+                && ![string is double -strict [dict get $expected within]]} {
+            fail_run "$path line $number: within must be a time in ns"
+        }
         if {![regexp {^(model|none|stale|stale:[0-9.]+:[0-9.]+|[0-9.]+|e[0-9]+[-+][0-9.]+)$} $amp]} {
             fail_run "$path line $number: bad amp_ok \"$amp\""
         }
@@ -125,7 +134,7 @@ proc edge_after {release n} {
 # Release and fall times of each pulse of a run. Phases slow and fast come in
 # as numbers in the phases dict.
 proc schedule {pulses phases} {
-    global period first_edge
+    global period
     set start 20.0
     set timed {}
     foreach pulse $pulses {
