@@ -19,6 +19,8 @@ cd $env(SIGNOFF_DIR)
 
 set cosim [file join $root build/rtl/wq_seq_cosim.so]
 set sources [lmap name {wq_seq.sv wq_seq_cosim.sv} {file join $root rtl $name}]
+set osdi [file join $root build/model/wq_osc.osdi]
+set model_source [file join $root model/wq_osc.va]
 set vddd $env(SIGNOFF_VDDD)
 
 # refclk at 40 MHz, rising (mid-swing) at first_edge + k * period
@@ -277,8 +279,9 @@ proc pwl_deck {name timed stop} {
 # power-down and amp_ok is held low until its bias is valid, so amp_ok drops
 # with bias_en and the lag starts again at every release.
 proc model_deck {name timed stop} {
-    global monitor_level monitor_lag
-    set body "* enable\n"
+    global monitor_level monitor_lag osdi
+    set body ".control\npre_osdi $osdi\n.endc\n\n"
+    append body "* enable\n"
     append body "ven enable 0 [pwl [enable_changes $timed]]\n"
     append body "ain \[enable refclk\] \[enable_d refclk_d\] to_logic\n"
     append body "\n* oscillator model and amplitude monitor\n"
@@ -587,6 +590,14 @@ foreach pulse $pulses {
 foreach pulse $pulses {
     if {[dict get $case_kind [dict get $pulse name]] != ([dict get $pulse amp] eq "model")} {
         fail_run "case [dict get $pulse name] mixes the model's amp_ok with PWL"
+    }
+}
+if {[llength $model_pulses]} {
+    if {![file exists $osdi]} {
+        fail_run "$osdi is missing (make model)"
+    }
+    if {[file mtime $model_source] > [file mtime $osdi]} {
+        fail_run "$osdi is older than $model_source (make model)"
     }
 }
 
