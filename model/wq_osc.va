@@ -5,6 +5,8 @@
 //   dV/dt = j(w0 - w_ref) V + (Geff(|V|) - G) V / 2C + s m Geff(|V_o|) e^(j phi) V_o / 2C
 // with s = +1 for I (driven by Q) and -1 for Q (driven by I inverted), which is
 // Adler's equation for two mutually injected tanks with the amplitude kept.
+// Geff(A) = ga tanh(ga A / imax) / (ga A / imax), and w0 = 1 / sqrt(L C(A)),
+// where the core's capacitance rises with its swing.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -14,38 +16,40 @@ module wq_osc(en, vtune, ai, aq, qerr, freq);
     electrical en, vtune, ai, aq, qerr, freq;
     electrical xi, yi, xq, yq, bias;
 
+    // Defaults are the model bench's parameters at the typical corner.
+
     // tank capacitance, differential, at code 3 and vtune 0.6 V, in operation
-    parameter real c_i = 1.7p from (0:inf);
-    parameter real c_q = 1.7p from (0:inf);
-    parameter real c_lsb = 49f;
-    parameter real cv1 = 0.0;
-    parameter real cv2 = 0.0;
-    parameter real cv3 = 0.0;
-    parameter real l_tank = 2.5n from (0:inf);
+    parameter real c_i = 1.618p from (0:inf);
+    parameter real c_q = 1.617p from (0:inf);
+    parameter real c_lsb = 43.4f;
+    parameter real cv1 = 276f;
+    parameter real cv2 = 419f;
+    parameter real cv3 = -11.1f;
+    parameter real l_tank = 2.512n from (0:inf);
     parameter integer code = 3 from [0:7];
 
     // Swing-dependent capacitance: c_i and c_q hold at a_ref, and the part
     // dc above the pairs' small-signal value goes as a power p of the amplitude.
-    parameter real a_ref_i = 0.9 from (0:inf);
-    parameter real a_ref_q = 0.9 from (0:inf);
-    parameter real dc_i = 0.0 from [0:inf);
-    parameter real dc_q = 0.0 from [0:inf);
-    parameter real p_i = 2.0 from (0:inf);
-    parameter real p_q = 2.0 from (0:inf);
+    parameter real a_ref_i = 0.888 from (0:inf);
+    parameter real a_ref_q = 0.876 from (0:inf);
+    parameter real dc_i = 5.37f from [0:inf);
+    parameter real dc_q = 4.33f from [0:inf);
+    parameter real p_i = 6.66 from (0:inf);
+    parameter real p_q = 7.92 from (0:inf);
 
     // tank loss, small-signal active conductance and its current limit
-    parameter real g_i = 2.6m from (0:inf);
-    parameter real g_q = 2.6m from (0:inf);
-    parameter real ga_i = 6m from (0:inf);
-    parameter real ga_q = 6m from (0:inf);
-    parameter real imax_i = 2m from (0:inf);
-    parameter real imax_q = 2m from (0:inf);
+    parameter real g_i = 2.768m from (0:inf);
+    parameter real g_q = 2.768m from (0:inf);
+    parameter real ga_i = 4.730m from (0:inf);
+    parameter real ga_q = 4.730m from (0:inf);
+    parameter real imax_i = 2.043m from (0:inf);
+    parameter real imax_q = 2.052m from (0:inf);
 
     // coupling strength and phase lead, degrees
-    parameter real m_i = 0.5 from (0:inf);
-    parameter real m_q = 0.5 from (0:inf);
-    parameter real phi_i = 45.0;
-    parameter real phi_q = 45.0;
+    parameter real m_i = 0.542 from (0:inf);
+    parameter real m_q = 0.534 from (0:inf);
+    parameter real phi_i = 26.3;
+    parameter real phi_q = 25.1;
 
     // imposed capacitance rise of each tank, relative
     parameter real imb_i = 0.0;
@@ -53,9 +57,10 @@ module wq_osc(en, vtune, ai, aq, qerr, freq);
 
     // bias enable and start-up
     parameter real en_th = 0.6;
+    // about 9 ns to 95%, as the bias line settles in the wake bench
     parameter real tau_bias = 3n from (0:inf);
     parameter real a_seed = 1m from (0:inf);
-    parameter real f_ref = 2.44G from (0:inf);
+    parameter real f_ref = 2.4436G from (0:inf);
 
     real w_ref, d, c_shift, ci, cq, wi, wq, cphi_i, sphi_i, cphi_q, sphi_q;
     real b, gm_scale, on, ami, amq, gi_eff, gq_eff, gio_eff, gqo_eff;
