@@ -64,6 +64,32 @@ $(MODEL_OSDI): model/wq_osc.va
 clean-model:
 	rm -rf $(MODEL_BUILD)
 
+# Long records with the model. Each model bench run keeps its folder, and the
+# records read the model card and decks there. The tuning curves put the tune
+# bench's band ends beside the model's, from a signoff run of the same tree.
+RECORDS      := build/records
+TUNE_RUNS    ?= build/signoff/wader_quad/spec/tune
+MODEL_RUNS    = $(RECORDS)/model_$(1)/spec/model/$(1)
+
+.PHONY: model-imbalance tuning-curves wake-plot
+model-imbalance: model layout
+	$(SIGNOFF) sim $(CONFIG) model --corner typical --out $(RECORDS)/model_typical < /dev/null
+	$(TCLSH) model/records.tcl imbalance $(RECORDS)/imbalance $(call MODEL_RUNS,typical)
+	$(PYTHON) model/plot_records.py imbalance $(RECORDS)/imbalance/imbalance.txt doc/model_imbalance.png
+
+tuning-curves: model layout
+	for corner in typical slow fast; do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(RECORDS)/model_$$corner < /dev/null || exit 1; \
+	done
+	$(TCLSH) model/records.tcl tuning $(RECORDS)/tuning $(TUNE_RUNS) \
+		$(foreach corner,typical slow fast,$(corner)=$(call MODEL_RUNS,$(corner)))
+	$(PYTHON) model/plot_records.py tuning $(RECORDS)/tuning/tuning.txt doc/tuning.png
+
+# the wake bench at typical, slowest refclk phase
+wake-plot: rtl layout
+	$(SIGNOFF) sim $(CONFIG) wake --corner typical --out $(RECORDS)/wake < /dev/null
+	$(PYTHON) benches/plot_wake.py $(RECORDS)/wake/spec/wake/typical doc/wake.png
+
 # ---------------------------------------------------------------------------
 # Whole circuit at typical, and the tests
 # ---------------------------------------------------------------------------

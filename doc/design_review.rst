@@ -110,8 +110,9 @@ name a run that is on the pending list and not yet built.
      - ``make reenable`` on transistors at typical, enable low for 5 ns and
        for 50 ns with an edge 0.5 ns after release (recorded in the
        re-enable note); the monitor bench's rows monitor_stale and
-       monitor_early at every corner; the sequencer smoke deck. The
-       sequencer's own bench is *pending*.
+       monitor_early at every corner; the sequencer smoke deck; seqtb
+       (stale amp_ok across release, enable low for 10 ns and for 100 ns,
+       re-enable after a fault).
    * - DR-10
      - With the tails off, the reference current has nowhere to go, and the
        pin floats if it is opened.
@@ -185,15 +186,22 @@ name a run that is on the pending list and not yet built.
      - ready and fault can be high together when amp_ok comes at the edge
        where the time-out expires.
      - medium
-     - Not built yet.
-     - *pending* (seqtb): amp_ok swept in 0.1 ns steps across the
-       expiring edge.
+     - Only the buf_en flop samples amp_ok, and a registered time-out flag
+       freezes it from edge 16 on. fault is set one edge later from
+       registered state, and ready is held low while fault is set.
+     - seqtb (row sequencer_bench): amp_ok swept in 0.1 ns steps across
+       edges 15, 16 and 17, and every case checks that ready and fault are
+       never high together. The planted fault capture_after_timeout, whose
+       capture is not frozen, fails 30 of its checks.
    * - DR-16
      - A small-signal coupling strength puts the model about twice off.
      - medium
-     - Not built yet.
-     - *pending* (model): m and its phase from the pairs' drain-current
-       fundamentals, and the free-running comparison.
+     - m and phi from the coupling pair's drain-current fundamental, with
+       the core's ports replaying the free-running tank waveform, both
+       tanks and one at a time (m = 0.54, phi = 26 deg at typical).
+     - model bench at every corner prints m, phi and the free-running
+       frequency, amplitude and quadrature error beside the transistors',
+       then the row model_agreement (1.20 deg at typical, at most 1.5).
    * - DR-17
      - A circuit fault in the core stops reaching the simulation once the
        core is drawn.
@@ -202,9 +210,11 @@ name a run that is on the pending list and not yet built.
        script alike, and the fault's build draws and extracts the copy's
        core again (``make layout``). It is aimed at the core bench's row
        core_reverse_start, which runs in seconds. The second circuit fault,
-       which must move a figure of the model, is not built yet.
-     - faults check of ``signoff/wader_quad.toml``; the second fault is
-       *pending* (fault_model).
+       bank_unit_on_wrong_code, is in the bank, which stays schematic. It
+       moves the model bench's c_lsb_ff and bank_dnl_lsb.
+     - faults check of ``signoff/wader_quad.toml``: bank_unit_on_wrong_code
+       is caught by the row bank_steps (2.0 LSB against at most 0.5 on a
+       patched copy at typical).
    * - DR-18
      - Splitting the tune bench does not shorten the CI run, since the
        runs ahead of wake hold the slots.

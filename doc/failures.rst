@@ -158,3 +158,51 @@ went into the CI bench, and the CI run then read 3.54 degrees at the fast
 corner at that setting. The same settings then ran at the fast corner too
 (the qmc note), and none was worse. The target's list now holds both
 corners' settings.
+
+Model tank read at its own resonance
+------------------------------------
+
+The first model bench took each tank's loss and capacitance at the tank's own
+peak with the pairs off, and split the core's current from replays that
+started mid-swing. The model then sat 0.35% low in frequency, its free-running
+quadrature error read -7.25 degrees against -0.37 on the transistors, and the
+agreement row read 3.49 degrees (model bench, typical, extracted core). The
+coil's series loss makes the tank's parallel loss move by 6% between its peak
+at 2.51 GHz and the oscillation at 2.44 GHz. A replay that starts mid-swing
+also puts a dc current of tens of mA into the coil at the operating point,
+whose tail reads as fundamental current for several ns, so the replays did not
+balance the free run (0.9 mS apart). The bench now reads the tank at the
+free-running frequency, takes the loss and susceptance in operation from the
+free run's own core current, fades the replays in over 2 ns, and uses them
+only for the coupling's share. The model then matched the free run within
+0.01% in frequency and 0.03 degrees in quadrature error.
+
+Model without the core's swing-dependent capacitance
+----------------------------------------------------
+
+With the free run matched, the model still read -7.11 degrees for a 1.03%
+rise of the I tank's capacitance against -10.07 on the transistors (2.96
+degrees apart). The transistors' tank amplitudes split further (0.935 and
+0.808 V) than the model's (0.930 and 0.828 V). Replays with the swing scaled
+by 5% either way show the core's capacitance rising by about 40 fF/V at
+0.89 V, so the larger I amplitude adds to the imposed imbalance (AM-PM). With
+that slope in the model the row reads 1.20 degrees at typical. A first form,
+a power of the amplitude from the pairs' small-signal capacitance, could not
+be fitted at the slow corner, where the capacitance in operation lies below
+the small-signal one while it still rises with the swing. The model now holds
+only the slope at the operating amplitude, quadratic in the amplitude.
+
+Sequencer: ready and fault together at the expiring edge
+--------------------------------------------------------
+
+The first sequencer fed amp_ok to the buf_en flop, the time-out counter and
+the fault flop at once. An amp_ok that came within the skew between those
+flops at edge 16 could set buf_en while fault also set, and ready followed at
+edge 17 with fault still high. Verilator has no skew between flops, so the
+RTL bench alone never shows it. Now only buf_en samples amp_ok, and a
+registered time-out flag freezes it from edge 16 on. fault is set one edge
+later from registered state only, and ready is held low while fault is set.
+A time-out now sets fault at edge 17 instead of 16 (``make seq-smoke``:
+fault_ns 418.075, was 393.075). seqtb sweeps amp_ok in 0.1 ns steps across
+edges 15, 16 and 17 and reads 0 failures
+(``signoff sim signoff/wader_quad.toml seqtb --corner typical``).

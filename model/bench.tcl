@@ -139,12 +139,8 @@ proc tank_at {tag frequency} {
     return [list $f0 $g $c]
 }
 
-set vtune_points {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
 set settings {}
-foreach vt $vtune_points {
-    lappend settings [list v$vt i 3 $vt]
-}
-foreach code {0 1 2 4 5 6 7} {
+foreach code {0 1 2 3 4 5 6 7} {
     lappend settings [list c$code i $code 0.6]
 }
 lappend settings {q q 3 0.6}
@@ -155,8 +151,7 @@ foreach setting $settings {
     set tag [lindex $setting 0]
     set tank_of($tag) [resonance tank_$tag.txt]
 }
-set tank_of(c3) $tank_of(v0.6)
-lassign $tank_of(v0.6) f0_i q_i - c_off_i
+lassign $tank_of(c3) f0_i q_i - c_off_i
 lassign $tank_of(q) f0_q q_q - c_off_q
 lassign [resonance tank_imbalance.txt] f0_imbalance
 set imbalance [expr {pow($f0_i / $f0_imbalance, 2) - 1.0}]
@@ -188,7 +183,47 @@ foreach code {0 1 2 3 4 5 6} {
     set bank_dnl [expr {max($bank_dnl, abs($step / $mean_step - 1.0))}]
 }
 
-# Varactor: C(vtune) - C(0.6) as a cubic in (vtune - 0.6), least squares
+# Free-running transistors, nominal and with the imbalance
+# the core bench's own circuit and kick, 40 ns, the last 10 ns kept for replay
+
+proc free_run {name extra {vt 0.6}} {
+    global tanks bias
+    set text "[header {Wader-Quad core free-running}]"
+    append text ".param vt=$vt on=1 b0=1 b1=1 b2=0\n$tanks$bias$extra"
+    append text "ikick_i in ip pulse(0 17u 0.5n 20p 20p 100p 1)\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+    append text "save v(ip) v(in) v(qp) v(qn) i(vmip) i(vmin) i(vmqp) i(vmqn)\ntran 5p 40n 0 5p\n"
+    append text "linearize\n"
+    append text "let core_i = (i(vmip) - i(vmin)) / 2\nlet core_q = (i(vmqp) - i(vmqn)) / 2\n"
+    append text "wrdata $name.txt v(ip) v(in) v(qp) v(qn) core_i core_q\necho 40e-9 > $name.stop\n.endc\n.end\n"
+    spice $name $text [list $name.txt]
+    set wave [read_waveform $name.txt [planned_stop $name.txt]]
+    set time [column $wave time]
+    set in_phase [differential $wave v(ip) v(in)]
+    set quadrature [differential $wave v(qp) v(qn)]
+    set stop [lindex $time end]
+    set start [expr {$stop - 8e-9}]
+    return [list $wave \
+        [frequency $time $in_phase $start $stop] \
+        [quadrature_error $time $in_phase $quadrature $start $stop]]
+}
+lassign [free_run free {}] free_wave f_free qerr_free
+lassign [free_run free_imbalance $imbalance_caps] - - qerr_transistors
+set omega [expr {2.0 * $pi * $f_free}]
+
+lassign [tank_at c3 $f_free] - - c_tank_i
+lassign [tank_at q $f_free] - - c_tank_q
+
+set vtune_points {0.2 0.4 0.8 1.0}
+foreach vt $vtune_points {
+    lassign [free_run free_v$vt {} $vt] - f_vtune($vt)
+    set c_change($vt) [expr {$c_tank_i * (pow($f_free / $f_vtune($vt), 2) - 1.0)}]
+}
+
+# Varactor: C(vtune) - C(0.6) as a cubic in (vtune - 0.6), least squares,
+# from the free-running frequency at code 3. The tank swings through the
+# varactor's C-V, so its small-signal curve would miss the band ends by tens
+# of MHz.
 proc solve3 {matrix vector} {
     for {set pivot 0} {$pivot < 3} {incr pivot} {
         for {set row [expr {$pivot + 1}]} {$row < 3} {incr row} {
@@ -214,7 +249,7 @@ set normal {{0 0 0} {0 0 0} {0 0 0}}
 set right {0 0 0}
 foreach vt $vtune_points {
     set offset [expr {$vt - 0.6}]
-    set change [expr {[lindex $tank_of(v$vt) 3] - $c_off_i}]
+    set change $c_change($vt)
     set powers [list $offset [expr {$offset ** 2}] [expr {$offset ** 3}]]
     for {set row 0} {$row < 3} {incr row} {
         lset right $row [expr {[lindex $right $row] + [lindex $powers $row] * $change}]
@@ -228,41 +263,11 @@ lassign [solve3 $normal $right] cv1 cv2 cv3
 set fit_error 0.0
 foreach vt $vtune_points {
     set offset [expr {$vt - 0.6}]
-    set change [expr {[lindex $tank_of(v$vt) 3] - $c_off_i}]
+    set change $c_change($vt)
     set fitted [expr {$cv1 * $offset + $cv2 * $offset ** 2 + $cv3 * $offset ** 3}]
     set fit_error [expr {max($fit_error, abs($fitted - $change))}]
 }
 
-# Free-running transistors, nominal and with the imbalance
-# the core bench's own circuit and kick, 40 ns, the last 10 ns kept for replay
-
-proc free_run {name extra} {
-    global tanks bias
-    set text "[header {Wader-Quad core free-running}]"
-    append text ".param vt=0.6 on=1 b0=1 b1=1 b2=0\n$tanks$bias$extra"
-    append text "ikick_i in ip pulse(0 17u 0.5n 20p 20p 100p 1)\n"
-    append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-    append text "save v(ip) v(in) v(qp) v(qn) i(vmip) i(vmin) i(vmqp) i(vmqn)\ntran 5p 40n 0 5p\n"
-    append text "linearize\n"
-    append text "let core_i = (i(vmip) - i(vmin)) / 2\nlet core_q = (i(vmqp) - i(vmqn)) / 2\n"
-    append text "wrdata $name.txt v(ip) v(in) v(qp) v(qn) core_i core_q\necho 40e-9 > $name.stop\n.endc\n.end\n"
-    spice $name $text [list $name.txt]
-    set wave [read_waveform $name.txt [planned_stop $name.txt]]
-    set time [column $wave time]
-    set in_phase [differential $wave v(ip) v(in)]
-    set quadrature [differential $wave v(qp) v(qn)]
-    set stop [lindex $time end]
-    set start [expr {$stop - 8e-9}]
-    return [list $wave \
-        [frequency $time $in_phase $start $stop] \
-        [quadrature_error $time $in_phase $quadrature $start $stop]]
-}
-lassign [free_run free {}] free_wave f_free qerr_free
-lassign [free_run free_imbalance $imbalance_caps] - - qerr_transistors
-set omega [expr {2.0 * $pi * $f_free}]
-
-lassign [tank_at v0.6 $f_free] - - c_tank_i
-lassign [tank_at q $f_free] - - c_tank_q
 
 # Core admittance, small signal
 # the core alone with its ports on sources, ac across one tank and the other
@@ -479,19 +484,12 @@ foreach tank {i q} other {q i} sign {1 -1} {
     set f_line($tank) [expr {$f_free - $susceptance / (4.0 * $pi * [set c_tank_$tank])}]
     set c_operation($tank) [expr {([lindex $y_self 1] - [lindex $y_off($tank) 1]) / $omega}]
 
-    # Swing-dependent capacitance, as a power of the amplitude from the pairs'
-    # small-signal capacitance to the one in operation, with the slope of the
-    # scaled replays. This is the AM-PM that adds to an imbalance.
+    # Swing-dependent capacitance: its slope at the operating amplitude, from
+    # the scaled replays. This is the AM-PM that adds to an imbalance.
     set low [complex_divide [set i_${tank}_0.95] [set v_${tank}_0.95]]
     set high [complex_divide [set i_${tank}_1.05] [set v_${tank}_1.05]]
     set c_slope($tank) [expr {([lindex $high 1] - [lindex $low 1])
         / ($omega * 0.1 * [complex_magnitude [set v_$tank]])}]
-    set c_swing($tank) [expr {([lindex $y_self 1] - [lindex $y_on($tank) 1]) / $omega}]
-    if {$c_swing($tank) <= 0 || $c_slope($tank) <= 0} {
-        error "tank $tank: the core's capacitance does not rise with its swing\
-            ([format %.3g $c_swing($tank)] F, [format %.3g $c_slope($tank)] F/V)"
-    }
-    set c_power($tank) [expr {$c_slope($tank) * $amplitude($tank) / $c_swing($tank)}]
 
     # the core's own in-phase current sets the limit
     set current [expr {([lindex $y_off($tank) 0] - [lindex $y_self 0]) * $amplitude($tank)}]
@@ -520,13 +518,12 @@ set g_tank_q $g_tank(q)
 
 proc model_run {name imbalance} {
     global c_model_i c_model_q c_lsb cv1 cv2 cv3 l_tank g_tank_i g_tank_q g_active i_max m phi f_free vddd
-    global amplitude c_swing c_power
+    global amplitude c_slope
     set parameters [list c_i=$c_model_i c_q=$c_model_q c_lsb=$c_lsb cv1=$cv1 cv2=$cv2 cv3=$cv3 \
         l_tank=$l_tank code=3 g_i=$g_tank_i g_q=$g_tank_q \
         ga_i=$g_active(i) ga_q=$g_active(q) imax_i=$i_max(i) imax_q=$i_max(q) \
         m_i=$m(i) m_q=$m(q) phi_i=$phi(i) phi_q=$phi(q) imb_i=$imbalance \
-        a_ref_i=$amplitude(i) a_ref_q=$amplitude(q) dc_i=$c_swing(i) dc_q=$c_swing(q) \
-        p_i=$c_power(i) p_q=$c_power(q) \
+        a_ref_i=$amplitude(i) a_ref_q=$amplitude(q) cs_i=$c_slope(i) cs_q=$c_slope(q) \
         en_th=[expr {$vddd / 2.0}] f_ref=$f_free]
     set text "Wader-Quad envelope model\n"
     append text "ven en 0 pwl(0 0 1n 0 1.1n $vddd)\nvtune vtune 0 0.6\n"
@@ -580,9 +577,7 @@ foreach tank {i q} {
     figure excess_gain_$tank [expr {$g_active($tank) / [set g_tank_$tank]}]
     figure i_max_${tank}_ma [expr {$i_max($tank) * 1e3}]
     figure c_operation_${tank}_ff [expr {$c_operation($tank) * 1e15}]
-    figure c_swing_${tank}_ff [expr {$c_swing($tank) * 1e15}]
     figure c_slope_${tank}_ff_per_v [expr {$c_slope($tank) * 1e15}]
-    figure c_power_$tank $c_power($tank)
     figure m_$tank $m($tank)
     figure phi_${tank}_deg $phi($tank)
 }

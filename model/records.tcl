@@ -110,7 +110,7 @@ switch -- $record {
 
         # Transistors: the bench's own decks with the imposed MIMs resized and
         # moved. The rise is measured on the I tank and holds for Q by symmetry.
-        set reference [lindex [resonance [file join $run tank_v0.6.txt]] 0]
+        set reference [lindex [resonance [file join $run tank_c3.txt]] 0]
         foreach size {4.6u 7.8u} {
             set channel [open [file join $run tank_imbalance.sp]]
             set deck [read $channel]

@@ -6,7 +6,7 @@
 // with s = +1 for I (driven by Q) and -1 for Q (driven by I inverted), which is
 // Adler's equation for two mutually injected tanks with the amplitude kept.
 // Geff(A) = ga tanh(ga A / imax) / (ga A / imax), and w0 = 1 / sqrt(L C(A)),
-// where the core's capacitance rises with its swing.
+// where the core's capacitance moves with its swing.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -28,14 +28,12 @@ module wq_osc(en, vtune, ai, aq, qerr, freq);
     parameter real l_tank = 2.512n from (0:inf);
     parameter integer code = 3 from [0:7];
 
-    // Swing-dependent capacitance: c_i and c_q hold at a_ref, and the part
-    // dc above the pairs' small-signal value goes as a power p of the amplitude.
+    // Swing-dependent capacitance: c_i and c_q hold at a_ref, with the slope
+    // cs there, quadratic in the amplitude.
     parameter real a_ref_i = 0.888 from (0:inf);
     parameter real a_ref_q = 0.876 from (0:inf);
-    parameter real dc_i = 5.37f from [0:inf);
-    parameter real dc_q = 4.33f from [0:inf);
-    parameter real p_i = 6.66 from (0:inf);
-    parameter real p_q = 7.92 from (0:inf);
+    parameter real cs_i = 40.3f;
+    parameter real cs_q = 39.1f;
 
     // tank loss, small-signal active conductance and its current limit
     parameter real g_i = 2.768m from (0:inf);
@@ -106,8 +104,8 @@ module wq_osc(en, vtune, ai, aq, qerr, freq);
         // tank capacitance over code, vtune and swing
         d = V(vtune) - 0.6;
         c_shift = c_lsb * (code - 3) + cv1 * d + cv2 * d * d + cv3 * d * d * d;
-        ci = (c_i + c_shift + dc_i * (pow(ami / a_ref_i, p_i) - 1.0)) * (1.0 + imb_i);
-        cq = (c_q + c_shift + dc_q * (pow(amq / a_ref_q, p_q) - 1.0)) * (1.0 + imb_q);
+        ci = (c_i + c_shift + cs_i * (ami * ami - a_ref_i * a_ref_i) / (2.0 * a_ref_i)) * (1.0 + imb_i);
+        cq = (c_q + c_shift + cs_q * (amq * amq - a_ref_q * a_ref_q) / (2.0 * a_ref_q)) * (1.0 + imb_q);
         wi = 1.0 / sqrt(l_tank * ci);
         wq = 1.0 / sqrt(l_tank * cq);
 

@@ -1,0 +1,151 @@
+Envelope model
+==============
+
+The model (``model/wq_osc.va``, compiled by OpenVAF with ``make model``) follows
+the two tanks' voltage phasors instead of their waveforms. Each tank's phasor
+``V`` turns in a frame at ``f_ref`` and obeys
+
+.. code-block:: text
+
+   dV/dt = j (w0 - w_ref) V + (Geff(|V|) - G) V / 2C + s m Geff(|V_o|) e^(j phi) V_o / 2C
+
+   Geff(A) = ga tanh(u) / u,  u = ga A / imax
+   w0      = 1 / sqrt(L C(A)),  C(A) = C + cs (A^2 - a_ref^2) / (2 a_ref)
+
+with ``s = +1`` for the I tank, which is driven by Q, and ``s = -1`` for Q,
+which is driven by I inverted. This is Adler's equation for two mutually
+injected tanks, with each amplitude kept as a state, so one model gives the
+start-up, the steady amplitude, the frequency and the quadrature error. The
+bias comes up with a 3 ns time constant after ``en``, the active conductance
+goes as the root of the tail current and its limit as the current itself. A
+1 mV seed on I while the bias is off stands for the benches' kick. There are
+no event functions, only ``ddt`` and algebra, and a 300 ns run takes about
+0.2 s.
+
+The ports are ``en`` and ``vtune`` in, and out the two tanks' peak
+differential amplitudes (``ai``, ``aq``, in V), the quadrature error
+(``qerr``, 1 V a degree, positive when I leads Q by more than 90 degrees) and
+the frequency (``freq``, 1 V a GHz). The code is a parameter. The defaults are
+the parameters that the model bench fits at the typical corner, and seqtb uses
+them to drive ``amp_ok``.
+
+Parameters
+----------
+
+The model bench (``tclsh model/bench.tcl``, bench ``model`` of
+signoff/wader_quad.toml) fits every parameter at its own corner from block
+runs that it makes just before the model runs, on the extracted core with the
+schematic coils and banks. Nothing is kept between runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - From
+     - Typical, I / Q
+   * - tank resonance and Q, pairs off
+     - ac current into one tank, where the impedance turns real and the phase slope there
+     - 2.5127 / 2.5131 GHz, Q 9.41 / 9.42
+   * - tank capacitance ``C``, loss ``G``
+     - the tank's ac sweep read at the free-running frequency (slope of the susceptance), and the free run's own core current, which the outside carries back
+     - 1.618 / 1.618 pF, 2.768 / 2.768 mS
+   * - bank step ``c_lsb``, varactor cubic ``cv1..cv3``
+     - ac at every code at 0.6 V, and at code 3 from 0.2 to 1.0 V
+     - 43.4 fF, cubic fit within 8.3 fF
+   * - active conductance ``ga``
+     - ac of the core alone on port sources, pairs on against off
+     - 4.73 / 4.73 mS (excess gain 1.71)
+   * - current limit ``imax``
+     - the core's own in-phase current in the free run, solved against the tanh
+     - 2.04 / 2.05 mA
+   * - coupling ``m`` and ``phi``
+     - the core's ports replay the free run's tank waveform, both tanks and one at a time; the difference is the coupling pair's drain-current fundamental
+     - 0.542 / 0.534, 26.3 / 25.1 deg
+   * - swing capacitance slope ``cs`` at ``a_ref``
+     - the same replays with the swing scaled by 0.95 and 1.05
+     - 40 / 39 fF/V at 0.89 / 0.88 V
+
+The coupling is taken from the drain-current fundamental while the pair is
+driven by the real waveform, not from a small-signal transconductance, because
+both pairs switch fully (design review, DR-16). The phase lead of the coupling
+current is 26 degrees at the fundamental, well below the 45 degrees that the
+source capacitor was sized for at the switching gm.
+
+The replays fade the swing in over their first 2 ns. A replay that starts
+mid-swing puts a large dc current into the coil at the operating point, and
+its tail reads as fundamental current several ns later.
+
+Free running and agreement
+--------------------------
+
+The bench checks the model's free-running state against the transistors before
+the imbalance, then adds a MIM of 4.6 by 4.6 um to each I node (a rise of the
+I tank's capacitance that its ac sweep measures) and compares the quadrature
+error. Figures of ``signoff sim signoff/wader_quad.toml model --corner
+typical``, model against extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+   * - frequency
+     - 2443.63 MHz
+     - 2443.60 MHz
+   * - I amplitude, fundamental at the tank
+     - 887.9 mV
+     - 887.7 mV
+   * - quadrature error, free running
+     - -0.37 deg
+     - -0.34 deg
+   * - quadrature error, I tank +1.03%
+     - -10.07 deg
+     - -8.87 deg
+
+The difference, 1.20 deg, is the row model_agreement (at most 1.5 deg). The
+row bank_steps holds the bank's largest frequency step error against its mean
+step at every corner (0.13 LSB at typical, at most 0.5).
+
+Two effects had to be in the model before it agreed (doc/failures.rst). The
+tank's loss and capacitance must be read at the operating frequency, because
+the coil's series loss gives a parallel loss that moves 6% between the tank's
+own peak and the oscillation. And the core's capacitance rises with its swing
+(40 fF/V at 0.89 V), so the larger amplitude of the detuned tank adds about a
+third to the imposed imbalance. The remaining gap is most likely the
+amplitude law of the self current: the scaled replays show the core's
+in-phase current falling slightly with swing, while the tanh still rises.
+
+Quadrature error against imbalance
+----------------------------------
+
+``make model-imbalance PYTHON=...`` runs the model bench at typical, then the
+model with a capacitance rise of -3% to +3% on either tank, and the
+transistors at four points from the bench's own decks with the MIMs resized
+or moved to Q. Model and transistor points are in ``doc/model_imbalance.png``.
+
+.. image:: model_imbalance.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rise of one tank
+     - Transistors
+     - Model
+   * - I +1.03%
+     - -10.07 deg
+     - -8.87 deg
+   * - Q +1.03%
+     - +9.39 deg
+     - +8.3 deg (interpolated)
+   * - I +2.94%
+     - -25.41 deg
+     - -23.4 deg (interpolated)
+   * - Q +2.94%
+     - +24.96 deg
+     - +23.5 deg (interpolated)
+
+The model runs a little short of the transistors, by about 12% at 1% and 8% at
+3%. The error is close to linear, about 8.7 degrees for each percent of
+capacitance difference, so an untrimmed error of 4 degrees allows about 0.45%
+of capacitance mismatch between the tanks.
