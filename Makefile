@@ -70,6 +70,14 @@ signoff: rtl layout
 	exit $$status
 
 # ---------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow (build/flow)
+# ---------------------------------------------------------------------------
+
+.PHONY: flow
+flow:
+	flow/run.sh < /dev/null
+
+# ---------------------------------------------------------------------------
 # Drawn core: Magic layout, EXTBlock over the resistors, Magic's extraction
 # with the parallel fingers merged
 # ---------------------------------------------------------------------------
