@@ -115,6 +115,14 @@ signoff: rtl layout model
 	exit $$status
 
 # ---------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow (build/flow)
+# ---------------------------------------------------------------------------
+
+.PHONY: flow
+flow:
+	flow/run.sh < /dev/null
+
+# ---------------------------------------------------------------------------
 # Drawn core: Magic layout, EXTBlock over the resistors, Magic's extraction
 # with the parallel fingers merged
 # ---------------------------------------------------------------------------
