@@ -525,29 +525,7 @@ proc model_run {name imbalance} {
         m_i=$m(i) m_q=$m(q) phi_i=$phi(i) phi_q=$phi(q) imb_i=$imbalance \
         a_ref_i=$amplitude(i) a_ref_q=$amplitude(q) cs_i=$c_slope(i) cs_q=$c_slope(q) \
         en_th=[expr {$vddd / 2.0}] f_ref=$f_free]
-    set text "Wader-Quad envelope model\n"
-    append text "ven en 0 pwl(0 0 1n 0 1.1n $vddd)\nvtune vtune 0 0.6\n"
-    append text "nosc en vtune ai aq qerr freq wqosc\n"
-    append text ".model wqosc wq_osc [join $parameters { }]\n"
-    append text ".control\ntran 0.1n 300n\n"
-    append text "meas tran amplitude_i find v(ai) at=300n\nmeas tran amplitude_q find v(aq) at=300n\n"
-    append text "meas tran qerr find v(qerr) at=300n\nmeas tran f_ghz find v(freq) at=300n\n"
-    append text "echo \"amplitude_i \$&amplitude_i\" > $name.marks\n"
-    append text "echo \"amplitude_q \$&amplitude_q\" >> $name.marks\n"
-    append text "echo \"qerr \$&qerr\" >> $name.marks\n"
-    append text "echo \"f_ghz \$&f_ghz\" >> $name.marks\n.endc\n.end\n"
-    spice $name $text [list $name.marks]
-    set marks [dict create]
-    set channel [open $name.marks]
-    foreach line [split [string trim [read $channel]] \n] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            close $channel
-            error "$name.marks: unreadable line \"$line\""
-        }
-        dict set marks {*}$line
-    }
-    close $channel
-    return $marks
+    return [model_settled $name ".model wqosc wq_osc [join $parameters { }]" $vddd]
 }
 set model_free [model_run model_free 0]
 set model_imbalance [model_run model_imbalance $imbalance]

@@ -72,3 +72,32 @@ proc resonance {path} {
     return [list $f0 $q $rp $c]
 }
 
+# name-value lines that a deck echoes
+proc read_marks {path} {
+    set marks [dict create]
+    set channel [open $path]
+    foreach line [split [string trim [read $channel]] \n] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            close $channel
+            error "$path: unreadable line \"$line\""
+        }
+        dict set marks {*}$line
+    }
+    close $channel
+    return $marks
+}
+
+# the model at 300 ns, bias on at 1 ns, vtune held
+proc model_settled {name card vddd {vtune 0.6}} {
+    set text "Wader-Quad envelope model\n"
+    append text "ven en 0 pwl(0 0 1n 0 1.1n $vddd)\nvtune vtune 0 $vtune\n"
+    append text "nosc en vtune ai aq qerr freq wqosc\n$card\n"
+    append text ".control\ntran 0.1n 300n\n"
+    foreach {mark node} {amplitude_i ai amplitude_q aq qerr qerr f_ghz freq} {
+        append text "meas tran $mark find v($node) at=300n\n"
+        append text "echo \"$mark \$&$mark\" >> $name.marks\n"
+    }
+    append text ".endc\n.end\n"
+    spice $name $text [list $name.marks]
+    return [read_marks $name.marks]
+}

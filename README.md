@@ -29,7 +29,8 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 | wq_monitor | cells/wq_monitor.spice | peak detector and comparator with hysteresis, Q dummy load |
 | wq_coil | cells/wq_coil.spice | lumped coil model (2.5 nH, Q = 10 at 2.44 GHz), outside the drawn core |
 | wader_quad | cells/wader_quad.spice | top level: blocks, coils and interface standard cells |
-| wq_seq | rtl/wq_seq.sv | sequencer: bias at enable, buffers on the first amp_ok edge, ready one edge later, fault on time-out |
+| wq_seq | rtl/wq_seq.sv | sequencer: bias at enable, buffers on amp_ok, ready one edge later, fault one edge after a time-out that freezes the capture |
+| wq_osc | model/wq_osc.va | Verilog-A envelope model of the two coupled oscillators (doc/model.rst) |
 
 ## Results
 
@@ -80,7 +81,7 @@ Other runs are recorded in doc/: the varactor C-V at three corners (`make cv`), 
 The project needs, on the machine:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the pending list (signoff/pending).
-- ngspice 45 with XSPICE d_cosim, Verilator (through `ngspice vlnggen`), Magic with the kit's tech files, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, tclsh 8.6 with tcltest, Python 3, and a Python named by `$PYTHON_EXE` that has the klayout module.
+- ngspice 45 with XSPICE d_cosim, Verilator (through `ngspice vlnggen`), OpenVAF, Icarus Verilog (`iverilog`, `vvp`), Magic with the kit's tech files, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (with its Yosys and OpenROAD), GNU make, tclsh 8.6 with tcltest, Python 3, and a Python named by `$PYTHON_EXE` that has the klayout module.
 
 ## Use
 
@@ -92,6 +93,8 @@ make test       # the unit tests, then signoff run on signoff/wq_core.toml and s
 ```
 
 `make layout` draws the core (layout/wq_core.tcl in Magic), extracts it and writes the netlist that every bench simulates; `make test` builds it first.
+
+`make model` compiles the envelope model with OpenVAF, and `make flow` takes the sequencer through the stock OpenROAD flow into build/flow/ and prints its violations and slacks. The model's long records are make targets that need Python 3 with matplotlib for their plots, named by `PYTHON=`: `make model-imbalance` (quadrature error against a capacitance rise of either tank) and `make tuning-curves` (all codes at three corners beside the tune bench's band ends, read from a signoff run's folders named by `TUNE_RUNS=`), both in doc/model.rst; `make wake-plot` draws the wake-up at typical. The datasheet is doc/datasheet.rst.
 
 `make cv` records the varactor's C-V at three corners (doc/varactor_cv.rst; its plot needs Python 3 with matplotlib, named by `PYTHON=`), and `make seq-smoke` runs the sequencer alone in d_cosim. The long runs outside CI are make targets too: `make qmc-setting` (doc/qmc.rst), `make wake-phase`, `make wake-lowest` and `make crossings` (doc/corners.rst), `make reenable` (doc/reenable.rst) and `make layout-png` (doc/layout.rst).
 
@@ -119,11 +122,13 @@ The whole `.ci/run` of the commit before the equal TopMetal1 runs took 15 minute
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the Verilog-A model, its bench (block runs, parameters, agreement) and its long records |
+| flow/ | the sequencer's OpenROAD flow: driver script, settings and SDC |
 | benches/ | ngspice decks, their shared harness and the Tcl post scripts |
 | meas/ | the Tcl measurement package (`wqmeas`) |
-| tests/ | tcltest cases, their generated inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tcltest cases, the Icarus reset testbench, test inputs in tests/cases/ (seqtb's case table in tests/cases/seqtb/), planted faults in tests/faults/ |
 | layout/ | the Magic script that draws the core, the GDS and netlist fix-ups after it, the rule-margin script and the layout plot |
 | signoff/ | the macro's configuration, the drawn core's own configuration (wq_core.toml), the copied locked limits and the pending list |
-| doc/ | design review table, failure notes, notes on the varactor C-V, the drawn core, the qmc setting, corners and re-enable |
+| doc/ | datasheet, design review table, failure notes, notes on the model, phase noise, the varactor C-V, the drawn core, the qmc setting, corners and re-enable |
 
 A deck that writes a record for a post script also writes the stop time it planned for it, as one number in NAME.stop beside NAME.txt. The post scripts end their windows at that time, and `wqmeas` refuses a record that ends before it or runs past it, so a transient that stops short fails its post rather than being measured on what it reached.
