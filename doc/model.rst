@@ -49,9 +49,12 @@ schematic coils and banks. Nothing is kept between runs.
    * - tank capacitance ``C``, loss ``G``
      - the tank's ac sweep read at the free-running frequency (slope of the susceptance), and the free run's own core current, which the outside carries back
      - 1.618 / 1.618 pF, 2.768 / 2.768 mS
-   * - bank step ``c_lsb``, varactor cubic ``cv1..cv3``
-     - ac at every code at 0.6 V, and at code 3 from 0.2 to 1.0 V
-     - 43.4 fF, cubic fit within 8.3 fF
+   * - bank step ``c_lsb``
+     - ac at every code at 0.6 V
+     - 43.4 fF
+   * - varactor cubic ``cv1..cv3``
+     - free runs at code 3 with vtune at 0.2, 0.4, 0.8 and 1.0 V, as a capacitance against 0.6 V
+     - fit within 2.0 fF
    * - active conductance ``ga``
      - ac of the core alone on port sources, pairs on against off
      - 4.73 / 4.73 mS (excess gain 1.71)
@@ -101,9 +104,11 @@ typical``, model against extracted core:
      - -0.34 deg
    * - quadrature error, I tank +1.03%
      - -10.07 deg
-     - -8.87 deg
+     - -8.92 deg
 
-The difference, 1.20 deg, is the row model_agreement (at most 1.5 deg). The
+The difference, 1.15 deg, is the row model_agreement (at most 1.5 deg). The
+same bench reads 0.81 deg at slow and 1.44 deg at fast, where the row is not
+judged (clean-clone CI run of ``signoff run signoff/wader_quad.toml``). The
 row bank_steps holds the bank's largest frequency step error against its mean
 step at every corner (0.13 LSB at typical, at most 0.5).
 
@@ -112,7 +117,8 @@ tank's loss and capacitance must be read at the operating frequency, because
 the coil's series loss gives a parallel loss that moves 6% between the tank's
 own peak and the oscillation. And the core's capacitance rises with its swing
 (40 fF/V at 0.89 V), so the larger amplitude of the detuned tank adds about a
-third to the imposed imbalance. The remaining gap is most likely the
+third to the imposed imbalance. The model holds that slope at the operating
+amplitude, quadratic in the amplitude. The remaining gap is most likely the
 amplitude law of the self current: the scaled replays show the core's
 in-phase current falling slightly with swing, while the tanh still rises.
 
@@ -134,18 +140,37 @@ or moved to Q. Model and transistor points are in ``doc/model_imbalance.png``.
      - Model
    * - I +1.03%
      - -10.07 deg
-     - -8.87 deg
+     - -8.91 deg (interpolated)
    * - Q +1.03%
      - +9.39 deg
-     - +8.3 deg (interpolated)
+     - +8.23 deg (interpolated)
    * - I +2.94%
      - -25.41 deg
-     - -23.4 deg (interpolated)
+     - -23.81 deg (interpolated)
    * - Q +2.94%
      - +24.96 deg
-     - +23.5 deg (interpolated)
+     - +23.23 deg (interpolated)
 
-The model runs a little short of the transistors, by about 12% at 1% and 8% at
+The model runs a little short of the transistors, by about 12% at 1% and 6% at
 3%. The error is close to linear, about 8.7 degrees for each percent of
 capacitance difference, so an untrimmed error of 4 degrees allows about 0.45%
 of capacitance mismatch between the tanks.
+
+Tuning curves
+-------------
+
+``make tuning-curves PYTHON=... TUNE_RUNS=...`` runs the model bench at the
+three corners and then the model at every code with vtune ramped from 0.2 to
+1.0 V over 1 us, slow against the envelope's time constants. The tune bench's
+band ends come from the run folders of the clean-clone CI run named in the
+README.
+
+.. image:: tuning.png
+
+At code 3, where the varactor curve is fitted, the model lies 2 to 6 MHz below
+the tune bench's band ends at every corner. The other codes take the bank's
+small-signal step, and the largest gap is 14 MHz (0.6%) at code 0 and 0.2 V
+at slow. The mean gap over all codes and both ends is 5 MHz at typical, 6 MHz
+at slow and 4 MHz at fast. Part of the offset is the circuit: the tune bench
+simulates the whole macro with its buffers and monitor, while the model bench
+takes the core bench's circuit with its wire estimate.

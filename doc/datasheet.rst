@@ -1,0 +1,266 @@
+Wader-Quad datasheet
+====================
+
+Wader-Quad is a power-gated quadrature LC oscillator hard macro in IHP
+SG13G2 for the 2.4 GHz direct-conversion receiver. It drives the passive
+mixer's four LO gates (I leading Q by 90 degrees) across 2.400 to 2.484 GHz
+and raises ``ready`` within 100 ns of ``enable``, with the LO settled by then.
+It runs from 1.08 to 1.32 V and from -40 to 125 C, on sg13_lv MOS only.
+
+Two NMOS cross-coupled oscillators on centre-tapped 2.5 nH coils are locked in
+quadrature by coupling pairs at half the core current. Each coupling pair has
+split tails with a capacitor between its sources, so its current leads the
+other tank's voltage, and only the I-leads-Q state is stable. A 3-bit MIM bank
+sets the band and accumulation-mode PMOS varactors tune within it. A peak
+detector raises ``amp_ok`` once the I tank has swung, and a small sequencer on
+``refclk`` turns the buffers on and raises ``ready`` one edge later.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+   vdda ── coil_i (CT) ──┐                    ┌── coil_q (CT) ── vdda
+                  ip  in │                    │ qp  qn
+            ┌────────────┴────────────────────┴────────────┐
+            │ wq_core: cross pair I, coupling pair I (Q in) │
+            │          cross pair Q, coupling pair Q (-I in)│
+            │          varactors, tails on footers          │
+            └───────────────────────────────────────────────┘
+            wq_bank (I), wq_bank (Q)  <── code[2:0]
+            wq_buffer (I) ──> lo_ip, lo_in    wq_buffer (Q) ──> lo_qp, lo_qn
+            wq_monitor (I) ──> amp_ok         wq_bias <── ibias
+            wq_seq <── enable, refclk, amp_ok ──> bias_en, buf_en, ready, fault
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdda, vss
+     - supply
+     - 1.08 to 1.32 V
+     - analog supply and ground
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - sequencer and interface logic
+   * - ibias
+     - input
+     - 100 uA sunk
+     - bias reference, shunted to vss in power-down
+   * - vtune
+     - input
+     - 0.2 to 1.0 V
+     - varactor control, higher is lower frequency
+   * - code[2:0]
+     - input
+     - vddd logic, static
+     - bank code, 0 is the least capacitance
+   * - enable
+     - input
+     - vddd logic, asynchronous
+     - power-up request, low is power-down
+   * - refclk
+     - input
+     - vddd logic, 40 MHz
+     - sequencer clock
+   * - lo_ip, lo_in, lo_qp, lo_qn
+     - output
+     - about 0.5 V peak differential, AC-coupled
+     - LO phases to the mixer gates, I leading Q
+   * - ready
+     - output
+     - vddd logic
+     - LO settled, low in power-down
+   * - fault
+     - output
+     - vddd logic
+     - amp_ok did not come within 16 refclk edges
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdda
+     - Temperature
+   * - typical
+     - tt, res and cap typical
+     - 1.20 V
+     - 27 C
+   * - slow
+     - ss, res and cap wcs
+     - 1.08 V
+     - 125 C
+   * - fast
+     - ff, res and cap bcs
+     - 1.32 V
+     - -40 C
+
+The crossings that the ranges allow (slow and cold at 1.32 V, fast and hot at
+1.08 V, slow at 125 C and 1.08 V, the passives against the transistors) were
+run once outside CI and are recorded in the corners note.
+
+Results
+-------
+
+Each figure is marked with what made it: the extracted core (the drawn core's
+netlist from Magic, inside an otherwise schematic macro), the schematic, the
+Verilog-A model, or the RTL. Transistor and model figures are from
+``signoff run signoff/wader_quad.toml`` in the clean-clone CI run named in the
+README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow
+     - fast
+     - From
+   * - Coverage, best single code's margin
+     - at least 0 MHz
+     - 26.7 MHz (code 2)
+     - 30.6 MHz (code 0)
+     - 29.1 MHz (code 5)
+     - extracted core, tune
+   * - LO amplitude at the mixer gate, least
+     - at least 300 mV
+     - 564 mV
+     - 472 mV
+     - 602 mV
+     - extracted core, tune
+   * - Start-up to 10%, either kick
+     - 
+     - 17.1 ns
+     - 18.6 ns
+     - 19.1 ns
+     - extracted core, tune
+   * - Quadrature error, worst of 30 mismatch samples
+     - at most 4 deg
+     - 1.47 deg
+     - 1.17 deg
+     - 3.09 deg
+     - extracted core, qmc
+   * - Enable to ready, slowest refclk phase
+     - at most 100 ns
+     - 78.7 ns
+     - 86.4 ns
+     - 70.7 ns
+     - extracted core, wake
+   * - Amplitude departure and quadrature error from ready on
+     - at most 10%, 4 deg
+     - 0.19%, 0.42 deg
+     - 0.23%, 0.30 deg
+     - 0.16%, 0.25 deg
+     - extracted core, wake
+   * - Active power, vdda and vddd
+     - at most 25 mW at typical
+     - 19.4 mW
+     - 15.4 mW
+     - 23.3 mW
+     - extracted core, wake
+   * - Power-down vdda current
+     - at most 3 uA at fast
+     - 
+     - 
+     - 1.31 uA
+     - extracted core, pdown
+   * - Quadrature error with the I tank's capacitance 1% up, model against transistors
+     - at most 1.5 deg
+     - 1.15 deg
+     - 0.81 deg
+     - 1.44 deg
+     - model and extracted core, model
+   * - Phase noise at 1 MHz, Leeson estimate from .noise
+     - at most -112 dBc/Hz (stretch)
+     - -117.6 dBc/Hz
+     - -119.9 dBc/Hz
+     - -115.7 dBc/Hz
+     - extracted core, pnoise (estimate)
+   * - Sequencer bench, failed checks of 540
+     - 0
+     - 0
+     - 
+     - 
+     - RTL in d_cosim with the model, seqtb
+   * - Sequencer reset test, unknown outputs
+     - 0
+     - 0
+     - 
+     - 
+     - RTL in Icarus, seqtb
+   * - Routed sequencer, violations and worst setup and hold slack, 5% derate
+     - 0, at least 0 ns
+     - 0, 4.13 ns, 0.113 ns
+     - 
+     - 
+     - stock OpenROAD flow, slow and fast Liberty, flow
+
+One row is not met. The stretch goal of 2 degrees of untrimmed quadrature
+error is missed at the fast corner, where the worst mismatch sample at code 0
+and vtune 0.2 V (2.685 GHz, above the band) reads 3.09 degrees. Inside the
+band the worst is 1.48 degrees. The binding limit of 4 degrees is met at every
+corner.
+
+The model's figure is the difference between the quadrature errors of model
+and transistors with the imbalance (-8.92 against -10.07 deg at typical). The
+row is judged at typical only, and the bench runs at slow and fast too,
+because the row bank_steps holds the bank's step error at every corner (0.13
+LSB at worst, at most 0.5).
+
+Curves
+------
+
+Tuning curves
+~~~~~~~~~~~~~
+
+.. image:: tuning.png
+
+Frequency against vtune for every code at the three corners, from the model
+(lines), with the tune bench's band ends on the extracted core (dots). The
+grey band is 2.400 to 2.484 GHz. Made by ``make tuning-curves``
+(``model/records.tcl`` and ``model/plot_records.py``).
+
+Wake-up
+~~~~~~~
+
+.. image:: wake.png
+
+The LO at the mixer gates from enable to ready at the slowest refclk phase,
+whole circuit with the sequencer in d_cosim, extracted core, typical corner.
+Made by ``make wake-plot`` (``benches/plot_wake.py``).
+
+Quadrature error against imbalance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: model_imbalance.png
+
+A capacitance rise of one tank from -3% to +3%, from the model (lines) and the
+extracted core (dots), typical corner. Made by ``make model-imbalance``. The
+error is about 8.7 degrees for each percent of difference between the tanks.
+
+Varactor C-V
+~~~~~~~~~~~~
+
+.. image:: varactor_cv.png
+
+One node's varactor against its gate-to-well voltage at the three corners,
+with the range that vtune covers. Made by ``make cv`` (schematic).
+
+Drawn core
+~~~~~~~~~~
+
+.. image:: layout.png
+
+The drawn core, 228 by 175.75 um. Made by ``make layout-png``.

@@ -34,9 +34,9 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 ## Results
 
-The core is drawn (layout/wq_core.tcl, doc/layout.rst) and every bench simulates its extracted netlist, with parallel fingers merged and all of Magic's capacitance. The coils, banks, buffers, monitor, bias and interface cells stay schematic, and the tank wiring outside the core keeps an estimated 12 fF a node in the top level. So the "extracted core" figures below come from the extracted core inside an otherwise schematic macro, and the block rows come from the schematic. No figure comes from a model yet. The specification's limits are in signoff/wader_quad.limits.toml.
+The core is drawn (layout/wq_core.tcl, doc/layout.rst) and every bench simulates its extracted netlist, with parallel fingers merged and all of Magic's capacitance. The coils, banks, buffers, monitor, bias and interface cells stay schematic, and the tank wiring outside the core keeps an estimated 12 fF a node in the top level. So the "extracted core" figures below come from the extracted core inside an otherwise schematic macro, and the block rows come from the schematic. The model row compares the Verilog-A model (doc/model.rst) with the extracted core, and the sequencer rows come from the RTL and its routed layout. The specification's limits are in signoff/wader_quad.limits.toml, and the datasheet is doc/datasheet.rst.
 
-All figures are from the clean-clone CI run of the commit that added the corners note on the extracted core (`bash .ci/run`, 8 cores, after the equal TopMetal1 tank runs), which runs `signoff run signoff/wq_core.toml` and then `signoff run signoff/wader_quad.toml`. The first ends in SIGNOFF PASS. The second ends in SIGNOFF OPEN: every row that has a bench is met at every corner, the stretch row on quadrature error (2 deg) is missed at the fast corner, and the rows still without a bench are on the pending list.
+All figures are from the clean-clone CI run of the commit that added the datasheet (`bash .ci/run`, 8 cores, 20 minutes), which runs `signoff run signoff/wq_core.toml` and then `signoff run signoff/wader_quad.toml`. Both end in SIGNOFF PASS. The stretch row on quadrature error (2 deg) is missed at the fast corner and printed as a note, and it stays on the pending list.
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -44,16 +44,20 @@ All figures are from the clean-clone CI run of the commit that added the corners
 | Tuning range, all codes and vtune | | 2.228 to 2.611 GHz | 2.154 to 2.527 GHz | 2.306 to 2.689 GHz | extracted core | tune |
 | LO amplitude at the mixer gate, least | at least 300 mV | 564 mV | 472 mV | 602 mV | extracted core | tune |
 | Start-up to 10% from either kick, designed sequence | at most 100 ns | 17.1 ns | 18.6 ns | 19.1 ns | extracted core | tune |
-| Quadrature error, worst of 30 mismatch samples (code 0, vtune 0.2 V) | at most 4 deg (stretch 2) | 1.47 deg | 1.17 deg | 3.09 deg | extracted core | qmc |
+| Quadrature error, worst of 30 mismatch samples (code 0, vtune 0.2 V) | at most 4 deg | 1.47 deg | 1.17 deg | 3.09 deg | extracted core | qmc |
+| Quadrature error, stretch | at most 2 deg | 1.47 deg | 1.17 deg | 3.09 deg, not met | extracted core | qmc |
 | Enable to ready, slowest refclk phase | at most 100 ns | 78.7 ns | 86.4 ns | 70.7 ns | extracted core | wake |
 | Amplitude departure from ready on | at most 10% | 0.19% | 0.23% | 0.16% | extracted core | wake |
 | Quadrature error from ready on | at most 4 deg | 0.42 deg | 0.30 deg | 0.25 deg | extracted core | wake |
 | Final quadrature error, whole circuit | at most 4 deg | 0.43 deg | 0.29 deg | 0.25 deg | extracted core | wake |
 | Active power, vdda and vddd | at most 25 mW (typical) | 19.4 mW | 15.4 mW | 23.3 mW | extracted core | wake |
 | Power-down vdda current | at most 3 uA (fast) | | | 1.31 uA (1.31 uA with vddd at 1.08 V) | extracted core | pdown |
-| Model against transistors, 1% imbalance | at most 1.5 deg | not built | | | | model (pending) |
-| Sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | | | seqtb, flow (pending) |
-| Phase noise at 1 MHz, Leeson estimate | at most -112 dBc/Hz (stretch) | not built | | | | pnoise (pending) |
+| Model against transistors, quadrature error with the I tank 1% up | at most 1.5 deg (typical) | 1.15 deg (-8.92 against -10.07) | 0.81 deg | 1.44 deg | model and extracted core | model |
+| Sequencer bench, failed checks (72 cases, 540 checks) | 0 | 0 | | | RTL in d_cosim, Verilog-A model | seqtb |
+| Sequencer reset test, unknown outputs (68 samples) | 0 | 0 | | | RTL in Icarus | seqtb |
+| Routed sequencer: routing DRC and antenna violations | 0 | 0 | | | routed layout, slow and fast Liberty | flow |
+| Routed sequencer: worst setup and hold slack, 5% derate | at least 0 ns | 4.13 ns, 0.113 ns | | | routed layout, slow and fast Liberty | flow |
+| Phase noise at 1 MHz, Leeson estimate from .noise | at most -112 dBc/Hz (stretch) | -117.6 dBc/Hz | -119.9 dBc/Hz | -115.7 dBc/Hz | extracted core | pnoise |
 
 The project's own rows in the same run:
 
@@ -62,19 +66,20 @@ The project's own rows in the same run:
 | Core alone, systematic quadrature error | at most 1 deg | 0.37 deg | 0.23 deg | 0.20 deg | extracted core | core (wq_core.toml) |
 | Core alone, largest difference of the tank nodes' wiring capacitance | at most 3.5 fF | 1.42 fF | | | extracted core | core (wq_core.toml) |
 | Core alone, reverse-kick quadrature error | at most 4 deg | 0.37 deg | 0.27 deg | 0.21 deg | extracted core | core |
+| Bank steps, largest error against the mean step | at most 0.5 LSB | 0.131 | 0.135 | 0.124 | extracted core, schematic bank | model |
 | Rule LU.b margin, worst N+ point | at least 0 um | 16.55 um | | | drawn core | rules (wq_core.toml) |
 | Wide-metal spacing margins, Metal1, Metal2 to 5, 10 um lines | at least 0 um | 2.00, 0.46, 2.00 um | | | drawn core | rules (wq_core.toml) |
 | Bias line settling | at most 20 ns | | 9.06 ns (worst) | | schematic | bias |
 | Buffer gain into the mixer load | at least 0.65 | | 0.731 (worst) | | schematic | buffer |
 | Monitor delay, 0.45 V to amp_ok | at most 8 ns | 6.30 ns (worst) | | | schematic | monitor |
 
-The wq_core configuration also passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro's planted fault (coupling_not_inverted) patches the schematic and the layout script alike and is caught by the core bench in 23 s.
+The wq_core configuration also passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro has three planted faults, and the faults check passes in 180 s: coupling_not_inverted patches the core's schematic and layout script alike and is caught by the core bench's row core_reverse_start, bank_unit_on_wrong_code moves the model bench's bank figures and is caught by bank_steps, and capture_after_timeout lets the sequencer's capture run on after the time-out and is caught by seqtb.
 
-The qmc setting is the worst of a search at typical (doc/qmc.rst). In CI the fast corner turns out much worse at that setting (3.09 deg at 2.685 GHz, 200 MHz above the band, 3.54 deg before the equal TopMetal1 runs) than at typical, so the search's choice of corner, made on code 0 at 1.0 V, did not find the worst corner for this setting. The run carries one note that is not a failure: a qmc sample's operating point converged only through ngspice's transient fallback.
+The qmc setting is the worst of a search at typical (doc/qmc.rst). The fast corner turns out much worse at that setting (3.09 deg at 2.685 GHz, 200 MHz above the band) than at typical, so the search's choice of corner, made on code 0 at 1.0 V, did not find the worst corner for this setting. The stretch row of 2 degrees is missed there, and no fix has been tried yet. The run carries one note that is not a failure: a qmc sample's operating point converged only through ngspice's transient fallback.
 
-The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 10.6 ns, amp_ok comes 36.2 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 50 ps after amp_ok, ready comes at 61.5 ns and the LO has settled by then.
+The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 10.6 ns, amp_ok comes 36.2 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 50 ps after amp_ok, ready comes at 61.5 ns and the LO has settled by then. The sequencer's time-out now sets fault one refclk edge later than before, and ready is unchanged (78.68 ns at typical before and after).
 
-Other runs are recorded in doc/: the varactor C-V at three corners (`make cv`), the qmc setting search (`make qmc-setting`), the refclk phase sweep, the wake-up at the lowest frequency and the crossings (doc/corners.rst), the drawn core (doc/layout.rst) and the re-enable run on transistors (`make reenable`, both cases pass at typical, before the core was drawn).
+Other runs are recorded in doc/: the model, its imbalance record and tuning curves (doc/model.rst), the phase-noise estimate (doc/pnoise.rst), the varactor C-V at three corners (`make cv`), the qmc setting search (`make qmc-setting`), the refclk phase sweep, the wake-up at the lowest frequency and the crossings (doc/corners.rst), the drawn core (doc/layout.rst) and the re-enable run on transistors (`make reenable`, both cases pass at typical, before the core was drawn and before the sequencer's time-out change).
 
 ## Tools
 
@@ -100,21 +105,24 @@ make test       # the unit tests, then signoff run on signoff/wq_core.toml and s
 
 ## Bench times
 
-Wall time of each bench in the CI run of the commit before the equal TopMetal1 runs (903 s), from its run folders. Each run is one ngspice thread, so the sum of the run times is the bench's CPU time; runs of one bench go in parallel across corners and samples on 8 slots.
+Wall time of each bench in the clean-clone CI run named above, from its run folders. Each run is one ngspice thread (the flow runs OpenROAD with two), so the sum of the run times is about the bench's CPU time; runs of one bench go in parallel across corners and samples on 8 slots.
 
 | Bench | Runs | Longest run | CPU time, all runs | Starts, ends (s into the spec check) |
 |---|---|---|---|---|
-| wake | 3 | 537 s | 27 min | 306, 846 |
-| qmc | 90 | 24 s | 26 min | 0, 312 |
-| tune | 3 | 468 s | 23 min | 0, 468 |
-| monitor | 3 | 43 s | 2.1 min | 328, 414 |
-| core | 3 | 10 s | 0.5 min | 373, 401 |
-| bias | 3 | 8 s | 0.4 min | 312, 328 |
-| buffer | 3 | 3 s | 0.2 min | 321, 330 |
-| pdown | 2 | 2 s | 0.1 min | 310, 403 |
-| core and rules (wq_core.toml) | 6 | 11 s | 0.7 min | |
+| wake | 3 | 630 s | 31 min | 354, 995 |
+| qmc | 90 | 28 s | 30 min | 0, 372 |
+| tune | 3 | 606 s | 29 min | 0, 606 |
+| model | 3 | 109 s | 4.9 min | 372, 706 |
+| monitor | 3 | 62 s | 3.0 min | 555, 618 |
+| flow | 1 | 125 s | 2.1 min | 391, 517 |
+| pnoise | 3 | 33 s | 1.5 min | 481, 545 |
+| core | 3 | 16 s | 0.7 min | 579, 622 |
+| bias | 3 | 12 s | 0.6 min | 535, 556 |
+| buffer | 3 | 5 s | 0.2 min | 546, 557 |
+| seqtb | 1 | 15 s | 0.2 min | 376, 391 |
+| pdown | 2 | 5 s | 0.1 min | 371, 620 |
 
-The whole `.ci/run` of the commit before the equal TopMetal1 runs took 15 minutes (903 s), and the final run 13.6 minutes (814 s): the wq_core configuration about 1 minute, the macro's spec check 14 minutes and its planted fault 23 s. qmc now takes 24 s a run instead of about 45 s, so wake starts after 5 minutes instead of 10, and the planted fault runs the core bench instead of the wake bench. The wake bench is the critical path.
+The whole `.ci/run` took 20 minutes: the build and the wq_core configuration under a minute, the macro's spec check 17 minutes and its three planted faults 3 minutes. The wake bench is still the critical path, and it now shares the slots with the model, flow and phase-noise benches, so its longest run took 630 s against 537 s before them.
 
 ## Layout of the repository
 
