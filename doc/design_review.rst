@@ -224,8 +224,10 @@ name a run that is on the pending list and not yet built.
        passes 2 and 4 stop at 55 ns, the planted coupling fault is caught
        by the core bench instead of the wake bench, and the drawn core's
        merged netlist made the tune bench faster (468 s a corner).
-     - The clean-clone ``.ci/run`` took 15 minutes with the drawn core;
-       each bench's wall and CPU time is in the README.
+     - The clean-clone ``.ci/run`` took 15 minutes with the drawn core,
+       and 20 minutes once the model, seqtb, flow and phase-noise benches
+       and two more planted faults joined it; each bench's wall and CPU
+       time is in the README.
    * - DR-19
      - Post scripts take their window from the record's own last point,
        so a transient that stops short is measured on what it reached.

@@ -206,3 +206,23 @@ A time-out now sets fault at edge 17 instead of 16 (``make seq-smoke``:
 fault_ns 418.075, was 393.075). seqtb sweeps amp_ok in 0.1 ns steps across
 edges 15, 16 and 17 and reads 0 failures
 (``signoff sim signoff/wader_quad.toml seqtb --corner typical``).
+
+Sequencer core too small for the power grid
+-------------------------------------------
+
+With a core utilisation of 25% the flow made the sequencer's core 52.9 um
+wide, and the kit's power grid stopped with PDN-0185 because its TopMetal
+straps did not fit. The die is now fixed at 110 by 110 um with a 75 um core,
+which puts the sequencer at 16% utilisation (``flow/config.mk``).
+
+Clock tree built on the sequencer's data logic
+----------------------------------------------
+
+amp_ok clocks the rise flop and also reaches the capture logic as data. With
+the clock defined on the amp_ok port, the timer carried it through the gate
+into that logic, and the tree builder treated data nets as clock nets (one
+had 7 sinks) and put clock buffers into them. ``set_sense -stop_propagation``
+on those gate inputs did not help, since the clock-net search ignores it. The
+amp_ok clock is now defined on the flop's clock pin, found by tracing from
+the amp_ok net through buffers, so only refclk gets a tree and the port's
+data path keeps its own 5 ns bound (``flow/wq_seq.sdc``).
