@@ -225,7 +225,7 @@ name a run that is on the pending list and not yet built.
        by the core bench instead of the wake bench, and the drawn core's
        merged netlist made the tune bench faster (468 s a corner).
      - The clean-clone ``.ci/run`` took 15 minutes with the drawn core,
-       and 20 minutes once the model, seqtb, flow and phase-noise benches
+       and 18 minutes once the model, seqtb, flow and phase-noise benches
        and two more planted faults joined it; each bench's wall and CPU
        time is in the README.
    * - DR-19

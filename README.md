@@ -36,7 +36,7 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 The core is drawn (layout/wq_core.tcl, doc/layout.rst) and every bench simulates its extracted netlist, with parallel fingers merged and all of Magic's capacitance. The coils, banks, buffers, monitor, bias and interface cells stay schematic, and the tank wiring outside the core keeps an estimated 12 fF a node in the top level. So the "extracted core" figures below come from the extracted core inside an otherwise schematic macro, and the block rows come from the schematic. The model row compares the Verilog-A model (doc/model.rst) with the extracted core, and the sequencer rows come from the RTL and its routed layout. The specification's limits are in signoff/wader_quad.limits.toml, and the datasheet is doc/datasheet.rst.
 
-All figures are from the clean-clone CI run of the commit that added the datasheet (`bash .ci/run`, 8 cores, 20 minutes), which runs `signoff run signoff/wq_core.toml` and then `signoff run signoff/wader_quad.toml`. Both end in SIGNOFF PASS. The stretch row on quadrature error (2 deg) is missed at the fast corner and printed as a note, and it stays on the pending list.
+All figures are from the clean-clone CI run of the commit that added the flow's failure notes, the last before this README (`bash .ci/run`, 8 cores, 18 minutes), which runs `signoff run signoff/wq_core.toml` and then `signoff run signoff/wader_quad.toml`. Both end in SIGNOFF PASS. The stretch row on quadrature error (2 deg) is missed at the fast corner and printed as a note, and it stays on the pending list.
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The project's own rows in the same run:
 | Buffer gain into the mixer load | at least 0.65 | | 0.731 (worst) | | schematic | buffer |
 | Monitor delay, 0.45 V to amp_ok | at most 8 ns | 6.30 ns (worst) | | | schematic | monitor |
 
-The wq_core configuration also passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro has three planted faults, and the faults check passes in 180 s: coupling_not_inverted patches the core's schematic and layout script alike and is caught by the core bench's row core_reverse_start, bank_unit_on_wrong_code moves the model bench's bank figures and is caught by bank_steps, and capture_after_timeout lets the sequencer's capture run on after the time-out and is caught by seqtb.
+The wq_core configuration also passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro has three planted faults, and the faults check passes in 185 s: coupling_not_inverted patches the core's schematic and layout script alike and is caught by the core bench's row core_reverse_start, bank_unit_on_wrong_code moves the model bench's bank figures and is caught by bank_steps, and capture_after_timeout lets the sequencer's capture run on after the time-out and is caught by seqtb.
 
 The qmc setting is the worst of a search at typical (doc/qmc.rst). The fast corner turns out much worse at that setting (3.09 deg at 2.685 GHz, 200 MHz above the band) than at typical, so the search's choice of corner, made on code 0 at 1.0 V, did not find the worst corner for this setting. The stretch row of 2 degrees is missed there, and no fix has been tried yet. The run carries one note that is not a failure: a qmc sample's operating point converged only through ngspice's transient fallback.
 
@@ -109,20 +109,20 @@ Wall time of each bench in the clean-clone CI run named above, from its run fold
 
 | Bench | Runs | Longest run | CPU time, all runs | Starts, ends (s into the spec check) |
 |---|---|---|---|---|
-| wake | 3 | 630 s | 31 min | 354, 995 |
-| qmc | 90 | 28 s | 30 min | 0, 372 |
-| tune | 3 | 606 s | 29 min | 0, 606 |
-| model | 3 | 109 s | 4.9 min | 372, 706 |
-| monitor | 3 | 62 s | 3.0 min | 555, 618 |
-| flow | 1 | 125 s | 2.1 min | 391, 517 |
-| pnoise | 3 | 33 s | 1.5 min | 481, 545 |
-| core | 3 | 16 s | 0.7 min | 579, 622 |
-| bias | 3 | 12 s | 0.6 min | 535, 556 |
-| buffer | 3 | 5 s | 0.2 min | 546, 557 |
-| seqtb | 1 | 15 s | 0.2 min | 376, 391 |
-| pdown | 2 | 5 s | 0.1 min | 371, 620 |
+| wake | 3 | 542 s | 27 min | 315, 857 |
+| qmc | 90 | 26 s | 27 min | 0, 328 |
+| tune | 3 | 497 s | 24 min | 0, 497 |
+| model | 3 | 89 s | 4.1 min | 324, 597 |
+| monitor | 3 | 51 s | 2.5 min | 482, 535 |
+| flow | 1 | 105 s | 1.8 min | 341, 446 |
+| pnoise | 3 | 33 s | 1.5 min | 413, 475 |
+| core | 3 | 12 s | 0.6 min | 496, 519 |
+| bias | 3 | 11 s | 0.5 min | 460, 483 |
+| buffer | 3 | 4 s | 0.2 min | 475, 484 |
+| seqtb | 1 | 13 s | 0.2 min | 328, 341 |
+| pdown | 2 | 2 s | 0.1 min | 322, 532 |
 
-The whole `.ci/run` took 20 minutes: the build and the wq_core configuration under a minute, the macro's spec check 17 minutes and its three planted faults 3 minutes. The wake bench is still the critical path, and it now shares the slots with the model, flow and phase-noise benches, so its longest run took 630 s against 537 s before them.
+The whole `.ci/run` took 18 minutes: the build and the wq_core configuration under a minute, the macro's spec check 14 minutes and its three planted faults 3 minutes. The wake bench is still the critical path. It now shares the slots with the model, flow and phase-noise benches, and its longest run took 542 s, against 537 s before them. The run before this one, of the commit that checks OpenVAF and Icarus in CI, gave the same figures in 20 minutes.
 
 ## Layout of the repository
 
