@@ -26,24 +26,6 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# scalar marks that a deck echoes as 'name value' lines
-proc read_marks {path} {
-    set marks [dict create]
-    set channel [open $path]
-    foreach line [split [read $channel] "\n"] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            close $channel
-            error "$path: unreadable mark \"$line\""
-        }
-        dict set marks [lindex $line 0] [lindex $line 1]
-    }
-    close $channel
-    return $marks
-}
-
 # Largest amplitude departure in percent (I or Q) and largest quadrature error in
 # degrees, over the cycles from ready on to the planned stop. Cycles start 2 ns
 # early, so the first whole cycle after ready is counted.

@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval wqmeas {
-    namespace export read_waveform planned_stop column differential \
+    namespace export read_waveform read_marks planned_stop column differential \
         rising_crossings frequency cycle_amplitudes mean_amplitude \
         cycle_quadrature_errors quadrature_phase quadrature_error wrap_degrees phasor final_amplitude \
         largest_departure startup_time largest_error_after code_margin \
@@ -212,6 +212,35 @@ proc wqmeas::read_waveform {path {stop ""}} {
         incr index
     }
     return $waveform
+}
+
+# Scalar marks that a deck echoes as "name value" lines, as a dict
+proc wqmeas::read_marks {path} {
+    variable number_pattern
+
+    if {[catch {open $path r} channel]} {
+        error "cannot open marks file \"$path\": $channel"
+    }
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+    set marks [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2 || ![regexp $number_pattern [lindex $fields 1]]} {
+            error "$path: unreadable mark \"$line\""
+        }
+        dict set marks [lindex $fields 0] [scan [lindex $fields 1] %e]
+    }
+    if {[dict size $marks] == 0} {
+        error "$path holds no marks"
+    }
+    return $marks
 }
 
 # The decks write the stop time of NAME.txt into NAME.stop, as one number in seconds.

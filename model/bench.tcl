@@ -4,7 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model common.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD PDK_ROOT} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDDD PDK_ROOT} {
     if {![info exists env($name)]} {
         error "$name is not set; run this through the bench"
     }
@@ -15,7 +15,6 @@ if {![file exists $osdi]} {
 }
 cd $env(SIGNOFF_DIR)
 
-set vdd $env(SIGNOFF_VDD)
 set vddd $env(SIGNOFF_VDDD)
 
 # The kit's compact models and ours, for every run in this folder
@@ -108,11 +107,11 @@ proc tank_runs {name settings extra} {
     spice $name $text $outputs
 }
 
-# Linear tank at the operating frequency: conductance, and the capacitance and
-# resonance of the straight line that matches the susceptance and its slope
-# there. The coil's series loss makes the tank's parallel loss move with
-# frequency, so it is read where the oscillator runs, not at the tank's own peak.
-proc tank_at {tag frequency} {
+# The tank's capacitance at the operating frequency, from the slope of its
+# susceptance there. The coil's series loss makes the tank's parallel loss and
+# apparent capacitance move with frequency, so it is read where the oscillator
+# runs, not at the tank's own peak.
+proc tank_capacitance {tag frequency} {
     global pi
     set sweep [read_waveform tank_$tag.txt]
     set axis [column $sweep frequency]
@@ -120,23 +119,14 @@ proc tank_at {tag frequency} {
     if {$index < 1 || $index >= [llength $axis] - 2} {
         error "tank $tag: $frequency Hz is outside the sweep"
     }
-    set points {}
-    foreach at [list [expr {$index - 1}] $index [expr {$index + 1}] [expr {$index + 2}]] {
+    set susceptances {}
+    foreach at [list [expr {$index - 1}] [expr {$index + 2}]] {
         set zr [lindex [column $sweep zr] $at]
         set zi [lindex [column $sweep zi] $at]
-        set magnitude [expr {$zr * $zr + $zi * $zi}]
-        lappend points [list [lindex $axis $at] [expr {$zr / $magnitude}] [expr {-$zi / $magnitude}]]
+        lappend susceptances [expr {-$zi / ($zr * $zr + $zi * $zi)}]
     }
-    lassign [lindex $points 1] f_before g_before b_before
-    lassign [lindex $points 2] f_after g_after b_after
-    set fraction [expr {($frequency - $f_before) / ($f_after - $f_before)}]
-    set g [expr {$g_before + $fraction * ($g_after - $g_before)}]
-    set b [expr {$b_before + $fraction * ($b_after - $b_before)}]
-    lassign [lindex $points 0] f_first - b_first
-    lassign [lindex $points 3] f_last - b_last
-    set c [expr {($b_last - $b_first) / (2.0 * 2.0 * $pi * ($f_last - $f_first))}]
-    set f0 [expr {$frequency - $b / (2.0 * 2.0 * $pi * $c)}]
-    return [list $f0 $g $c]
+    set span [expr {[lindex $axis [expr {$index + 2}]] - [lindex $axis [expr {$index - 1}]]}]
+    return [expr {([lindex $susceptances 1] - [lindex $susceptances 0]) / (4.0 * $pi * $span)}]
 }
 
 set settings {}
@@ -211,8 +201,8 @@ lassign [free_run free {}] free_wave f_free qerr_free
 lassign [free_run free_imbalance $imbalance_caps] - - qerr_transistors
 set omega [expr {2.0 * $pi * $f_free}]
 
-lassign [tank_at c3 $f_free] - - c_tank_i
-lassign [tank_at q $f_free] - - c_tank_q
+set c_tank_i [tank_capacitance c3 $f_free]
+set c_tank_q [tank_capacitance q $f_free]
 
 set vtune_points {0.2 0.4 0.8 1.0}
 foreach vt $vtune_points {

@@ -72,21 +72,6 @@ proc resonance {path} {
     return [list $f0 $q $rp $c]
 }
 
-# name-value lines that a deck echoes
-proc read_marks {path} {
-    set marks [dict create]
-    set channel [open $path]
-    foreach line [split [string trim [read $channel]] \n] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            close $channel
-            error "$path: unreadable line \"$line\""
-        }
-        dict set marks {*}$line
-    }
-    close $channel
-    return $marks
-}
-
 # the model at 300 ns, bias on at 1 ns, vtune held
 proc model_settled {name card vddd {vtune 0.6}} {
     set text "Wader-Quad envelope model\n"

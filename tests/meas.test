@@ -188,6 +188,42 @@ test read-2.4 {differential from two columns} -body {
     lindex $in_phase 0
 } -match near -result {-0.39971579 1e-12}
 
+# Marks
+
+proc marks_file {text} {
+    set path [file join [scratch_folder] marks.txt]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test marks-1.1 {names in order, blank lines skipped} -body {
+    dict keys [wqmeas::read_marks [marks_file "t_enable 2.1e-09\n\nt_ready_slow 8.0784e-08\n"]]
+} -result {t_enable t_ready_slow}
+
+test marks-1.2 {values of two marks, unequal, both orders} -body {
+    set first [wqmeas::read_marks [marks_file "a 1.5\nb -2\n"]]
+    set second [wqmeas::read_marks [marks_file "b -2\na 1.5\n"]]
+    list [dict get $first a] [dict get $first b] [dict get $second a] [dict get $second b]
+} -result {1.5 -2.0 1.5 -2.0}
+
+test marks-1.3 {a value that is not a number} -body {
+    wqmeas::read_marks [marks_file "t_ready nan\n"]
+} -returnCodes error -match glob -result {*unreadable mark "t_ready nan"}
+
+test marks-1.4 {a line with three fields} -body {
+    wqmeas::read_marks [marks_file "t_ready 1e-9 2e-9\n"]
+} -returnCodes error -match glob -result {*unreadable mark*}
+
+test marks-1.5 {an empty file} -body {
+    wqmeas::read_marks [marks_file ""]
+} -returnCodes error -match glob -result {*holds no marks}
+
+test marks-1.6 {a missing file} -body {
+    wqmeas::read_marks /nonexistent/marks.txt
+} -returnCodes error -match glob -result {cannot open marks file*}
+
 # Planned stop
 
 test stop-1.1 {planned stop beside a record, as a deck echoes it} -body {
