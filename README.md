@@ -36,7 +36,7 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 The core is drawn (layout/wq_core.tcl, doc/layout.rst) and every bench simulates its extracted netlist, with parallel fingers merged and all of Magic's capacitance. The coils, banks, buffers, monitor, bias and interface cells stay schematic, and the tank wiring outside the core keeps an estimated 12 fF a node in the top level. So the "extracted core" figures below come from the extracted core inside an otherwise schematic macro, and the block rows come from the schematic. The model row compares the Verilog-A model (doc/model.rst) with the extracted core, and the sequencer rows come from the RTL and its routed layout. The specification's limits are in signoff/wader_quad.limits.toml, and the datasheet is doc/datasheet.rst.
 
-All figures are from the clean-clone CI run of the commit that added the flow's failure notes, the last before this README (`bash .ci/run`, 8 cores, 18 minutes), which runs `signoff run signoff/wq_core.toml` and then `signoff run signoff/wader_quad.toml`. Both end in SIGNOFF PASS. The stretch row on quadrature error (2 deg) is missed at the fast corner and printed as a note, and it stays on the pending list.
+All figures are from the clean-clone CI run of the commit that added the flow's failure notes (`bash .ci/run`, 8 cores, 18 minutes); the later runs named under Bench times gave the same figures, which runs `signoff run signoff/wq_core.toml` and then `signoff run signoff/wader_quad.toml`. Both end in SIGNOFF PASS. The stretch row on quadrature error (2 deg) is missed at the fast corner and printed as a note, and it stays on the pending list.
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -122,7 +122,7 @@ Wall time of each bench in the clean-clone CI run named above, from its run fold
 | seqtb | 1 | 13 s | 0.2 min | 328, 341 |
 | pdown | 2 | 2 s | 0.1 min | 322, 532 |
 
-The whole `.ci/run` took 18 minutes: the build and the wq_core configuration under a minute, the macro's spec check 14 minutes and its three planted faults 3 minutes. The wake bench is still the critical path. It now shares the slots with the model, flow and phase-noise benches, and its longest run took 542 s, against 537 s before them. The run before this one, of the commit that checks OpenVAF and Icarus in CI, gave the same figures in 20 minutes.
+The whole `.ci/run` took 18 minutes: the build and the wq_core configuration under a minute, the macro's spec check 14 minutes and its three planted faults 3 minutes. The wake bench is still the critical path. It now shares the slots with the model, flow and phase-noise benches, and its longest run took 542 s, against 537 s before them. The run before it, of the commit that checks OpenVAF and Icarus in CI, gave the same figures in 20 minutes, and so did the last run, of the commit that gives the posts and the model one marks reader, in 21 minutes (both configurations SIGNOFF PASS).
 
 ## Layout of the repository
 
