@@ -65,25 +65,58 @@ clean-model:
 	rm -rf $(MODEL_BUILD)
 
 # Long records with the model. Each model bench run keeps its folder, and the
-# records read the model card and decks there. The tuning curves put the tune
-# bench's band ends beside the model's, from a signoff run of the same tree.
+# records read the model card, fits and decks there. The tuning curves put the
+# tune bench's band ends beside the model's, from a signoff run of the same tree.
+# SIM_NETLIST=--schematic runs the schematic core and needs no layout.
 RECORDS      := build/records
 TUNE_RUNS    ?= build/signoff/wader_quad/spec/tune
-MODEL_RUNS    = $(RECORDS)/model_$(1)/spec/model/$(1)
+MODEL_JOBS   ?= 3
+MODEL_DEPS   := model $(if $(filter --schematic,$(SIM_NETLIST)),,layout)
+MODEL_ALL    := $(RECORDS)/model_corners
+MODEL_RUNS    = $(MODEL_ALL)/spec/model/$(1)
+CORE_RUNS     = $(RECORDS)/core_corners/spec/core/$(1)
+MODEL_CORNERS := typical slow fast
+# corner:code:vtune, each corner's best code at both band ends (tune bench)
+SENSITIVITY_SETTINGS ?= typical:2:0.2 typical:2:1.0 slow:0:0.2 slow:0:1.0 fast:5:0.2 fast:5:1.0
 
-.PHONY: model-imbalance tuning-curves wake-plot
-model-imbalance: model layout
-	$(SIGNOFF) sim $(CONFIG) model --corner typical --out $(RECORDS)/model_typical < /dev/null
-	$(TCLSH) model/records.tcl imbalance $(RECORDS)/imbalance $(call MODEL_RUNS,typical)
+.PHONY: model-imbalance model-corners tuning-curves sensitivity model-residual trim-curve wake-plot
+.PHONY: $(MODEL_CORNERS:%=sensitivity-%)
+model-imbalance: $(MODEL_DEPS)
+	$(SIGNOFF) sim $(CONFIG) model --corner typical $(SIM_NETLIST) --out $(RECORDS)/model_typical < /dev/null
+	$(TCLSH) model/records.tcl imbalance $(RECORDS)/imbalance $(RECORDS)/model_typical/spec/model/typical
 	$(PYTHON) model/plot_records.py imbalance $(RECORDS)/imbalance/imbalance.txt doc/model_imbalance.png
 
-tuning-curves: model layout
-	for corner in typical slow fast; do \
-		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(RECORDS)/model_$$corner < /dev/null || exit 1; \
-	done
+model-corners: $(MODEL_DEPS)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) $(SIM_NETLIST) \
+		-j $(MODEL_JOBS) --out $(MODEL_ALL) < /dev/null
+
+tuning-curves: model-corners
 	$(TCLSH) model/records.tcl tuning $(RECORDS)/tuning $(TUNE_RUNS) \
-		$(foreach corner,typical slow fast,$(corner)=$(call MODEL_RUNS,$(corner)))
+		$(foreach corner,$(MODEL_CORNERS),$(corner)=$(call MODEL_RUNS,$(corner)))
 	$(PYTHON) model/plot_records.py tuning $(RECORDS)/tuning/tuning.txt doc/tuning.png
+
+# One record a corner, so make -j3 runs them side by side
+sensitivity: $(MODEL_CORNERS:%=sensitivity-%)
+	cd $(RECORDS)/sensitivity && cat $(MODEL_CORNERS:%=%/sensitivity_%.txt) > sensitivity.txt \
+		&& cat $(MODEL_CORNERS:%=%/attribution_%.txt) > attribution.txt
+	cat $(RECORDS)/sensitivity/sensitivity.txt $(RECORDS)/sensitivity/attribution.txt
+
+$(MODEL_CORNERS:%=sensitivity-%): sensitivity-%: model-corners
+	$(TCLSH) model/records.tcl sensitivity $(RECORDS)/sensitivity/$* $*=$(call MODEL_RUNS,$*) \
+		$(patsubst $*:%,%,$(filter $*:%,$(SENSITIVITY_SETTINGS)))
+
+model-residual: model-corners
+	$(TCLSH) model/records.tcl residual $(RECORDS)/residual \
+		$(foreach corner,$(MODEL_CORNERS),$(corner)=$(call MODEL_RUNS,$(corner)))
+	$(PYTHON) model/plot_records.py residual $(RECORDS)/residual/residual.txt doc/model_residual.png
+
+# the core bench's full-scale runs beside the model's trim curve
+trim-curve: model-corners
+	$(SIGNOFF) sim $(CONFIG) core --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) $(SIM_NETLIST) \
+		-j $(MODEL_JOBS) --out $(RECORDS)/core_corners < /dev/null
+	$(TCLSH) model/records.tcl trim $(RECORDS)/trim \
+		$(foreach corner,$(MODEL_CORNERS),$(corner)=$(call MODEL_RUNS,$(corner)):$(call CORE_RUNS,$(corner)))
+	$(PYTHON) model/plot_records.py trim $(RECORDS)/trim/trim.txt doc/model_trim.png
 
 # the wake bench at typical, slowest refclk phase
 wake-plot: rtl layout
@@ -98,8 +131,12 @@ TCLSH        ?= tclsh
 CONFIG       := signoff/wader_quad.toml
 
 .PHONY: typical test unit signoff
-typical: rtl
-	$(SIGNOFF) sim $(CONFIG) wake --corner typical < /dev/null
+TYPICAL_RUN  := build/typical
+typical: rtl layout
+	@echo "make typical: the wake bench on the whole macro at the typical corner (extracted core,"
+	@echo "sequencer in d_cosim), five transients in one ngspice run, about 8 minutes on one core."
+	$(SIGNOFF) sim $(CONFIG) wake --corner typical --out $(TYPICAL_RUN) < /dev/null
+	@$(TCLSH) benches/typical_table.tcl $(TYPICAL_RUN)/spec/wake/typical
 
 test: unit signoff
 
@@ -215,6 +252,206 @@ qmc-setting: rtl layout
 		grep "^qmc .* mismatch: " $$out.log >> $(QMC_BUILD)/summary.txt || exit 1; \
 	done
 	cat $(QMC_BUILD)/summary.txt
+
+# ---------------------------------------------------------------------------
+# Phase trim records: bisection at a band end, drift after calibration
+# ---------------------------------------------------------------------------
+
+TRIM_BUILD     := build/trim
+TRIM_CONFIG    := $(TRIM_BUILD)/trim.toml
+TRIM_JOBS      ?= 3
+TRIM_SAMPLES   ?= 30
+TRIM_CELLS     := ["wq_coil", "wq_core", "wq_bank", "wq_bias", "wq_buffer", "wq_monitor"]
+# corner:code:vtune of the band end where each corner's bisection runs
+TRIM_BISECT_SETTINGS ?= typical:2:0.3 fast:5:0.3
+# corner:code of the drift record; vtune is solved for the band ends
+TRIM_DRIFT_SETTING   ?= typical:2
+TRIM_DRIFT_SAMPLES   ?= 10
+TRIM_BISECT_FIGURES  := qerr_untrimmed_signed_deg trim_code residual_signed_deg residual_deg \
+	trim_step_deg amp_diff_pct transients
+TRIM_DRIFT_FIGURES   := vtune_high_v qerr_untrimmed_signed_deg trim_code residual_signed_deg \
+	vtune_low_v drift_low_deg vtune_cold_v drift_cold_deg vtune_hot_v drift_hot_deg transients
+
+# The same search script as the CI bench, in its other modes
+define TRIM_TOML
+include = "signoff/wader_quad.toml"
+
+[[bench]]
+name = "trim_bisect"
+command = "tclsh benches/trim_search.tcl bisect"
+cell = $(TRIM_CELLS)
+minutes = 20
+
+[[bench]]
+name = "trim_drift"
+command = "tclsh benches/trim_search.tcl drift"
+cell = $(TRIM_CELLS)
+minutes = 30
+
+[[bench]]
+name = "trim_gain"
+command = "tclsh benches/trim_search.tcl gain"
+cell = $(TRIM_CELLS)
+minutes = 10
+
+[[bench]]
+name = "trim_keep"
+command = "tclsh benches/trim_search.tcl keep"
+cell = $(TRIM_CELLS)
+minutes = 15
+endef
+export TRIM_TOML
+
+# One row a sample from the figures in its command.log, then the largest
+# magnitude of each column. A sample without every figure fails the table.
+define TRIM_TABLE_AWK
+BEGIN {
+    count = split(names, column, " ")
+    printf "%-7s", "sample"
+    for (i = 1; i <= count; i++)
+        printf " %26s", column[i]
+    print ""
+}
+
+FNR == 1 {
+    files++
+    sample[files] = FILENAME
+    sub(/\/command\.log$$/, "", sample[files])
+    sub(/.*_sample_/, "", sample[files])
+}
+
+NF == 3 && $$2 == "=" {
+    value[files, $$1] = $$3
+}
+
+END {
+    for (f = 1; f <= files; f++) {
+        printf "%-7s", sample[f]
+        for (i = 1; i <= count; i++) {
+            if (!((f, column[i]) in value)) {
+                missing++
+                printf " %26s", "-"
+                continue
+            }
+            number = value[f, column[i]] + 0
+            printf " %26.4f", number
+            magnitude = number < 0 ? -number : number
+            if (f == 1 || magnitude > worst[i])
+                worst[i] = magnitude
+        }
+        print ""
+    }
+    printf "%-7s", "largest"
+    for (i = 1; i <= count; i++)
+        printf " %26.4f", worst[i]
+    print ""
+    if (files != samples || missing) {
+        printf "%d of %d samples, %d figures missing\n", files, samples, missing
+        exit 1
+    }
+}
+endef
+export TRIM_TABLE_AWK
+
+# corner:code:vtune of both band ends at each corner's best code (tune bench on
+# the extracted core: about 2.484 and 2.400 GHz)
+TRIM_GAIN_SETTINGS ?= typical:2:0.53 typical:2:0.9 slow:0:0.5 slow:0:0.87 fast:5:0.44 fast:5:0.82
+TRIM_GAIN_FIGURES  := f_untrimmed_mhz qerr_untrimmed_signed_deg qerr_top_signed_deg qerr_bottom_signed_deg \
+	step_top_deg step_bottom_deg amp_diff_top_pct amp_diff_bottom_pct
+# the CI search's setting at typical, the top band end
+TRIM_TYPICAL_SETTING ?= typical:2:0.53
+TRIM_SEARCH_FIGURES  := f_untrimmed_mhz qerr_untrimmed_signed_deg trim_gain_deg trim_code \
+	residual_signed_deg residual_deg amp_diff_pct
+
+.PHONY: trim-config trim-bisect trim-drift trim-gain trim-keep trim-typical
+trim-config:
+	mkdir -p $(TRIM_BUILD)
+	printf '%s\n' "$$TRIM_TOML" > $(TRIM_CONFIG)
+	printf '%s\n' "$$TRIM_TABLE_AWK" > $(TRIM_BUILD)/table.awk
+
+# Every signoff sim empties its run folder, so each setting has its own.
+trim-bisect: trim-config
+	for setting in $(TRIM_BISECT_SETTINGS); do \
+		corner=$${setting%%:*}; rest=$${setting#*:}; code=$${rest%%:*}; vt=$${rest#*:}; \
+		out=$(TRIM_BUILD)/bisect-$$corner-code$$code-vt$$vt; \
+		$(SIGNOFF) sim $(TRIM_CONFIG) trim_bisect --corner $$corner $(SIM_NETLIST) \
+			--samples $(TRIM_SAMPLES) --at code=$$code --at vt=$$vt -j $(TRIM_JOBS) \
+			--out $$out < /dev/null > $$out.log; status=$$?; \
+		cat $$out.log; [ $$status -eq 0 ] || exit 1; \
+		awk -v names="$(TRIM_BISECT_FIGURES)" -v samples=$(TRIM_SAMPLES) -f $(TRIM_BUILD)/table.awk \
+			$$(ls -v $$out/spec/trim_bisect/*/command.log) > $$out.txt; status=$$?; \
+		cat $$out.txt; [ $$status -eq 0 ] || exit 1; \
+	done
+
+trim-drift: trim-config
+	corner=$(word 1,$(subst :, ,$(TRIM_DRIFT_SETTING))); code=$(word 2,$(subst :, ,$(TRIM_DRIFT_SETTING))); \
+		out=$(TRIM_BUILD)/drift-$$corner-code$$code; \
+		$(SIGNOFF) sim $(TRIM_CONFIG) trim_drift --corner $$corner $(SIM_NETLIST) \
+			--samples $(TRIM_DRIFT_SAMPLES) --at code=$$code -j $(TRIM_JOBS) \
+			--out $$out < /dev/null > $$out.log; status=$$?; \
+		cat $$out.log; [ $$status -eq 0 ] || exit 1; \
+		awk -v names="$(TRIM_DRIFT_FIGURES)" -v samples=$(TRIM_DRIFT_SAMPLES) -f $(TRIM_BUILD)/table.awk \
+			$$(ls -v $$out/spec/trim_drift/*/command.log) > $$out.txt; status=$$?; \
+		cat $$out.txt; [ $$status -eq 0 ] || exit 1
+
+# Both full-scale codes, no mismatch, at each setting: the trim's reach and step.
+# The settings run side by side, one slot each.
+trim-gain: trim-config
+	pids=; for setting in $(TRIM_GAIN_SETTINGS); do \
+		corner=$${setting%%:*}; rest=$${setting#*:}; code=$${rest%%:*}; vt=$${rest#*:}; \
+		out=$(TRIM_BUILD)/gain-$$corner-code$$code-vt$$vt; \
+		$(SIGNOFF) sim $(TRIM_CONFIG) trim_gain --corner $$corner $(SIM_NETLIST) \
+			--at code=$$code --at vt=$$vt --out $$out < /dev/null > $$out.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for setting in $(TRIM_GAIN_SETTINGS); do \
+		corner=$${setting%%:*}; rest=$${setting#*:}; code=$${rest%%:*}; vt=$${rest#*:}; \
+		out=$(TRIM_BUILD)/gain-$$corner-code$$code-vt$$vt; cat $$out.log; \
+		printf '%s\n' $$out/spec/trim_gain/*/command.log; \
+	done > $(TRIM_BUILD)/gain.list; \
+	awk -v names="$(TRIM_GAIN_FIGURES)" -v samples=$(words $(TRIM_GAIN_SETTINGS)) -f $(TRIM_BUILD)/table.awk \
+		$$(grep 'command.log$$' $(TRIM_BUILD)/gain.list) > $(TRIM_BUILD)/gain.txt; status=$$?; \
+	cat $(TRIM_BUILD)/gain.list $(TRIM_BUILD)/gain.txt; [ $$failed -eq 0 ] && [ $$status -eq 0 ]
+
+# A sample's mismatch must hold over the search's runs in one ngspice process
+trim-keep: trim-config
+	out=$(TRIM_BUILD)/keep-typical; \
+	$(SIGNOFF) sim $(TRIM_CONFIG) trim_keep --corner typical $(SIM_NETLIST) --samples 3 \
+		--at code=2 --at vt=0.47 -j 3 --out $$out < /dev/null | tee $$out.log
+
+# The CI search at typical, which CI leaves out for its time
+trim-typical: trim-config
+	corner=$(word 1,$(subst :, ,$(TRIM_TYPICAL_SETTING))); code=$(word 2,$(subst :, ,$(TRIM_TYPICAL_SETTING))); \
+		vt=$(word 3,$(subst :, ,$(TRIM_TYPICAL_SETTING))); out=$(TRIM_BUILD)/search-$$corner-code$$code-vt$$vt; \
+		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner $(SIM_NETLIST) --samples $(TRIM_SAMPLES) \
+			--at code=$$code --at vt=$$vt -j $(TRIM_JOBS) --out $$out < /dev/null > $$out.log; status=$$?; \
+		cat $$out.log; [ $$status -eq 0 ] || exit 1; \
+		awk -v names="$(TRIM_SEARCH_FIGURES)" -v samples=$(TRIM_SAMPLES) -f $(TRIM_BUILD)/table.awk \
+			$$(ls -v $$out/spec/trim/*/command.log) > $$out.txt; status=$$?; \
+		cat $$out.txt; [ $$status -eq 0 ] || exit 1
+
+# ---------------------------------------------------------------------------
+# Tank node load of the buffers and monitor, which the core bench's
+# capacitors stand for
+# ---------------------------------------------------------------------------
+
+LOAD_BUILD   := build/tank_load
+
+define LOAD_TOML
+include = "signoff/wader_quad.toml"
+
+[[bench]]
+name = "tank_load"
+deck = "benches/tank_load.sp"
+endef
+export LOAD_TOML
+
+.PHONY: tank-load
+tank-load:
+	mkdir -p $(LOAD_BUILD)
+	printf '%s\n' "$$LOAD_TOML" > $(LOAD_BUILD)/tank_load.toml
+	$(SIGNOFF) sim $(LOAD_BUILD)/tank_load.toml tank_load --corner typical,slow,fast \
+		--out $(LOAD_BUILD)/runs < /dev/null
 
 # ---------------------------------------------------------------------------
 # Varactor C-V at the typical, slow and fast corners

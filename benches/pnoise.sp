@@ -1,12 +1,13 @@
 Wader-Quad phase-noise estimate: .noise of the core at code 3 and vtune 0.6 V, then Leeson
-.param vt=0.6 deg=0 amp_i=0 amp_q=0
+.param vt=0.6 deg=0 amp_i=0 amp_q=0 trim=0 pull_i=0 pull_q=0 acs_ip=0 acs_in=0 acs_qp=0 acs_qn=0
 
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the
 * figure is an estimate from .noise. We hold the tanks at 24 quasi-static states of one
 * cycle and compare each source's tank noise with the I coil's there. Weighted by the
 * tank's sinusoidal impulse sensitivity, that gives the noise factor F for Leeson. The
 * varactor gates' own noise at the offset frequency-modulates the tank, which Leeson
-* leaves out, so it is added from a second set of .noise runs.
+* leaves out, so it is added from a second set of .noise runs. So is the noise of the
+* coupling tails and trim units, which moves the frequency through the coupling's pull.
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -16,7 +17,33 @@ vtune vtune 0 {vt}
 iref vdda nbias 100u
 xref nbias nbias ref_ft 0 sg13_lv_nmos w=5u l=0.5u ng=1
 xref_foot ref_ft vddd 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
-xcore ip in qp qn vtune nbias vddd 0 wq_core
+xcore ip in qp qn vtune nbias vddd ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5 0 wq_core
+
+* trim lines as the top level's decoder sets them
+.param tpos={trim*(trim>0)} tneg={(-trim-1)*(trim<0)}
+vti0 ti0 0 {vddd*(tpos - 2*floor(tpos/2))}
+vti1 ti1 0 {vddd*(floor(tpos/2) - 2*floor(tpos/4))}
+vti2 ti2 0 {vddd*(floor(tpos/4) - 2*floor(tpos/8))}
+vti3 ti3 0 {vddd*(floor(tpos/8) - 2*floor(tpos/16))}
+vti4 ti4 0 {vddd*floor(tpos/16)}
+vti5 ti5 0 0
+vtq0 tq0 0 {vddd*(tneg - 2*floor(tneg/2))}
+vtq1 tq1 0 {vddd*(floor(tneg/2) - 2*floor(tneg/4))}
+vtq2 tq2 0 {vddd*(floor(tneg/4) - 2*floor(tneg/8))}
+vtq3 tq3 0 {vddd*(floor(tneg/8) - 2*floor(tneg/16))}
+vtq4 tq4 0 {vddd*floor(tneg/16)}
+vtq5 tq5 0 {vddd*(trim<0)}
+
+* Probes on the coupling sources: a DC pull of 20 uA on each source of one pair for the
+* frequency's sensitivity to that pair's current, and an ac current for each node's impedance
+ipull_ip xcore.xi.sp 0 dc {pull_i}
+ipull_in xcore.xi.sn 0 dc {pull_i}
+ipull_qp xcore.xq.sp 0 dc {pull_q}
+ipull_qn xcore.xq.sn 0 dc {pull_q}
+iac_sip 0 xcore.xi.sp dc 0 ac {acs_ip}
+iac_sin 0 xcore.xi.sn dc 0 ac {acs_in}
+iac_sqp 0 xcore.xq.sp dc 0 ac {acs_qp}
+iac_sqn 0 xcore.xq.sn dc 0 ac {acs_qn}
 
 * Each tank node meets its coil through a source that is 0 V in the transients. In .noise
 * it holds the tanks at one point of the cycle (I leads Q), and its noise is nil.
@@ -31,11 +58,12 @@ xcoil_q qp_coil qn_coil vdda wq_coil
 xbank_i ip in vddd vddd 0 0 0 vddd 0 wq_bank
 xbank_q qp qn vddd vddd 0 0 0 vddd 0 wq_bank
 
-* estimated wire load and the buffers' and monitor's gates
-cip ip 0 50f
-cin in 0 50f
-cqp qp 0 50f
-cqn qn 0 50f
+* The top level's wire estimate (12 fF) and the buffers' and monitor's inputs, 26 fF a
+* node at typical with both on into the mixer loads (make tank-load)
+cip ip 0 38f
+cin in 0 38f
+cqp qp 0 38f
+cqn qn 0 38f
 
 * about 1 mV on I, the designed sequence
 ikick_i in ip pulse(0 17u 0.5n 20p 20p 100p 1)
@@ -99,8 +127,80 @@ let f_high = 20/(t_last_high - t_first_high)
 set f_high = $&f_high
 destroy all
 
-* coil's series impedance at f0
+* frequency against each pair's coupling current, 40 uA more on one pair
+set pull = 20e-6
 alterparam vt=0.6
+alterparam pull_i=$pull
+reset
+tran 5p $tstop 0 5p
+let tank_i = v(ip) - v(in)
+meas tran t_first_pi when tank_i=0 rise=1 td=30n
+meas tran t_last_pi when tank_i=0 rise=21 td=30n
+let f_pull_i = 20/(t_last_pi - t_first_pi)
+set f_pull_i = $&f_pull_i
+destroy all
+
+alterparam pull_i=0
+alterparam pull_q=$pull
+reset
+tran 5p $tstop 0 5p
+let tank_i = v(ip) - v(in)
+meas tran t_first_pq when tank_i=0 rise=1 td=30n
+meas tran t_last_pq when tank_i=0 rise=21 td=30n
+let f_pull_q = 20/(t_last_pq - t_first_pq)
+set f_pull_q = $&f_pull_q
+destroy all
+
+* Noise of each coupling source at the offset, and its impedance there, at the
+* operating point: their ratio is the source's noise current, tails and trim units
+* together.
+alterparam pull_q=0
+reset
+noise v(xcore.xi.sp) iin lin 1 $offset $offset 1
+print all > pn_source_ip.txt
+destroy all
+noise v(xcore.xi.sn) iin lin 1 $offset $offset 1
+print all > pn_source_in.txt
+destroy all
+noise v(xcore.xq.sp) iin lin 1 $offset $offset 1
+print all > pn_source_qp.txt
+destroy all
+noise v(xcore.xq.sn) iin lin 1 $offset $offset 1
+print all > pn_source_qn.txt
+destroy all
+alterparam acs_ip=1
+reset
+ac lin 1 $offset $offset
+let z_ip = mag(v(xcore.xi.sp))
+set z_ip = $&z_ip
+destroy all
+
+alterparam acs_ip=0
+alterparam acs_in=1
+reset
+ac lin 1 $offset $offset
+let z_in = mag(v(xcore.xi.sn))
+set z_in = $&z_in
+destroy all
+
+alterparam acs_in=0
+alterparam acs_qp=1
+reset
+ac lin 1 $offset $offset
+let z_qp = mag(v(xcore.xq.sp))
+set z_qp = $&z_qp
+destroy all
+
+alterparam acs_qp=0
+alterparam acs_qn=1
+reset
+ac lin 1 $offset $offset
+let z_qn = mag(v(xcore.xq.sn))
+set z_qn = $&z_qn
+destroy all
+
+* coil's series impedance at f0
+alterparam acs_qn=0
 reset
 ac lin 1 $f0 $f0
 let z_coil = v(ref_p,ref_n)
@@ -152,5 +252,12 @@ echo "a_i_early $a_i_early" >> pn_marks.txt
 echo "r_coil $r_coil" >> pn_marks.txt
 echo "x_coil $x_coil" >> pn_marks.txt
 echo "offset $offset" >> pn_marks.txt
+echo "pull $pull" >> pn_marks.txt
+echo "f_pull_i $f_pull_i" >> pn_marks.txt
+echo "f_pull_q $f_pull_q" >> pn_marks.txt
+echo "z_ip $z_ip" >> pn_marks.txt
+echo "z_in $z_in" >> pn_marks.txt
+echo "z_qp $z_qp" >> pn_marks.txt
+echo "z_qn $z_qn" >> pn_marks.txt
 .endc
 .end

@@ -3,7 +3,8 @@ source [file join [file dirname [info script]] post_common.tcl]
 
 set boltzmann 1.380649e-23
 set marks [read_marks pn_marks.txt]
-foreach name {f0 f_low f_high vt_low vt_high a_i a_q a_i_early r_coil x_coil offset} {
+foreach name {f0 f_low f_high vt_low vt_high a_i a_q a_i_early r_coil x_coil offset
+        pull f_pull_i f_pull_q z_ip z_in z_qp z_qn} {
     if {![dict exists $marks $name]} {
         error "pn_marks.txt has no $name"
     }
@@ -256,7 +257,27 @@ foreach gate {ip in qp qn} {
     set rppd_frequency_noise [expr {$rppd_frequency_noise + ($gain / 4) ** 2 * $rppd}]
 }
 set fm [expr {$frequency_noise / (2 * $offset ** 2)}]
-set total [expr {$tank + $fm}]
+
+# FM from the coupling tails and trim units: each source's noise current at the offset
+# moves its pair's current, and the frequency follows the pair's current with the gain
+# that the pulled runs give.
+set pull_gain [dict create i [expr {abs($f_pull_i - $f0) / (2 * $pull)}] \
+    q [expr {abs($f_pull_q - $f0) / (2 * $pull)}]]
+set coupling_noise 0.0
+set source_noise [dict create]
+foreach node {ip in qp qn} {
+    lassign [noise_totals pn_source_${node}.txt] totals spectrum
+    set impedance [set z_$node]
+    if {$impedance <= 0} {
+        error "the impedance of the $node coupling source is $impedance ohm"
+    }
+    set current [expr {$spectrum / $impedance}]
+    dict set source_noise $node $current
+    set pair_gain [dict get $pull_gain [string index $node 0]]
+    set coupling_noise [expr {$coupling_noise + ($pair_gain * $current) ** 2}]
+}
+set coupling_fm [expr {$coupling_noise / (2 * $offset ** 2)}]
+set total [expr {$tank + $fm + $coupling_fm}]
 set rppd_share [expr {$tank * $rppd_factor / $factor + $rppd_frequency_noise / (2 * $offset ** 2)}]
 
 # The DC operating point alone puts both cross-pair devices at full gm and each tail on
@@ -284,6 +305,12 @@ dict for {gate spectrum} $gate_noise {
 }
 figure pn_tank_dbc [expr {10 * log10($tank)}]
 figure pn_fm_dbc [expr {10 * log10($fm)}]
+figure pull_i_mhz_per_ma [expr {[dict get $pull_gain i] / 1e9}]
+figure pull_q_mhz_per_ma [expr {[dict get $pull_gain q] / 1e9}]
+dict for {node current} $source_noise {
+    figure source_${node}_pa [expr {$current * 1e12}]
+}
+figure pn_coupling_dbc [expr {10 * log10($coupling_fm)}]
 figure rppd_noise_pct [expr {100 * $rppd_share / $total}]
 figure rppd_tank_pct [expr {100 * $rppd_factor / $factor}]
 figure pn_1mhz_dbc [expr {10 * log10($total)}]

@@ -226,3 +226,52 @@ on those gate inputs did not help, since the clock-net search ignores it. The
 amp_ok clock is now defined on the flop's clock pin, found by tracing from
 the amp_ok net through buffers, so only refclk gets a tree and the port's
 data path keeps its own 5 ns bound (``flow/wq_seq.sdc``).
+
+A larger source capacitor lowers the phase lead
+-----------------------------------------------
+
+The plan for the trim work said that a larger source capacitor would raise
+the coupling's phase lead Φ and with it κ·sin Φ. It does the opposite. The
+capacitor shunts the split tails' sources, and the pair's current leads its
+gate voltage by more where 2ωCs is small against the pair's switching gm, so
+a smaller capacitor leads further. On the schematic at the fast corner, code 3
+and vtune 0.6 V (the model bench, ``signoff sim signoff/wader_quad.toml model
+--corner fast --schematic``), Cs of 14 by 14 um gave Φ = 23.5 degrees, 10 by
+10 um 34.8 degrees and 7 by 7 um 50.7 degrees. The capacitor is now 10 by
+10 um; the trim's gain set that choice (next note).
+
+The trim's gain falls as the phase lead rises
+---------------------------------------------
+
+The trim moves the error through the real part of the coupling, so its gain
+goes as cos Φ / sin Φ, while the error from coupling-pair mismatch falls with
+the same cot Φ. A smaller source capacitor lowers the untrimmed spread but
+takes the trim's reach with it. The core bench's runs at both full-scale codes
+(code 3, vtune 0.6 V, schematic, each size in its own worktree) read, as
+reach in degrees at typical, slow and fast: Cs 14 um: 7.2, 5.1, 7.8; 10 um:
+4.2, 3.35, 3.84; 8 um: 2.1, 2.2, 1.04; 6 um: 1.18, 2.08, 0.29. Below about
+8 um the trim is lost at the fast corner. At 10 um its reach stays within
+1.3 times over the corners, so 10 um is kept, and the stretch row on the
+untrimmed error (2 degrees) stays missed at the fast corner's qmc setting; the
+three sizes tried for it are on the pending list with their figures.
+
+The core bench's tank capacitors stood for an older estimate
+------------------------------------------------------------
+
+The core bench put 50 fF on each tank node while its comment said about
+30 fF, and neither was measured. ``make tank-load`` now reads the buffers' and
+the monitor's input capacitance on the tank nodes from an ac run with both on
+into the mixer loads (26.4, 25.9 and 27.2 fF at typical, slow and fast,
+schematic). The core and phase-noise benches now carry 38 fF, that load and
+the top level's 12 fF wire estimate, and their comments say so.
+
+make typical ran silent
+-----------------------
+
+``make typical``, the README's first command, ran the wake bench for about
+8 minutes with no output and then printed one dense line of internal
+figures. It now says what it runs and how long it takes before it starts,
+runs into build/typical, and ends with a table of ready, the LO amplitude,
+the quadrature error, the settling figures and the power, read from the
+run's own logs by benches/typical_table.tcl, which fails if a figure is
+missing.

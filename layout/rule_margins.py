@@ -195,10 +195,14 @@ def netlist_nmos_width(path, top_name):
 
 
 def layout_nmos_width(layout, top):
-    # Every gate here is wider than long, so a gate's width is its longer side.
-    gates = (shapes(layout, top, GATPOLY) & shapes(layout, top, ACTIV)) - shapes(layout, top, PSD) \
-        - shapes(layout, top, NWELL)
-    return sum(max(gate.bbox().width(), gate.bbox().height()) for gate in gates.each()) * layout.dbu
+    # A gate's width is its border with the source and drain, which is twice
+    # the width, whichever of its sides is the longer (trim units are 0.45 um
+    # wide and 0.5 um long).
+    activ = shapes(layout, top, ACTIV)
+    poly = shapes(layout, top, GATPOLY)
+    gates = (poly & activ) - shapes(layout, top, PSD) - shapes(layout, top, NWELL)
+    border = gates.edges() & (activ - poly).edges()
+    return border.length() * layout.dbu / 2
 
 
 def same_circuit(layout, top, netlist):

@@ -51,11 +51,21 @@ proc hline {layer y x1 x2 {width 0.5}} {
     rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
 }
 
+# one kit device centred at (xc, yc)
+proc place {cell name xc yc args} {
+    box [format %.3fum $xc] [format %.3fum $yc] [format %.3fum $xc] [format %.3fum $yc]
+    magic::gencell sg13g2::$cell $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move [format %.3fum [expr {$xc - ($x1 + $x2) / 2.0}]] [format %.3fum [expr {$yc - ($y1 + $y2) / 2.0}]]
+    select clear
+}
+
 # One kit transistor centred at (xc, yc), with its source and drain columns
 # strapped on Metal2 to a bus above ("up") or below ("down"), and its gate
 # brought out on the outer side to a Metal3 pad. Returns the bus and gate
 # points as {up_x up_y down_x down_y gate_x gate_y}.
-proc mos {name kind w l nf xc yc even odd gate_side outer} {
+proc mos {name kind w l nf xc yc even odd gate_side outer {gate_x ""}} {
     box 0 0 0 0
     magic::gencell sg13g2::$kind $name w $w l $l nf $nf guard 0 conn_gates 1 \
         viasrc 100 viadrn 100 viagate 0
@@ -91,10 +101,10 @@ proc mos {name kind w l nf xc yc even odd gate_side outer} {
     # gate out on the outer side, from the strap nearer the gate's channel
     set strap [expr {$gate_side eq "up" ? $yc + $w / 2.0 + 0.22 : $yc - $w / 2.0 - 0.22}]
     if {$outer < 0} {
-        set gx [expr {$first - 0.8}]
+        set gx [expr {$gate_x eq "" ? $first - 0.8 : $gate_x}]
         rect metal1 $gx [expr {$strap - 0.08}] $first [expr {$strap + 0.08}]
     } else {
-        set gx [expr {$last + 0.8}]
+        set gx [expr {$gate_x eq "" ? $last + 0.8 : $gate_x}]
         rect metal1 $last [expr {$strap - 0.08}] $gx [expr {$strap + 0.08}]
     }
     via 1 3 $gx $strap
@@ -239,15 +249,10 @@ array set tail_source {Ti cs_ft_i Tq cs_ft_q Pi sp_ft_i Pq sp_ft_q Ni sn_ft_i Nq
 # that every pair of nets sees the same crossings.
 set c2 {}
 foreach net {cs_i cs_q sp_i sp_q sn_i sn_q} {lappend c2 [list $net $half] {vss 0}}
-foreach net {sp_i sp_q sn_i sn_q} {lappend c2 [list upper_$net 35] {vss 0}}
 set top_c2 [channel $y_c2 $c2]
-foreach net {sp_i sp_q sn_i sn_q} x {-24.92 24.92 -32.04 32.04} {
-    connect $x $net upper_$net
-}
 
-# room beside the coupling row for the source capacitors
-set top_c2 [expr {max($top_c2, $y_c2 + 12.5)}]
 set n 0
+set tail_columns {}
 foreach unit $order xc [slots 48 3.56] {
     incr n
     lassign [mos tail$n sg13_lv_nmos $w_tail 0.5 2 $xc $y_tail up down down $xc] \
@@ -255,6 +260,258 @@ foreach unit $order xc [slots 48 3.56] {
     to_trunk $ux $uy $tail_drain($unit)
     to_trunk $dx $dy $tail_source($unit)
     to_trunk $gx $gy nbias
+    lappend tail_columns $ux
+}
+
+# ----------------------------------------------------------------------------
+# Trim units: 64 devices of two 0.45 um fingers above the tails, drains down
+# to sp and sn, sources up to the footer net of their weight, gates on one
+# Metal1 rail that the nbias link reaches at x = 0
+# ----------------------------------------------------------------------------
+
+# Sets: A sp_i, B sn_i, C sp_q, D sn_q. Each entry is a device of the left
+# half, from the centre out in slots of 2.4 um: its set and the weights of its
+# inner and outer finger (5 is the extra unit). The right half mirrors it with
+# I and Q swapped. For weights 2 to 16 every set's signed positions sum to
+# zero; the single units and weight 2 across A and B are off by one slot at
+# most. Slot 12 is left free for the sp, cs and sn links, and slot 34 holds a
+# dummy.
+set trim_order {
+    A05 D05 A11 D11 A44 B44 A44 B44 A33 D22 C33 -   D44 C44 D44 A22 B33
+    C44 B22 C44 D33 C44 D44 C22 D33 C33 D44 A33 B33 A44 B44 A44 B44
+}
+array set mirror_set {A C B D C A D B}
+array set set_drain {A sp_i B sn_i C sp_q D sn_q}
+set trim_pitch 2.4
+set trim_dummy 34
+set link_slot 12
+set link_x {sp 28.0 cs 28.8 sn 29.6}
+
+# every device of the row as {x set inner outer}, both halves
+set trim_devices {}
+set k 0
+foreach entry $trim_order {
+    incr k
+    if {$entry eq "-"} continue
+    lassign [split $entry ""] set inner outer
+    set xc [expr {$k * $trim_pitch}]
+    lappend trim_devices [list [expr {-$xc}] $set $inner $outer] \
+        [list $xc $mirror_set($set) $inner $outer]
+}
+if {$k != $trim_dummy - 1} {
+    error "trim order has $k slots, expected [expr {$trim_dummy - 1}]"
+}
+
+# Each set must hold 1, 2, 4, 8, 16 and 1 units, and the I and Q units of each
+# weight must share a centroid; the log gives the offsets.
+foreach device $trim_devices {
+    lassign $device xc set inner outer
+    set side [expr {$xc < 0 ? 1 : -1}]
+    foreach weight [list $inner $outer] x [list [expr {$xc + $side * 0.44}] [expr {$xc - $side * 0.44}]] {
+        lappend unit_x($set$weight) $x
+    }
+}
+foreach weight {0 1 2 3 4 5} count {1 2 4 8 16 1} {
+    set sum_i 0.0
+    set sum_q 0.0
+    foreach set {A B C D} {
+        if {[llength $unit_x($set$weight)] != $count} {
+            error "trim set $set has [llength $unit_x($set$weight)] units of weight $weight, expected $count"
+        }
+        foreach x $unit_x($set$weight) {
+            if {$set in {A B}} {
+                set sum_i [expr {$sum_i + $x}]
+            } else {
+                set sum_q [expr {$sum_q + $x}]
+            }
+        }
+    }
+    puts [format "trim weight %d: I centroid %.3f um, Q centroid %.3f um" $weight \
+        [expr {$sum_i / (2 * $count)}] [expr {$sum_q / (2 * $count)}]]
+}
+
+# A drain drops straight down unless a tail drain or a link runs there; then
+# it jogs on Metal2 under the row to the nearest clear place.
+set clear_columns $tail_columns
+foreach {name x} $link_x {lappend clear_columns $x [expr {-$x}]}
+lappend clear_columns 0.0
+proc clear_of {x columns} {
+    foreach column $columns {
+        if {abs($x - $column) < 0.6} {return 0}
+    }
+    return 1
+}
+
+set y_trim_tie [expr {$top_c2 + 0.35}]
+tie $y_trim_tie [expr {-$half}] $half
+set y_trim [expr {$y_trim_tie + 1.175}]
+set y_jog [expr {$y_trim - 0.9}]
+tie [expr {$y_trim + 1.175}] [expr {-$half}] $half
+set y_cx [expr {$y_trim + 1.175 + 0.35}]
+
+# Footer nets of the trim channel: rotation order within each weight. The
+# units' sources come up to them from below and the footers' drains down
+# from above, always on the grid of the unit centres, where no unit drop runs.
+set cx {}
+foreach weight {0 1 2 3 4 5} {
+    foreach set {A C B D} {
+        lappend cx [list f$set$weight 0]
+    }
+}
+foreach line {0 1 2 3 4 5} {
+    lappend cx [list ti$line $half] [list tq$line $half]
+}
+
+# The channel is drawn once the extents of the footer trunks are known.
+set trim_drops {}
+set n 0
+foreach device $trim_devices {
+    incr n
+    lassign $device xc set inner outer
+    place sg13_lv_nmos trim$n $xc $y_trim w 0.45 l 0.5 nf 2 guard 0 conn_gates 1 \
+        viasrc 100 viadrn 100 viagate 0
+    set side [expr {$xc < 0 ? 1 : -1}]
+    lappend trim_drops [list [expr {$xc + $side * 0.88}] f$set$inner] \
+        [list [expr {$xc - $side * 0.88}] f$set$outer]
+
+    set drop_x $xc
+    foreach shift {0 -0.3 0.3 -0.6 0.6 -0.9 0.9} {
+        set x [expr {$xc + ($xc < 0 ? $shift : -$shift)}]
+        if {[clear_of $x $clear_columns]} {
+            set drop_x $x
+            break
+        }
+    }
+    if {![clear_of $drop_x $clear_columns]} {
+        error "trim unit at $xc finds no clear column for its drain"
+    }
+    vline metal2 $xc [expr {$y_jog - 0.15}] $y_trim 0.2
+    hline metal2 $y_jog [expr {min($xc, $drop_x) - 0.1}] [expr {max($xc, $drop_x) + 0.1}] 0.3
+    drop $drop_x $y_jog $trunk($set_drain($set))
+
+    # Every drain drop runs on down to the vss shield under the lowest sp
+    # trunk, because drops of unequal length would give the I sources more
+    # wire than the Q sources, and a drop ending on a trunk couples to it less.
+    vline metal3 $drop_x [expr {$trunk(sp_i) - 1.2}] $trunk($set_drain($set))
+}
+set rail [expr {$trim_dummy - 1 + 0.5}]
+hline metal1 [expr {$y_trim + 0.445}] [expr {-$rail * $trim_pitch}] [expr {$rail * $trim_pitch}] 0.16
+
+# nbias up from the tails' trunk to the rail
+vline metal3 0 $trunk(nbias) [expr {$y_trim + 0.445}]
+via 3 4 0 $trunk(nbias)
+via 1 3 0 [expr {$y_trim + 0.445}]
+
+# dummies: gates and diffusion on the tie strip below
+foreach xc [list [expr {-$trim_dummy * $trim_pitch}] [expr {$trim_dummy * $trim_pitch}]] {
+    place sg13_lv_nmos trim_dummy[expr {$xc < 0 ? "_i" : "_q"}] $xc $y_trim w 0.45 l 0.5 nf 2 \
+        guard 0 conn_gates 1 viasrc 100 viadrn 100 viagate 0
+    foreach dx {-0.88 0 0.88} {
+        vline metal2 [expr {$xc + $dx}] $y_trim_tie $y_trim 0.2
+        via 1 2 [expr {$xc + $dx}] $y_trim_tie
+    }
+    set outward [expr {$xc < 0 ? -1 : 1}]
+    set gate_y [expr {$y_trim - 0.445}]
+    rect metal1 [expr {$xc + $outward * 0.88}] [expr {$gate_y - 0.08}] \
+        [expr {$xc + $outward * 1.5}] [expr {$gate_y + 0.08}]
+    vline metal1 [expr {$xc + $outward * 1.4}] $y_trim_tie [expr {$gate_y + 0.08}] 0.2
+}
+
+# ----------------------------------------------------------------------------
+# Trim footers: one a weight and set, I at x < 0 and Q mirrored, drains and
+# gates down to the trim channel on the unit grid, sources up to the tie strip
+# ----------------------------------------------------------------------------
+
+proc on_grid {x} {
+    global trim_pitch link_slot
+    set k [expr {int(floor($x / $trim_pitch + 1e-6))}]
+    if {$k == -$link_slot} {incr k -1}
+    return [expr {$k * $trim_pitch}]
+}
+
+set trim_footers {}
+set bound -0.3
+foreach {set weight} {A 4 B 4 A 3 B 3 A 2 B 2 A 1 B 1 A 0 B 0 A 5 B 5} {
+    set nf [expr {$weight == 5 ? 1 : 1 << $weight}]
+    set extent [expr {$nf * 0.255 + 0.15}]
+    set xc [on_grid [expr {$bound - $extent}]]
+    set gate_x [on_grid [expr {$xc - $nf * 0.255 - 0.51}]]
+    lappend trim_footers [list $xc $gate_x $set $weight $nf]
+    set bound [expr {$gate_x - 0.41}]
+}
+foreach footer $trim_footers {
+    lassign $footer xc gate_x set weight nf
+    lappend trim_footers [list [expr {-$xc}] [expr {-$gate_x}] $mirror_set($set) $weight $nf]
+}
+foreach footer $trim_footers {
+    lassign $footer xc gate_x set weight nf
+    lappend trim_drops [list $xc f$set$weight]
+}
+
+# footer trunks as wide as their drops
+foreach {x key} [join $trim_drops] {
+    set reach [expr {abs($x) + 0.5}]
+    if {![info exists trim_extent($key)] || $reach > $trim_extent($key)} {
+        set trim_extent($key) $reach
+    }
+}
+set cx_sized {}
+foreach item $cx {
+    lassign $item key extent
+    if {$extent == 0} {set extent $trim_extent($key)}
+    lappend cx_sized [list $key $extent]
+}
+set top_cx [channel $y_cx $cx_sized]
+
+# unit sources up to their footer nets
+set n 0
+foreach device $trim_devices {
+    incr n
+    lassign $device xc set inner outer
+    set side [expr {$xc < 0 ? 1 : -1}]
+    to_trunk [expr {$xc + $side * 0.88}] $y_trim f$set$inner
+    to_trunk [expr {$xc - $side * 0.88}] $y_trim f$set$outer
+}
+
+set y_footer_tie [expr {$top_cx + 0.35}]
+tie $y_footer_tie [expr {-$half}] $half
+set y_trim_foot [expr {$y_footer_tie + 1.175}]
+set y_source_tie [expr {$y_trim_foot + 1.175}]
+tie $y_source_tie [expr {-$half}] $half
+array set footer_line {
+    A0 ti0 A1 ti1 A2 ti2 A3 ti3 A4 ti4 A5 ti5
+    B0 ti0 B1 ti1 B2 ti2 B3 ti3 B4 ti4 B5 ti5
+    C0 tq0 C1 tq1 C2 tq2 C3 tq3 C4 tq4 C5 tq5
+    D0 tq0 D1 tq1 D2 tq2 D3 tq3 D4 tq4 D5 tq5
+}
+foreach footer $trim_footers {
+    lassign $footer xc gate_x set weight nf
+    # an odd finger count swaps the columns on the Q side, as in the cross pairs
+    set sides [expr {$xc < 0 || $nf % 2 == 0 ? {up down} : {down up}}]
+    lassign [mos trim_foot_$set$weight sg13_lv_nmos 0.45 0.13 $nf $xc $y_trim_foot {*}$sides \
+        down $xc $gate_x] ux uy dx dy gx gy
+    to_trunk $dx $dy f$set$weight
+    to_trunk $gx $gy $footer_line($set$weight)
+    via 1 2 $ux $uy
+    rect metal1 [expr {$ux - 0.2}] $uy [expr {$ux + 0.2}] $y_source_tie
+    if {$nf == 1} {
+        # the single gate's unused top contact is below the Metal1 area rule
+        hline metal1 [expr {$y_trim_foot + 0.445}] [expr {$xc - 0.3}] [expr {$xc + 0.3}] 0.16
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Coupling sources: their own set of sp and sn trunks, joined to the lower
+# set through the trim rows in slot 12
+# ----------------------------------------------------------------------------
+
+set y_c2u [expr {$y_source_tie + 0.35}]
+set c2u {}
+foreach net {sp_i sp_q sn_i sn_q} {lappend c2u [list upper_$net 35] {vss 0}}
+set top_c2 [channel $y_c2u $c2u]
+foreach net {sp_i sp_q sn_i sn_q} {
+    set x [dict get $link_x [string range $net 0 1]]
+    connect [expr {[string index $net end] eq "i" ? -$x : $x}] $net upper_$net
 }
 
 # ----------------------------------------------------------------------------
@@ -334,7 +591,7 @@ foreach segment $centroid xc [slots 16 3.33] {
 }
 
 # the cs trunks above the cross pairs join those under the coupling pairs
-foreach net {cs_i cs_q} x {-28.48 28.48} {
+foreach net {cs_i cs_q} x [list [expr {-[dict get $link_x cs]}] [dict get $link_x cs]] {
     vline metal3 $x $trunk($net) $trunk(${net}_up)
     via 3 4 $x $trunk($net)
     via 3 4 $x $trunk(${net}_up)
@@ -389,15 +646,6 @@ foreach node $row xc $xs {
 # with the vtune resistors beside them and the tank ports on TopMetal1 above
 # ----------------------------------------------------------------------------
 
-proc place {cell name xc yc args} {
-    box [format %.3fum $xc] [format %.3fum $yc] [format %.3fum $xc] [format %.3fum $yc]
-    magic::gencell sg13g2::$cell $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move [format %.3fum [expr {$xc - ($x1 + $x2) / 2.0}]] [format %.3fum [expr {$yc - ($y1 + $y2) / 2.0}]]
-    select clear
-}
-
 set y_mim [expr {$top_c5 + 0.6 + 24.1}]
 set y_vtune [expr {$y_mim + 24.1 + 1.5}]
 set y_top [expr {$y_vtune + 3.0}]
@@ -439,20 +687,24 @@ foreach node {in ip qp qn} xc {-81.0 -27.0 27.0 81.0} xr {-112.0 -109.0 109.0 11
 }
 
 # ----------------------------------------------------------------------------
-# Source capacitors (14 um squares) beside the coupling pairs: top plate to
-# sp, bottom plate to sn
+# Source capacitors (10 um squares) over the lower sp and sn trunks: top
+# plate to sp, bottom plate to sn
 # ----------------------------------------------------------------------------
 
-set y_cs [expr {$y_c2 + 0.2 + 7.6}]
+set cs_size 10.0
+set plate [expr {$cs_size / 2.0 + 0.6}]
+# centred between the sp trunk of I and the sn trunk of Q, so that both halves'
+# sp trunks reach the top plate and their sn trunks the bottom plate
+set y_cs [expr {($trunk(sp_i) + $trunk(sn_q)) / 2.0}]
 foreach half_name {i q} xc {-40.0 40.0} {
     set outward [expr {$xc < 0 ? -1 : 1}]
-    place cap_cmim cs_$half_name $xc $y_cs w 14 l 14
+    place cap_cmim cs_$half_name $xc $y_cs w $cs_size l $cs_size
 
-    set edge [expr {$xc + $outward * 7.6}]
-    set x_sn [expr {$xc + $outward * 9.5}]
+    set edge [expr {$xc + $outward * $plate}]
+    set x_sn [expr {$edge + $outward * 1.9}]
     hline metal5 $trunk(sn_$half_name) [expr {$edge - $outward * 0.3}] [expr {$x_sn + $outward * 0.5}] 1.0
     via 4 5 $x_sn $trunk(sn_$half_name)
-    set x_sp [expr {$xc + $outward * 12.0}]
+    set x_sp [expr {$edge + $outward * 4.4}]
     hline metal6 $trunk(sp_$half_name) $xc [expr {$x_sp + $outward * 0.9}] 2.0
     via 4 6 $x_sp $trunk(sp_$half_name)
 }
@@ -466,7 +718,11 @@ foreach x [list [expr {-$spine}] $spine] {
 }
 box [format %.3fum [expr {-$spine - 1}]] 0um [format %.3fum [expr {-$spine + 1}]] 2um
 label vss center metal3
-foreach {net y} [list nbias $trunk(nbias) en $trunk(en) vtune $y_vtune] {
+set ports [list nbias $trunk(nbias) en $trunk(en) vtune $y_vtune]
+foreach line {0 1 2 3 4 5} {
+    lappend ports ti$line $trunk(ti$line) tq$line $trunk(tq$line)
+}
+foreach {net y} $ports {
     box [format %.3fum [expr {-$half}]] [format %.3fum [expr {$y - 0.25}]] \
         [format %.3fum [expr {-$half + 1}]] [format %.3fum [expr {$y + 0.25}]]
     label $net center metal4

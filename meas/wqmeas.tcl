@@ -7,7 +7,9 @@ namespace eval wqmeas {
         rising_crossings frequency cycle_amplitudes mean_amplitude \
         cycle_quadrature_errors quadrature_phase quadrature_error wrap_degrees phasor final_amplitude \
         largest_departure startup_time largest_error_after code_margin \
-        coverage_margin least largest largest_magnitude
+        coverage_margin least largest largest_magnitude \
+        read_table sweep_steps mean_step least_step largest_step_error \
+        linear_trim_code bisect_trim_code solve_setting
 
     # Decimal only, so that nan, inf, hex and octal never pass as data
     variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -663,6 +665,240 @@ proc wqmeas::largest {values} {
 proc wqmeas::largest_magnitude {values} {
     CheckNumbers $values "values"
     return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+}
+
+# Tables that decks echo: a header of names, then rows of numbers
+
+proc wqmeas::read_table {path names} {
+    variable number_pattern
+
+    if {![file exists $path]} {
+        error "table \"$path\" does not exist"
+    }
+    if {[catch {open $path r} channel]} {
+        error "cannot open table \"$path\": $channel"
+    }
+    try {
+        set text [string trimright [read $channel]]
+    } finally {
+        close $channel
+    }
+    if {$text eq ""} {
+        error "table \"$path\" is empty"
+    }
+    set lines [split $text \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne $names} {
+        error "table \"$path\" line 1: columns are \"$header\", expected \"$names\""
+    }
+    if {[llength $lines] < 2} {
+        error "table \"$path\" has no rows"
+    }
+
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "table \"$path\" line $line_number: [llength $fields] fields,\
+                the header has [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![regexp $number_pattern $field]} {
+                error "table \"$path\" line $line_number: $name is not a number: \"$field\""
+            }
+            lappend columns($name) [scan $field %e]
+        }
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name $columns($name)
+    }
+    return $table
+}
+
+# Code sweeps
+
+# Steps between neighbouring codes of a sweep that must hold every code from
+# first to last exactly once, in order.
+proc wqmeas::sweep_steps {codes values first last} {
+    foreach bound [list $first $last] {
+        if {![string is integer -strict $bound]} {
+            error "code range bound \"$bound\" is not an integer"
+        }
+    }
+    if {$last <= $first} {
+        error "last code $last is not above first code $first"
+    }
+    CheckNumbers $codes "codes"
+    CheckNumbers $values "values"
+    if {[llength $values] != [llength $codes]} {
+        error "[llength $values] values for [llength $codes] codes"
+    }
+    set expected $first
+    foreach code $codes {
+        if {$code != round($code)} {
+            error "code $code is not a whole number"
+        }
+        if {$expected > $last} {
+            error "code $code follows the last code $last"
+        }
+        if {$code != $expected} {
+            error "code $code where code $expected was expected (missing, repeated or out of order)"
+        }
+        incr expected
+    }
+    if {$expected != $last + 1} {
+        error "the sweep ends at code [expr {$expected - 1}], short of code $last"
+    }
+
+    set steps {}
+    foreach before [lrange $values 0 end-1] after [lrange $values 1 end] {
+        lappend steps [expr {$after - $before}]
+    }
+    return $steps
+}
+
+# End to end over the number of steps, with the sign of the sweep
+proc wqmeas::mean_step {steps} {
+    CheckNumbers $steps "steps"
+    set sum 0.0
+    foreach step $steps {
+        set sum [expr {$sum + $step}]
+    }
+    set mean [expr {$sum / [llength $steps]}]
+    if {$mean == 0.0} {
+        error "the mean step is zero"
+    }
+    return $mean
+}
+
+# Least step over the mean step. It is above 0 exactly when every step goes
+# the sweep's own way.
+proc wqmeas::least_step {steps} {
+    set mean [mean_step $steps]
+    return [least [lmap step $steps {expr {$step / $mean}}]]
+}
+
+# Largest departure of a step from the mean step, in mean steps
+proc wqmeas::largest_step_error {steps} {
+    set mean [mean_step $steps]
+    return [largest [lmap step $steps {expr {abs($step / $mean - 1.0)}}]]
+}
+
+# Trim search
+
+proc wqmeas::CheckCodeRange {low high} {
+    foreach bound [list $low $high] {
+        if {![string is integer -strict $bound]} {
+            error "code range bound \"$bound\" is not an integer"
+        }
+    }
+    if {$high <= $low} {
+        error "code range $low to $high is empty"
+    }
+}
+
+# The code that cancels the untrimmed error, on the straight line through the
+# readings at code 0 and at full_code, rounded and held inside the range.
+proc wqmeas::linear_trim_code {error_zero error_full full_code {low -32} {high 31}} {
+    CheckNumber $error_zero "the untrimmed error"
+    CheckNumber $error_full "the error at full scale"
+    CheckCodeRange $low $high
+    if {![string is integer -strict $full_code] || $full_code == 0} {
+        error "full-scale code must be a non-zero integer, got \"$full_code\""
+    }
+    set gain [expr {($error_full - $error_zero) / double($full_code)}]
+    if {$gain == 0.0} {
+        error "the error does not move between code 0 and code $full_code"
+    }
+    set code [expr {round(-$error_zero / $gain)}]
+    return [expr {min(max($code, $low), $high)}]
+}
+
+# Successive approximation on the sign of the error, from code (low + high + 1)/2,
+# which is 0 for -32 to 31. A positive error asks for a higher code. The search
+# ends between the highest code read with a positive error and the code above it,
+# and of those two it returns the one with the smaller error. reading is a
+# command prefix that takes a code and returns the signed error there.
+proc wqmeas::bisect_trim_code {reading {low -32} {high 31}} {
+    CheckCodeRange $low $high
+    set size [expr {$high - $low + 1}]
+    if {$size & ($size - 1)} {
+        error "code range $low to $high does not hold a power of two codes"
+    }
+
+    set offset 0
+    for {set bit [expr {$size / 2}]} {$bit >= 1} {set bit [expr {$bit / 2}]} {
+        set trial [expr {$offset + $bit}]
+        set error [ReadError $reading [expr {$low + $trial}]]
+        if {$error > 0} {
+            set offset $trial
+        }
+    }
+
+    set best ""
+    foreach code [list [expr {$low + $offset}] [expr {$low + $offset + 1}]] {
+        if {$code > $high} {
+            continue
+        }
+        set error [ReadError $reading $code]
+        if {$best eq "" || abs($error) < $best_error} {
+            set best $code
+            set best_error [expr {abs($error)}]
+        }
+    }
+    return $best
+}
+
+proc wqmeas::ReadError {reading code} {
+    set error [uplevel #0 [list {*}$reading $code]]
+    CheckNumber $error "the error read at code $code"
+    return $error
+}
+
+# Setting x where reading x comes within tolerance of target, by secant steps
+# from start, the first with the slope given. Steps stay inside low to high, and
+# a target beyond either end is an error. Returns the setting and its reading.
+proc wqmeas::solve_setting {reading target start slope tolerance low high {limit 8}} {
+    foreach {value what} [list $target target $start start $slope slope \
+            $tolerance tolerance $low low $high high] {
+        CheckNumber $value $what
+    }
+    CheckCount $limit "limit"
+    if {$slope == 0.0} {
+        error "the first slope is zero"
+    }
+    if {$tolerance <= 0.0} {
+        error "tolerance must be positive, got $tolerance"
+    }
+    if {$high <= $low} {
+        error "setting range $low to $high is empty"
+    }
+
+    set x [expr {min(max($start, $low), $high)}]
+    set previous ""
+    for {set step 1} {$step <= $limit} {incr step} {
+        set y [uplevel #0 [list {*}$reading $x]]
+        CheckNumber $y "the reading at $x"
+        if {abs($y - $target) <= $tolerance} {
+            return [list $x $y]
+        }
+        if {$previous ne ""} {
+            lassign $previous previous_x previous_y
+            if {$y == $previous_y} {
+                error "the reading does not move between $previous_x and $x"
+            }
+            set slope [expr {($y - $previous_y) / ($x - $previous_x)}]
+        }
+        set next [expr {min(max($x + ($target - $y) / $slope, $low), $high)}]
+        if {$next == $x} {
+            error "no setting from $low to $high reaches $target: $y at $x"
+        }
+        set previous [list $x $y]
+        set x $next
+    }
+    error "no setting within $tolerance of $target after $limit readings, last $y at $x"
 }
 
 package provide wqmeas 1.0

@@ -6,7 +6,8 @@
 // with s = +1 for I (driven by Q) and -1 for Q (driven by I inverted), which is
 // Adler's equation for two mutually injected tanks with the amplitude kept.
 // Geff(A) = ga tanh(ga A / imax) / (ga A / imax), and w0 = 1 / sqrt(L C(A)),
-// where the core's capacitance moves with its swing.
+// where the core's capacitance moves with its swing. The phase trim's rise of
+// a pair's coupling current moves that pair's m and phi, each linearly.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -53,6 +54,14 @@ module wq_osc(en, vtune, ai, aq, qerr, freq);
     parameter real imb_i = 0.0;
     parameter real imb_q = 0.0;
 
+    // Phase trim: the rise of each coupling pair's current over its code-0
+    // value, which the model bench reads from the trim DAC's dc sweep. The
+    // pair's m and its phase lead (degrees) follow the rise with these slopes.
+    parameter real couple_rise_i = 0.0 from (-1:inf);
+    parameter real couple_rise_q = 0.0 from (-1:inf);
+    parameter real couple_m_slope = 0.80;
+    parameter real couple_phi_slope = 15.8;
+
     // bias enable and start-up
     parameter real en_th = 0.6;
     // about 9 ns to 95%, as the bias line settles in the wake bench
@@ -60,7 +69,7 @@ module wq_osc(en, vtune, ai, aq, qerr, freq);
     parameter real a_seed = 1m from (0:inf);
     parameter real f_ref = 2.4436G from (0:inf);
 
-    real w_ref, d, c_shift, ci, cq, wi, wq, cphi_i, sphi_i, cphi_q, sphi_q;
+    real w_ref, d, c_shift, ci, cq, wi, wq, cphi_i, sphi_i, cphi_q, sphi_q, mi, mq;
     real b, gm_scale, on, ami, amq, gi_eff, gq_eff, gio_eff, gqo_eff;
     real vxi, vyi, vxq, vyq;
     real dxi, dyi, dxq, dyq, seed;
@@ -81,12 +90,13 @@ module wq_osc(en, vtune, ai, aq, qerr, freq);
     analog begin
         w_ref = 2.0 * `M_PI * f_ref;
 
-        // tank capacitance over code and vtune
-
-        cphi_i = cos(phi_i * `M_PI / 180.0);
-        sphi_i = sin(phi_i * `M_PI / 180.0);
-        cphi_q = cos(phi_q * `M_PI / 180.0);
-        sphi_q = sin(phi_q * `M_PI / 180.0);
+        // coupling of each pair, with its trim
+        mi = m_i * (1.0 + couple_m_slope * couple_rise_i);
+        mq = m_q * (1.0 + couple_m_slope * couple_rise_q);
+        cphi_i = cos((phi_i + couple_phi_slope * couple_rise_i) * `M_PI / 180.0);
+        sphi_i = sin((phi_i + couple_phi_slope * couple_rise_i) * `M_PI / 180.0);
+        cphi_q = cos((phi_q + couple_phi_slope * couple_rise_q) * `M_PI / 180.0);
+        sphi_q = sin((phi_q + couple_phi_slope * couple_rise_q) * `M_PI / 180.0);
 
         // bias: tail current fraction, first order after en
         on = 0.5 * (1.0 + tanh((V(en) - en_th) / 0.02));
@@ -122,13 +132,13 @@ module wq_osc(en, vtune, ai, aq, qerr, freq);
         seed = (1.0 - b) * a_seed * g_i / (2.0 * ci);
 
         dxi = -(wi - w_ref) * vyi + (gi_eff - g_i) * vxi / (2.0 * ci)
-            + m_i * gio_eff * (vxq * cphi_i - vyq * sphi_i) / (2.0 * ci) + seed;
+            + mi * gio_eff * (vxq * cphi_i - vyq * sphi_i) / (2.0 * ci) + seed;
         dyi = (wi - w_ref) * vxi + (gi_eff - g_i) * vyi / (2.0 * ci)
-            + m_i * gio_eff * (vxq * sphi_i + vyq * cphi_i) / (2.0 * ci);
+            + mi * gio_eff * (vxq * sphi_i + vyq * cphi_i) / (2.0 * ci);
         dxq = -(wq - w_ref) * vyq + (gq_eff - g_q) * vxq / (2.0 * cq)
-            - m_q * gqo_eff * (vxi * cphi_q - vyi * sphi_q) / (2.0 * cq);
+            - mq * gqo_eff * (vxi * cphi_q - vyi * sphi_q) / (2.0 * cq);
         dyq = (wq - w_ref) * vxq + (gq_eff - g_q) * vyq / (2.0 * cq)
-            - m_q * gqo_eff * (vxi * sphi_q + vyi * cphi_q) / (2.0 * cq);
+            - mq * gqo_eff * (vxi * sphi_q + vyi * cphi_q) / (2.0 * cq);
 
         // states in volts, rates scaled to volts a nanosecond
         I(xi) <+ 1e-9 * ddt(V(xi)) - 1e-9 * dxi;

@@ -616,6 +616,224 @@ test worst-2.2 {value that is not a number} -body {
     wqmeas::largest {1.0 fail 2.0}
 } -returnCodes error -match glob -result {*not a finite number: "fail"}
 
+# Tables
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test table-1.1 {header and rows read into columns} -setup {
+    set path [write_file [file join [scratch_folder] table.txt] \
+        "code i_a i_b\n-1 1e-3 2e-3\n0 1.5e-3 2.5e-3\n"]
+} -body {
+    set table [wqmeas::read_table $path {code i_a i_b}]
+    list [dict get $table code] [dict get $table i_b]
+} -cleanup {
+    file delete -force [file dirname $path]
+} -result {{-1.0 0.0} {0.002 0.0025}}
+
+test table-1.2 {missing file} -body {
+    wqmeas::read_table [case no_such_table.txt] {code i_a}
+} -returnCodes error -match glob -result {*does not exist*}
+
+test table-1.3 {columns other than expected} -setup {
+    set path [write_file [file join [scratch_folder] table.txt] "code i_b i_a\n0 1 2\n"]
+} -body {
+    wqmeas::read_table $path {code i_a i_b}
+} -cleanup {
+    file delete -force [file dirname $path]
+} -returnCodes error -match glob -result {*line 1: columns are "code i_b i_a"*}
+
+test table-1.4 {row that stops short} -setup {
+    set path [write_file [file join [scratch_folder] table.txt] "code i_a\n0 1\n1\n"]
+} -body {
+    wqmeas::read_table $path {code i_a}
+} -cleanup {
+    file delete -force [file dirname $path]
+} -returnCodes error -match glob -result {*line 3: 1 fields, the header has 2}
+
+test table-1.5 {field that is not a number} -setup {
+    set path [write_file [file join [scratch_folder] table.txt] "code i_a\n0 1\n1 nan\n"]
+} -body {
+    wqmeas::read_table $path {code i_a}
+} -cleanup {
+    file delete -force [file dirname $path]
+} -returnCodes error -match glob -result {*line 3: i_a is not a number: "nan"}
+
+test table-1.6 {header and no rows} -setup {
+    set path [write_file [file join [scratch_folder] table.txt] "code i_a\n"]
+} -body {
+    wqmeas::read_table $path {code i_a}
+} -cleanup {
+    file delete -force [file dirname $path]
+} -returnCodes error -match glob -result {*has no rows}
+
+# Code sweeps
+# Steps of 2, 1, 3 and 2: mean 2, least 0.5 LSB, largest error 0.5 LSB
+
+test sweep-1.1 {steps of a known sweep} -body {
+    wqmeas::sweep_steps {-2 -1 0 1 2} {0 2 3 6 8} -2 2
+} -result {2 1 3 2}
+
+test sweep-1.2 {mean, least step and largest error of a known sweep} -body {
+    set steps [wqmeas::sweep_steps {-2 -1 0 1 2} {0 2 3 6 8} -2 2]
+    list [wqmeas::mean_step $steps] [wqmeas::least_step $steps] \
+        [wqmeas::largest_step_error $steps]
+} -match all_near -result {{2.0 1e-12} {0.5 1e-12} {0.5 1e-12}}
+
+test sweep-1.3 {falling sweep has a negative mean step and positive least step} -body {
+    set steps [wqmeas::sweep_steps {0 1 2 3 4} {8 6 3 2 0} 0 4]
+    list [wqmeas::mean_step $steps] [wqmeas::least_step $steps]
+} -match all_near -result {{-2.0 1e-12} {0.5 1e-12}}
+
+test sweep-2.1 {reversed step first} -body {
+    set steps [wqmeas::sweep_steps {0 1 2 3 4} {0 -1 3 6 9} 0 4]
+    list [wqmeas::least_step $steps] [wqmeas::largest_step_error $steps]
+} -match all_near -result {{-0.444444444 1e-6} {1.444444444 1e-6}}
+
+test sweep-2.2 {reversed step last} -body {
+    set steps [wqmeas::sweep_steps {0 1 2 3 4} {0 3 6 10 9} 0 4]
+    list [wqmeas::least_step $steps] [wqmeas::largest_step_error $steps]
+} -match all_near -result {{-0.444444444 1e-6} {1.444444444 1e-6}}
+
+test sweep-3.1 {missing code} -body {
+    wqmeas::sweep_steps {0 1 3 4} {0 1 3 4} 0 4
+} -returnCodes error -match glob -result {code 3 where code 2 was expected*}
+
+test sweep-3.2 {sweep that stops short} -body {
+    wqmeas::sweep_steps {0 1 2} {0 1 2} 0 4
+} -returnCodes error -match glob -result {the sweep ends at code 2, short of code 4}
+
+test sweep-3.3 {codes out of order} -body {
+    wqmeas::sweep_steps {0 2 1 3 4} {0 2 1 3 4} 0 4
+} -returnCodes error -match glob -result {code 2 where code 1 was expected*}
+
+test sweep-3.4 {repeated code} -body {
+    wqmeas::sweep_steps {0 1 1 2 3 4} {0 1 1 2 3 4} 0 4
+} -returnCodes error -match glob -result {code 1 where code 2 was expected*}
+
+test sweep-3.5 {code past the last} -body {
+    wqmeas::sweep_steps {0 1 2 3 4 5} {0 1 2 3 4 5} 0 4
+} -returnCodes error -match glob -result {code 5 follows the last code 4}
+
+test sweep-3.6 {value that is not a number} -body {
+    wqmeas::sweep_steps {0 1 2} {0 x 2} 0 2
+} -returnCodes error -match glob -result {*not a finite number: "x"}
+
+test sweep-3.7 {code that is not whole} -body {
+    wqmeas::sweep_steps {0 1.5 2} {0 1 2} 0 2
+} -returnCodes error -match glob -result {code 1.5 is not a whole number}
+
+test sweep-3.8 {flat sweep} -body {
+    wqmeas::least_step [wqmeas::sweep_steps {0 1 2} {1 1 1} 0 2]
+} -returnCodes error -match glob -result {the mean step is zero}
+
+test sweep-3.9 {no codes} -body {
+    wqmeas::sweep_steps {} {} 0 2
+} -returnCodes error -match glob -result {codes is empty}
+
+# Trim search
+# A line of -0.2 deg a code through 2 deg untrimmed crosses zero at code 10.
+
+proc line_error {code} {
+    expr {2.0 - 0.2 * $code}
+}
+
+set readings {}
+proc counted_error {code} {
+    global readings
+    lappend readings $code
+    line_error $code
+}
+
+test search-1.1 {linear code from the two readings} -body {
+    list [wqmeas::linear_trim_code 2.0 [line_error 31] 31] \
+        [wqmeas::linear_trim_code -1.0 [expr {-1.0 + 0.2 * 32}] -32]
+} -result {10 -5}
+
+test search-1.2 {error moving the wrong way gives the other sign} -body {
+    wqmeas::linear_trim_code 2.0 [expr {2.0 + 0.2 * 31}] 31
+} -result {-10}
+
+test search-1.3 {code held inside the range} -body {
+    list [wqmeas::linear_trim_code 9.0 [expr {9.0 - 0.2 * 31}] 31] \
+        [wqmeas::linear_trim_code -9.0 [expr {-9.0 + 0.2 * 32}] -32]
+} -result {31 -32}
+
+test search-1.4 {rounding to the nearest code} -body {
+    list [wqmeas::linear_trim_code 1.05 [expr {1.05 - 0.2 * 31}] 31] \
+        [wqmeas::linear_trim_code 1.15 [expr {1.15 - 0.2 * 31}] 31]
+} -result {5 6}
+
+test search-1.5 {error that does not move} -body {
+    wqmeas::linear_trim_code 1.0 1.0 31
+} -returnCodes error -match glob -result {the error does not move*}
+
+test search-1.6 {reading that is not a number} -body {
+    wqmeas::linear_trim_code 1.0 fail 31
+} -returnCodes error -match glob -result {*not a finite number: "fail"}
+
+test search-1.7 {full-scale code zero} -body {
+    wqmeas::linear_trim_code 1.0 -1.0 0
+} -returnCodes error -match glob -result {full-scale code must be a non-zero integer*}
+
+test search-2.1 {bisection starts untrimmed and finds the zero} -setup {
+    set readings {}
+} -body {
+    list [wqmeas::bisect_trim_code counted_error] [lindex $readings 0] \
+        [expr {[llength [lsort -unique $readings]] <= 7}]
+} -result {10 0 1}
+
+test search-2.2 {bisection picks the nearer of the two last codes} -body {
+    list [wqmeas::bisect_trim_code {apply {{code} {expr {0.94 - 0.1 * $code}}}}] \
+        [wqmeas::bisect_trim_code {apply {{code} {expr {1.06 - 0.1 * $code}}}}] \
+        [wqmeas::bisect_trim_code {apply {{code} {expr {-1.06 - 0.1 * $code}}}}]
+} -result {9 11 -11}
+
+test search-2.3 {bisection at both ends of the range} -body {
+    list [wqmeas::bisect_trim_code {apply {{code} {expr {9.0 - 0.1 * $code}}}}] \
+        [wqmeas::bisect_trim_code {apply {{code} {expr {-9.0 - 0.1 * $code}}}}] \
+        [wqmeas::bisect_trim_code {apply {{code} {expr {-3.16 - 0.1 * $code}}}}]
+} -result {31 -32 -32}
+
+test search-2.4 {bisection over a range that is not a power of two} -body {
+    wqmeas::bisect_trim_code line_error -32 30
+} -returnCodes error -match glob -result {*does not hold a power of two codes}
+
+test search-2.5 {bisection with a reading that is not a number} -body {
+    wqmeas::bisect_trim_code {apply {{code} {return nan}}}
+} -returnCodes error -match glob -result {*error read at code 0 is not a finite number*}
+
+# Settings: a tuning curve of -150 MHz/V and -50 MHz/V^2 from 2600 MHz
+
+proc tuning_curve {vtune} {
+    expr {2600.0 - 150.0 * $vtune - 50.0 * $vtune * $vtune}
+}
+
+test search-3.1 {setting solved within the tolerance} -body {
+    lassign [wqmeas::solve_setting tuning_curve 2484.0 0.5 -100.0 0.5 0.2 1.0] vtune frequency
+    list [expr {abs($frequency - 2484.0) <= 0.5}] [expr {abs($vtune - 0.6378) < 0.01}]
+} -result {1 1}
+
+test search-3.2 {target beyond the range} -body {
+    wqmeas::solve_setting tuning_curve 2380.0 0.5 -100.0 0.5 0.2 1.0
+} -returnCodes error -match glob -result {no setting from 0.2 to 1.0 reaches 2380.0*}
+
+test search-3.3 {reading that does not move} -body {
+    wqmeas::solve_setting {apply {{vtune} {return 2500.0}}} 2484.0 0.5 -100.0 0.5 0.2 1.0
+} -returnCodes error -match glob -result {the reading does not move*}
+
+test search-3.4 {too few readings allowed} -body {
+    wqmeas::solve_setting tuning_curve 2484.0 0.2 -10.0 1e-6 0.2 1.0 2
+} -returnCodes error -match glob -result {no setting within 1e-6 of 2484.0 after 2 readings*}
+
+test search-3.5 {reading that is not a number} -body {
+    wqmeas::solve_setting {apply {{vtune} {return fail}}} 2484.0 0.5 -100.0 0.5 0.2 1.0
+} -returnCodes error -match glob -result {*reading at 0.5 is not a finite number*}
+
 # Post scripts
 # The pair post measures the last 8 ns before the planned stop, here 2 to 10 ns.
 
@@ -632,9 +850,77 @@ test post-1.2 {pair post on a record that stopped short} -body {
 } -returnCodes error -match glob -result {*full_qerr_deg = *"short_record.txt" ends at 8.997465e-09,\
     before its planned stop 1e-08 (the transient stopped short)*}
 
+test post-1.4 {pair post: how far one pair's signed error lies from another's} -body {
+    set values [figures [run_post pair_post.tcl one:full_record.txt two:full_record.txt apart:one=two]]
+    near {0 1e-9} [dict get $values one_apart_deg]
+} -result 1
+
+test post-1.5 {pair post: apart before its pairs} -body {
+    run_post pair_post.tcl apart:one=two one:full_record.txt two:full_record.txt
+} -returnCodes error -match glob -result {*apart:one=two: no pair one before it*}
+
 test post-1.3 {pair post on a record with no planned stop} -body {
     run_post pair_post.tcl quadrature.txt
 } -returnCodes error -match glob -result {*no planned stop for "quadrature.txt"*}
+
+# The trim DAC post on tables written here. The I - Q difference steps 15 uA a code
+# and 21 uA from -1 to 0: mean 951/63 uA, least 15/(951/63), largest error 21/(951/63) - 1.
+
+proc trimdac_table {last {garble ""}} {
+    set text "code i_tank_i i_tank_q\n"
+    for {set code -32} {$code <= $last} {incr code} {
+        set difference [expr {15e-6 * $code + ($code >= 0 ? 6e-6 : 0.0)}]
+        set i_tank_q [expr {4.67e-3 + ($difference < 0 ? -$difference : 0.0)}]
+        set i_tank_i [expr {4.67e-3 + ($difference > 0 ? $difference : 0.0)}]
+        if {$code == 5 && $garble ne ""} {
+            set i_tank_q $garble
+        }
+        append text [format "%d %.9g %s\n" $code $i_tank_i $i_tank_q]
+    }
+    return $text
+}
+
+proc run_trimdac_post {text} {
+    global env here
+    set folder [scratch_folder]
+    write_file [file join $folder trimdac.txt] $text
+    set had_folder [info exists env(SIGNOFF_DIR)]
+    if {$had_folder} {
+        set saved $env(SIGNOFF_DIR)
+    }
+    set env(SIGNOFF_DIR) $folder
+    try {
+        exec [info nameofexecutable] [file join [file dirname $here] benches trimdac_post.tcl] 2>@1
+    } finally {
+        file delete -force $folder
+        if {$had_folder} {
+            set env(SIGNOFF_DIR) $saved
+        } else {
+            unset env(SIGNOFF_DIR)
+        }
+    }
+}
+
+test post-2.1 {trim DAC post on a known sweep} -body {
+    set values [figures [run_trimdac_post [trimdac_table 31]]]
+    list [near {465 0.01} [dict get $values trim_top_ua]] \
+        [near {486 0.01} [dict get $values trim_bottom_ua]] \
+        [near {15.0952 0.001} [dict get $values mean_step_ua]] \
+        [near {0.993691 1e-5} [dict get $values least_step_lsb]] \
+        [near {0.391167 1e-5} [dict get $values dnl_lsb]]
+} -result {1 1 1 1 1}
+
+test post-2.2 {trim DAC post on a sweep that stops short} -body {
+    run_trimdac_post [trimdac_table 10]
+} -returnCodes error -match glob -result {*the sweep ends at code 10, short of code 31*}
+
+test post-2.3 {trim DAC post on a garbled row} -body {
+    run_trimdac_post [trimdac_table 31 0.00467g]
+} -returnCodes error -match glob -result {*line 39: i_tank_q is not a number: "0.00467g"*}
+
+test post-2.4 {trim DAC post with no table} -body {
+    run_trimdac_post ""
+} -returnCodes error -match glob -result {*is empty*}
 
 # Generated cases
 
