@@ -77,7 +77,7 @@ MODEL_RUNS    = $(MODEL_ALL)/spec/model/$(1)
 CORE_RUNS     = $(RECORDS)/core_corners/spec/core/$(1)
 MODEL_CORNERS := typical slow fast
 # corner:code:vtune, each corner's best code at both band ends (tune bench)
-SENSITIVITY_SETTINGS ?= typical:2:0.2 typical:2:1.0 slow:0:0.2 slow:0:1.0 fast:5:0.2 fast:5:1.0
+SENSITIVITY_SETTINGS ?= typical:2:0.53 typical:2:0.9 slow:0:0.5 slow:0:0.87 fast:5:0.44 fast:5:0.82
 
 .PHONY: model-imbalance model-corners tuning-curves sensitivity model-residual trim-curve wake-plot
 .PHONY: $(MODEL_CORNERS:%=sensitivity-%)
@@ -263,7 +263,7 @@ TRIM_JOBS      ?= 3
 TRIM_SAMPLES   ?= 30
 TRIM_CELLS     := ["wq_coil", "wq_core", "wq_bank", "wq_bias", "wq_buffer", "wq_monitor"]
 # corner:code:vtune of the band end where each corner's bisection runs
-TRIM_BISECT_SETTINGS ?= typical:2:0.3 fast:5:0.3
+TRIM_BISECT_SETTINGS ?= typical:2:0.53 fast:5:0.44
 # corner:code of the drift record; vtune is solved for the band ends
 TRIM_DRIFT_SETTING   ?= typical:2
 TRIM_DRIFT_SAMPLES   ?= 10
@@ -357,7 +357,7 @@ export TRIM_TABLE_AWK
 # the extracted core: about 2.484 and 2.400 GHz)
 TRIM_GAIN_SETTINGS ?= typical:2:0.53 typical:2:0.9 slow:0:0.5 slow:0:0.87 fast:5:0.44 fast:5:0.82
 TRIM_GAIN_FIGURES  := f_untrimmed_mhz qerr_untrimmed_signed_deg qerr_top_signed_deg qerr_bottom_signed_deg \
-	step_top_deg step_bottom_deg amp_diff_top_pct amp_diff_bottom_pct
+	step_top_deg step_bottom_deg step_near_top_deg step_near_bottom_deg amp_diff_top_pct amp_diff_bottom_pct
 # the CI search's setting at typical, the top band end
 TRIM_TYPICAL_SETTING ?= typical:2:0.53
 TRIM_SEARCH_FIGURES  := f_untrimmed_mhz qerr_untrimmed_signed_deg trim_gain_deg trim_code \

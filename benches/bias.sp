@@ -80,17 +80,18 @@ xbfoot_in bin_ft en 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
 xbfoot_qp bqp_ft en 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
 xbfoot_qn bqn_ft en 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
 
-* Trim units on nbias at full scale: 32 units of 0.45 um on each of the four coupling
-* sources, footers on, drains on their own source so the tail figures stay the tails'
+* Trim units on nbias, every unit on: 65 units of 0.38 um on each of the four coupling
+* sources, more than either full-scale code turns on. Drains on their own source, so the
+* tail figures stay the tails'.
 vtrim_drain trim_drain 0 0.3
-xtrim_ip trim_drain nbias trim_ip_ft 0 sg13_lv_nmos w=14.4u l=0.5u ng=32
-xtrim_in trim_drain nbias trim_in_ft 0 sg13_lv_nmos w=14.4u l=0.5u ng=32
-xtrim_qp trim_drain nbias trim_qp_ft 0 sg13_lv_nmos w=14.4u l=0.5u ng=32
-xtrim_qn trim_drain nbias trim_qn_ft 0 sg13_lv_nmos w=14.4u l=0.5u ng=32
-xtfoot_ip trim_ip_ft en 0 0 sg13_lv_nmos w=14.4u l=0.13u ng=32
-xtfoot_in trim_in_ft en 0 0 sg13_lv_nmos w=14.4u l=0.13u ng=32
-xtfoot_qp trim_qp_ft en 0 0 sg13_lv_nmos w=14.4u l=0.13u ng=32
-xtfoot_qn trim_qn_ft en 0 0 sg13_lv_nmos w=14.4u l=0.13u ng=32
+xtrim_ip trim_drain nbias trim_ip_ft 0 sg13_lv_nmos w=24.7u l=0.5u ng=65
+xtrim_in trim_drain nbias trim_in_ft 0 sg13_lv_nmos w=24.7u l=0.5u ng=65
+xtrim_qp trim_drain nbias trim_qp_ft 0 sg13_lv_nmos w=24.7u l=0.5u ng=65
+xtrim_qn trim_drain nbias trim_qn_ft 0 sg13_lv_nmos w=24.7u l=0.5u ng=65
+xtfoot_ip trim_ip_ft en 0 0 sg13_lv_nmos w=24.7u l=0.13u ng=65
+xtfoot_in trim_in_ft en 0 0 sg13_lv_nmos w=24.7u l=0.13u ng=65
+xtfoot_qp trim_qp_ft en 0 0 sg13_lv_nmos w=24.7u l=0.13u ng=65
+xtfoot_qn trim_qn_ft en 0 0 sg13_lv_nmos w=24.7u l=0.13u ng=65
 
 * monitor gates on nmon
 xmon1 0 nmon 0 0 sg13_lv_nmos w=1u l=1u ng=1
@@ -153,7 +154,7 @@ let trim_sum = integ(i(vtrim_drain)*on_window)
 let tail_unit_ua = abs(tail_sum[last]/on_span[last])/24*1e6
 let buf_unit_ua = abs(buf_sum[last]/on_span[last])/16*1e6
 let mon_ua = abs(mon_sum[last]/on_span[last])*1e6
-let trim_unit_ua = abs(trim_sum[last]/on_span[last])/128*1e6
+let trim_unit_ua = abs(trim_sum[last]/on_span[last])/260*1e6
 
 echo "nbias_settle_ns = $&nbias_settle_ns"
 echo "nbias_overshoot_mv = $&nbias_overshoot_mv"

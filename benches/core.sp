@@ -9,7 +9,7 @@ vtune vtune 0 0.6
 iref vdda nbias 100u
 xref nbias nbias ref_ft 0 sg13_lv_nmos w=5u l=0.5u ng=1
 xref_foot ref_ft vddd 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
-xcore ip in qp qn vtune nbias vddd ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5 0 wq_core
+xcore ip in qp qn vtune nbias vddd ti0 ti1 ti2 ti3 ti4 ti5 ti6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 0 wq_core
 
 * Trim lines as the top level's decoder sets them: a positive code's magnitude on the I
 * units, a negative code's ones' complement and the extra unit on the Q units
@@ -18,14 +18,16 @@ vti0 ti0 0 {vddd*(tpos - 2*floor(tpos/2))}
 vti1 ti1 0 {vddd*(floor(tpos/2) - 2*floor(tpos/4))}
 vti2 ti2 0 {vddd*(floor(tpos/4) - 2*floor(tpos/8))}
 vti3 ti3 0 {vddd*(floor(tpos/8) - 2*floor(tpos/16))}
-vti4 ti4 0 {vddd*floor(tpos/16)}
-vti5 ti5 0 0
+vti4 ti4 0 {vddd*(floor(tpos/16) - 2*floor(tpos/32))}
+vti5 ti5 0 {vddd*floor(tpos/32)}
+vti6 ti6 0 0
 vtq0 tq0 0 {vddd*(tneg - 2*floor(tneg/2))}
 vtq1 tq1 0 {vddd*(floor(tneg/2) - 2*floor(tneg/4))}
 vtq2 tq2 0 {vddd*(floor(tneg/4) - 2*floor(tneg/8))}
 vtq3 tq3 0 {vddd*(floor(tneg/8) - 2*floor(tneg/16))}
-vtq4 tq4 0 {vddd*floor(tneg/16)}
-vtq5 tq5 0 {vddd*(trim<0)}
+vtq4 tq4 0 {vddd*(floor(tneg/16) - 2*floor(tneg/32))}
+vtq5 tq5 0 {vddd*floor(tneg/32)}
+vtq6 tq6 0 {vddd*(trim<0)}
 xcoil_i ip in vdda wq_coil
 xcoil_q qp qn vdda wq_coil
 
@@ -64,7 +66,7 @@ echo "$tstop" > core_reverse.stop
 * reverse kick is judged against the forward kick at the same code.
 destroy all
 alterparam kick=1
-alterparam trim=31
+alterparam trim=63
 reset
 tran 5p $tstop 0 5p
 wrdata core_forward_top.txt v(ip)-v(in) v(qp)-v(qn)
@@ -77,7 +79,7 @@ wrdata core_reverse_top.txt v(ip)-v(in) v(qp)-v(qn)
 echo "$tstop" > core_reverse_top.stop
 destroy all
 alterparam kick=1
-alterparam trim=-32
+alterparam trim=-64
 reset
 tran 5p $tstop 0 5p
 wrdata core_forward_bottom.txt v(ip)-v(in) v(qp)-v(qn)

@@ -26,26 +26,28 @@ xdc0 code0 c0src vddd 0 sg13g2_buf_1
 xdc1 code1 c1src vddd 0 sg13g2_buf_1
 xdc2 code2 c2src vddd 0 sg13g2_buf_1
 
-* static trim code, two's complement from -32 to 31, through kit cells on vddd
+* static trim code, two's complement from -64 to 63, through kit cells on vddd
 .param trim=0
-.param trimw={trim + 64*(trim<0)}
+.param trimw={trim + 128*(trim<0)}
 vtrim0 t0src 0 {vddd*(trimw - 2*floor(trimw/2))}
 vtrim1 t1src 0 {vddd*(floor(trimw/2) - 2*floor(trimw/4))}
 vtrim2 t2src 0 {vddd*(floor(trimw/4) - 2*floor(trimw/8))}
 vtrim3 t3src 0 {vddd*(floor(trimw/8) - 2*floor(trimw/16))}
 vtrim4 t4src 0 {vddd*(floor(trimw/16) - 2*floor(trimw/32))}
-vtrim5 t5src 0 {vddd*floor(trimw/32)}
+vtrim5 t5src 0 {vddd*(floor(trimw/32) - 2*floor(trimw/64))}
+vtrim6 t6src 0 {vddd*floor(trimw/64)}
 xdt0 trim0 t0src vddd 0 sg13g2_buf_1
 xdt1 trim1 t1src vddd 0 sg13g2_buf_1
 xdt2 trim2 t2src vddd 0 sg13g2_buf_1
 xdt3 trim3 t3src vddd 0 sg13g2_buf_1
 xdt4 trim4 t4src vddd 0 sg13g2_buf_1
 xdt5 trim5 t5src vddd 0 sg13g2_buf_1
+xdt6 trim6 t6src vddd 0 sg13g2_buf_1
 
 * amp_ok into a kit cell
 xok okout amp_ok vddd 0 sg13g2_buf_1
 
-xdut vdda vddd 0 ibias vtune code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5
+xdut vdda vddd 0 ibias vtune code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + bias_en buf_en amp_ok lo_ip lo_in lo_qp lo_qn wader_quad
 
 * mixer gates

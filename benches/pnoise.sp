@@ -17,7 +17,7 @@ vtune vtune 0 {vt}
 iref vdda nbias 100u
 xref nbias nbias ref_ft 0 sg13_lv_nmos w=5u l=0.5u ng=1
 xref_foot ref_ft vddd 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1
-xcore ip in qp qn vtune nbias vddd ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5 0 wq_core
+xcore ip in qp qn vtune nbias vddd ti0 ti1 ti2 ti3 ti4 ti5 ti6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 0 wq_core
 
 * trim lines as the top level's decoder sets them
 .param tpos={trim*(trim>0)} tneg={(-trim-1)*(trim<0)}
@@ -25,25 +25,27 @@ vti0 ti0 0 {vddd*(tpos - 2*floor(tpos/2))}
 vti1 ti1 0 {vddd*(floor(tpos/2) - 2*floor(tpos/4))}
 vti2 ti2 0 {vddd*(floor(tpos/4) - 2*floor(tpos/8))}
 vti3 ti3 0 {vddd*(floor(tpos/8) - 2*floor(tpos/16))}
-vti4 ti4 0 {vddd*floor(tpos/16)}
-vti5 ti5 0 0
+vti4 ti4 0 {vddd*(floor(tpos/16) - 2*floor(tpos/32))}
+vti5 ti5 0 {vddd*floor(tpos/32)}
+vti6 ti6 0 0
 vtq0 tq0 0 {vddd*(tneg - 2*floor(tneg/2))}
 vtq1 tq1 0 {vddd*(floor(tneg/2) - 2*floor(tneg/4))}
 vtq2 tq2 0 {vddd*(floor(tneg/4) - 2*floor(tneg/8))}
 vtq3 tq3 0 {vddd*(floor(tneg/8) - 2*floor(tneg/16))}
-vtq4 tq4 0 {vddd*floor(tneg/16)}
-vtq5 tq5 0 {vddd*(trim<0)}
+vtq4 tq4 0 {vddd*(floor(tneg/16) - 2*floor(tneg/32))}
+vtq5 tq5 0 {vddd*floor(tneg/32)}
+vtq6 tq6 0 {vddd*(trim<0)}
 
 * Probes on the coupling sources: a DC pull of 20 uA on each source of one pair for the
 * frequency's sensitivity to that pair's current, and an ac current for each node's impedance
-ipull_ip xcore.xi.sp 0 dc {pull_i}
-ipull_in xcore.xi.sn 0 dc {pull_i}
-ipull_qp xcore.xq.sp 0 dc {pull_q}
-ipull_qn xcore.xq.sn 0 dc {pull_q}
-iac_sip 0 xcore.xi.sp dc 0 ac {acs_ip}
-iac_sin 0 xcore.xi.sn dc 0 ac {acs_in}
-iac_sqp 0 xcore.xq.sp dc 0 ac {acs_qp}
-iac_sqn 0 xcore.xq.sn dc 0 ac {acs_qn}
+ipull_ip xcore.xi_sp 0 dc {pull_i}
+ipull_in xcore.xi_sn 0 dc {pull_i}
+ipull_qp xcore.xq_sp 0 dc {pull_q}
+ipull_qn xcore.xq_sn 0 dc {pull_q}
+iac_sip 0 xcore.xi_sp dc 0 ac {acs_ip}
+iac_sin 0 xcore.xi_sn dc 0 ac {acs_in}
+iac_sqp 0 xcore.xq_sp dc 0 ac {acs_qp}
+iac_sqn 0 xcore.xq_sn dc 0 ac {acs_qn}
 
 * Each tank node meets its coil through a source that is 0 V in the transients. In .noise
 * it holds the tanks at one point of the cycle (I leads Q), and its noise is nil.
@@ -156,22 +158,22 @@ destroy all
 * together.
 alterparam pull_q=0
 reset
-noise v(xcore.xi.sp) iin lin 1 $offset $offset 1
+noise v(xcore.xi_sp) iin lin 1 $offset $offset 1
 print all > pn_source_ip.txt
 destroy all
-noise v(xcore.xi.sn) iin lin 1 $offset $offset 1
+noise v(xcore.xi_sn) iin lin 1 $offset $offset 1
 print all > pn_source_in.txt
 destroy all
-noise v(xcore.xq.sp) iin lin 1 $offset $offset 1
+noise v(xcore.xq_sp) iin lin 1 $offset $offset 1
 print all > pn_source_qp.txt
 destroy all
-noise v(xcore.xq.sn) iin lin 1 $offset $offset 1
+noise v(xcore.xq_sn) iin lin 1 $offset $offset 1
 print all > pn_source_qn.txt
 destroy all
 alterparam acs_ip=1
 reset
 ac lin 1 $offset $offset
-let z_ip = mag(v(xcore.xi.sp))
+let z_ip = mag(v(xcore.xi_sp))
 set z_ip = $&z_ip
 destroy all
 
@@ -179,7 +181,7 @@ alterparam acs_ip=0
 alterparam acs_in=1
 reset
 ac lin 1 $offset $offset
-let z_in = mag(v(xcore.xi.sn))
+let z_in = mag(v(xcore.xi_sn))
 set z_in = $&z_in
 destroy all
 
@@ -187,7 +189,7 @@ alterparam acs_in=0
 alterparam acs_qp=1
 reset
 ac lin 1 $offset $offset
-let z_qp = mag(v(xcore.xq.sp))
+let z_qp = mag(v(xcore.xq_sp))
 set z_qp = $&z_qp
 destroy all
 
@@ -195,7 +197,7 @@ alterparam acs_qp=0
 alterparam acs_qn=1
 reset
 ac lin 1 $offset $offset
-let z_qn = mag(v(xcore.xq.sn))
+let z_qn = mag(v(xcore.xq_sn))
 set z_qn = $&z_qn
 destroy all
 

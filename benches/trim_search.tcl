@@ -31,8 +31,8 @@ if {[info exists env(SIGNOFF_VT)] && ![string is double -strict $env(SIGNOFF_VT)
 # Search settings
 set window 8e-9
 set stop 30e-9
-set full_high 31
-set full_low -32
+set full_high 63
+set full_low -64
 set band_high_mhz 2484.0
 set band_low_mhz 2400.0
 set tolerance_mhz 1.0
@@ -259,6 +259,13 @@ switch $mode {
             figure reach_${name}_deg [expr {$at_full - $untrimmed}]
             figure step_${name}_deg [expr {abs(($at_full - $untrimmed) / $trim)}]
             figure amp_diff_${name}_pct [amplitude_difference $trim $vtune $corner_temp]
+        }
+
+        # The gain falls towards full scale, so the step near code 0, where the
+        # search ends for most samples, is read from an eighth of the range too.
+        foreach trim [list [expr {($full_high + 1) / 8}] [expr {$full_low / 8}]] name {top bottom} {
+            set at_code [error_at $vtune $corner_temp $trim]
+            figure step_near_${name}_deg [expr {abs(($at_code - $untrimmed) / $trim)}]
         }
         figure transients $runs
     }

@@ -6,10 +6,10 @@ set codes [dict get $table code]
 set difference [lmap i_tank_i [dict get $table i_tank_i] i_tank_q [dict get $table i_tank_q] {
     expr {$i_tank_i - $i_tank_q}
 }]
-set steps [sweep_steps $codes $difference -32 31]
+set steps [sweep_steps $codes $difference -64 63]
 
-# code -32 is the first row, so code 0 is row 32
-set untrimmed [lindex $difference 32]
+# code -64 is the first row, so code 0 is row 64
+set untrimmed [lindex $difference 64]
 figure trim_top_ua [expr {1e6 * abs([lindex $difference end] - $untrimmed)}]
 figure trim_bottom_ua [expr {1e6 * abs([lindex $difference 0] - $untrimmed)}]
 

@@ -1,34 +1,37 @@
 * Wader-Quad analog top level: blocks, lumped coils and interface cells
 
-* Phase trim decoder: trim[5:0] in two's complement. A positive code switches its magnitude
+* Phase trim decoder: trim[6:0] in two's complement. A positive code switches its magnitude
 * onto the I pair's units. A negative code switches its ones' complement onto the Q pair's
-* units and adds the Q pair's extra unit, so code -1 is one Q unit and -32 is 32. Every line
+* units and adds the Q pair's extra unit, so code -1 is one Q unit and -64 is 64. Every line
 * is low in power-down (pd high), and the I pair's extra unit stays off as a matched dummy.
-.subckt wq_trim_decoder trim0 trim1 trim2 trim3 trim4 trim5 pd ti0 ti1 ti2 ti3 ti4 ti5
-+ tq0 tq1 tq2 tq3 tq4 tq5 vddd vss
+.subckt wq_trim_decoder trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd ti0 ti1 ti2 ti3 ti4 ti5 ti6
++ tq0 tq1 tq2 tq3 tq4 tq5 tq6 vddd vss
 xinv0 trim0_b trim0 vddd vss sg13g2_inv_1
 xinv1 trim1_b trim1 vddd vss sg13g2_inv_1
 xinv2 trim2_b trim2 vddd vss sg13g2_inv_1
 xinv3 trim3_b trim3 vddd vss sg13g2_inv_1
 xinv4 trim4_b trim4 vddd vss sg13g2_inv_1
 xinv5 trim5_b trim5 vddd vss sg13g2_inv_1
-xi0 ti0 trim0_b trim5 pd vddd vss sg13g2_nor3_1
-xi1 ti1 trim1_b trim5 pd vddd vss sg13g2_nor3_1
-xi2 ti2 trim2_b trim5 pd vddd vss sg13g2_nor3_1
-xi3 ti3 trim3_b trim5 pd vddd vss sg13g2_nor3_1
-xi4 ti4 trim4_b trim5 pd vddd vss sg13g2_nor3_1
-xtie_i5 ti5 vddd vss sg13g2_tielo
-xq0 tq0 trim0 trim5_b pd vddd vss sg13g2_nor3_1
-xq1 tq1 trim1 trim5_b pd vddd vss sg13g2_nor3_1
-xq2 tq2 trim2 trim5_b pd vddd vss sg13g2_nor3_1
-xq3 tq3 trim3 trim5_b pd vddd vss sg13g2_nor3_1
-xq4 tq4 trim4 trim5_b pd vddd vss sg13g2_nor3_1
-xq5 tq5 trim5_b pd vddd vss sg13g2_nor2_1
+xinv6 trim6_b trim6 vddd vss sg13g2_inv_1
+xi0 ti0 trim0_b trim6 pd vddd vss sg13g2_nor3_1
+xi1 ti1 trim1_b trim6 pd vddd vss sg13g2_nor3_1
+xi2 ti2 trim2_b trim6 pd vddd vss sg13g2_nor3_1
+xi3 ti3 trim3_b trim6 pd vddd vss sg13g2_nor3_1
+xi4 ti4 trim4_b trim6 pd vddd vss sg13g2_nor3_1
+xi5 ti5 trim5_b trim6 pd vddd vss sg13g2_nor3_1
+xtie_i6 ti6 vddd vss sg13g2_tielo
+xq0 tq0 trim0 trim6_b pd vddd vss sg13g2_nor3_1
+xq1 tq1 trim1 trim6_b pd vddd vss sg13g2_nor3_1
+xq2 tq2 trim2 trim6_b pd vddd vss sg13g2_nor3_1
+xq3 tq3 trim3 trim6_b pd vddd vss sg13g2_nor3_1
+xq4 tq4 trim4 trim6_b pd vddd vss sg13g2_nor3_1
+xq5 tq5 trim5 trim6_b pd vddd vss sg13g2_nor3_1
+xq6 tq6 trim6_b pd vddd vss sg13g2_nor2_1
 .ends wq_trim_decoder
 
 * The sequencer joins at bias_en, buf_en and amp_ok.
 .subckt wader_quad vdda vddd vss ibias vtune code0 code1 code2
-+ trim0 trim1 trim2 trim3 trim4 trim5 bias_en buf_en amp_ok lo_ip lo_in lo_qp lo_qn
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 bias_en buf_en amp_ok lo_ip lo_in lo_qp lo_qn
 
 * power-down and boost pulse, vddd
 xinv_pd pd bias_en vddd vss sg13g2_inv_1
@@ -47,8 +50,8 @@ xinv_c1i code1_i code1_b vddd vss sg13g2_inv_1
 xinv_c2i code2_i code2_b vddd vss sg13g2_inv_1
 
 * phase trim decoder, vddd
-xtrim_dec trim0 trim1 trim2 trim3 trim4 trim5 pd ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
-+ vddd vss wq_trim_decoder
+xtrim_dec trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd ti0 ti1 ti2 ti3 ti4 ti5 ti6
++ tq0 tq1 tq2 tq3 tq4 tq5 tq6 vddd vss wq_trim_decoder
 
 * amplitude flag out, vddd
 xbuf_ok amp_ok amp_ok_a vddd vss sg13g2_buf_1
@@ -59,7 +62,7 @@ xbias vdda vss ibias nbuf nmon en pd boost wq_bias
 * tanks
 xcoil_i ip in vdda wq_coil
 xcoil_q qp qn vdda wq_coil
-xcore ip in qp qn vtune ibias en ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5 vss wq_core
+xcore ip in qp qn vtune ibias en ti0 ti1 ti2 ti3 ti4 ti5 ti6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 vss wq_core
 xbank_i ip in code0_i code1_i code2_i code0_b code1_b code2_b vss wq_bank
 xbank_q qp qn code0_i code1_i code2_i code0_b code1_b code2_b vss wq_bank
 

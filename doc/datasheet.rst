@@ -26,8 +26,10 @@ Block diagram
             │ wq_core: cross pair I, coupling pair I (Q in) │
             │          cross pair Q, coupling pair Q (-I in)│
             │          varactors, tails on footers          │
+            │          trim units on the coupling sources   │
             └───────────────────────────────────────────────┘
             wq_bank (I), wq_bank (Q)  <── code[2:0]
+            trim decoder (kit cells) <── trim[6:0]
             wq_buffer (I) ──> lo_ip, lo_in    wq_buffer (Q) ──> lo_qp, lo_qn
             wq_monitor (I) ──> amp_ok         wq_bias <── ibias
             wq_seq <── enable, refclk, amp_ok ──> bias_en, buf_en, ready, fault
@@ -62,6 +64,10 @@ Ports
      - input
      - vddd logic, static
      - bank code, 0 is the least capacitance
+   * - trim[6:0]
+     - input
+     - vddd logic, static, two's complement
+     - phase trim, 0 is untrimmed (every trim unit off), a positive code raises the I coupling pair's current and moves the error negative (section Phase trim)
    * - enable
      - input
      - vddd logic, asynchronous

@@ -196,7 +196,7 @@ def netlist_nmos_width(path, top_name):
 
 def layout_nmos_width(layout, top):
     # A gate's width is its border with the source and drain, which is twice
-    # the width, whichever of its sides is the longer (trim units are 0.45 um
+    # the width, whichever of its sides is the longer (trim units are 0.38 um
     # wide and 0.5 um long).
     activ = shapes(layout, top, ACTIV)
     poly = shapes(layout, top, GATPOLY)

@@ -264,54 +264,81 @@ foreach unit $order xc [slots 48 3.56] {
 }
 
 # ----------------------------------------------------------------------------
-# Trim units: 64 devices of two 0.45 um fingers above the tails, drains down
-# to sp and sn, sources up to the footer net of their weight, gates on one
-# Metal1 rail that the nbias link reaches at x = 0
+# Trim units: 128 devices of two 0.38 um fingers in two rows above the tails.
+# The lower row holds every weight but the 32 units, its drains down to the
+# lower sp and sn trunks and its sources up to the footer nets. The upper row
+# holds the 32 units and is the lower row mirrored top to bottom: sources down
+# to a channel of their own, drains up to the upper sp and sn trunks. The
+# gates of a row are on one Metal1 rail that the nbias link reaches at x = 0.
 # ----------------------------------------------------------------------------
 
 # Sets: A sp_i, B sn_i, C sp_q, D sn_q. Each entry is a device of the left
 # half, from the centre out in slots of 2.4 um: its set and the weights of its
-# inner and outer finger (5 is the extra unit). The right half mirrors it with
-# I and Q swapped. For weights 2 to 16 every set's signed positions sum to
-# zero; the single units and weight 2 across A and B are off by one slot at
-# most. Slot 12 is left free for the sp, cs and sn links, and slot 34 holds a
-# dummy.
-set trim_order {
-    A05 D05 A11 D11 A44 B44 A44 B44 A33 D22 C33 -   D44 C44 D44 A22 B33
-    C44 B22 C44 D33 C44 D44 C22 D33 C33 D44 A33 B33 A44 B44 A44 B44
+# inner and outer finger (6 is the extra unit). The right half mirrors it with
+# I and Q swapped. For 8 and 16 units every set's signed positions sum to
+# zero, and the I and Q centroids of the smaller weights lie half a slot from
+# the centre at most. The used slots of a row add up to an odd number, so the
+# upper row cannot balance exactly: set D's slots sum to one more than set
+# B's, which puts the I and Q centroids of the 32 units 0.075 um either side
+# of the centre. Slot 12 is left free for the sp, cs and sn links, and slot 34
+# holds a dummy.
+array set trim_order {
+    lower {
+        A06 D06 A11 D11 A44 B44 A44 B44 A33 D22 C33 -   D44 C44 D44 A22 B33
+        C44 B22 C44 D33 C44 D44 C22 D33 C33 D44 A33 B33 A44 B44 A44 B44
+    }
+    upper {
+        A55 B55 C55 D55 C55 D55 A55 B55 A55 B55 C55 -   D55 C55 D55 A55 B55
+        A55 B55 C55 D55 C55 D55 A55 B55 A55 B55 C55 D55 C55 D55 A55 B55
+    }
 }
+array set row_weights {lower {0 1 2 3 4 6} upper {5}}
 array set mirror_set {A C B D C A D B}
 array set set_drain {A sp_i B sn_i C sp_q D sn_q}
 set trim_pitch 2.4
 set trim_dummy 34
 set link_slot 12
 set link_x {sp 28.0 cs 28.8 sn 29.6}
+set w_unit 0.38
+set unit_gate [expr {$w_unit / 2.0 + 0.22}]
 
-# every device of the row as {x set inner outer}, both halves
+# The kit's source and drain contacts on a finger this narrow leave only
+# 0.072 um2 of Metal1 (the rule asks 0.09), so every column gets a pad of
+# 0.32 by 0.29 um, 0.185 um clear of the gate straps.
+proc finger_pads {first count pitch y} {
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$first + $k * $pitch}]
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.145}] [expr {$x + 0.16}] [expr {$y + 0.145}]
+    }
+}
+
+# every device of both rows as {row x set inner outer}, both halves
 set trim_devices {}
-set k 0
-foreach entry $trim_order {
-    incr k
-    if {$entry eq "-"} continue
-    lassign [split $entry ""] set inner outer
-    set xc [expr {$k * $trim_pitch}]
-    lappend trim_devices [list [expr {-$xc}] $set $inner $outer] \
-        [list $xc $mirror_set($set) $inner $outer]
-}
-if {$k != $trim_dummy - 1} {
-    error "trim order has $k slots, expected [expr {$trim_dummy - 1}]"
+foreach row {lower upper} {
+    set k 0
+    foreach entry $trim_order($row) {
+        incr k
+        if {$entry eq "-"} continue
+        lassign [split $entry ""] set inner outer
+        set xc [expr {$k * $trim_pitch}]
+        lappend trim_devices [list $row [expr {-$xc}] $set $inner $outer] \
+            [list $row $xc $mirror_set($set) $inner $outer]
+    }
+    if {$k != $trim_dummy - 1} {
+        error "$row trim order has $k slots, expected [expr {$trim_dummy - 1}]"
+    }
 }
 
-# Each set must hold 1, 2, 4, 8, 16 and 1 units, and the I and Q units of each
-# weight must share a centroid; the log gives the offsets.
+# Each set must hold 1, 2, 4, 8, 16, 32 and 1 units, and the I and Q units of
+# each weight must share a centroid; the log gives the offsets.
 foreach device $trim_devices {
-    lassign $device xc set inner outer
+    lassign $device row xc set inner outer
     set side [expr {$xc < 0 ? 1 : -1}]
     foreach weight [list $inner $outer] x [list [expr {$xc + $side * 0.44}] [expr {$xc - $side * 0.44}]] {
         lappend unit_x($set$weight) $x
     }
 }
-foreach weight {0 1 2 3 4 5} count {1 2 4 8 16 1} {
+foreach weight {0 1 2 3 4 5 6} count {1 2 4 8 16 32 1} {
     set sum_i 0.0
     set sum_q 0.0
     foreach set {A B C D} {
@@ -330,11 +357,6 @@ foreach weight {0 1 2 3 4 5} count {1 2 4 8 16 1} {
         [expr {$sum_i / (2 * $count)}] [expr {$sum_q / (2 * $count)}]]
 }
 
-# A drain drops straight down unless a tail drain or a link runs there; then
-# it jogs on Metal2 under the row to the nearest clear place.
-set clear_columns $tail_columns
-foreach {name x} $link_x {lappend clear_columns $x [expr {-$x}]}
-lappend clear_columns 0.0
 proc clear_of {x columns} {
     foreach column $columns {
         if {abs($x - $column) < 0.6} {return 0}
@@ -342,84 +364,95 @@ proc clear_of {x columns} {
     return 1
 }
 
+# One row of trim units at y. A drain leaves on Metal2 for a jog on the side
+# of its trunks (facing -1 below the row, 1 above) and drops from its own
+# column, or from the nearest one clear of the given columns. The gate rail
+# runs on the other side, and the dummies tie to the strip on the drain side.
+# Returns the drain drops as {x y net}.
+proc unit_row {row y facing columns} {
+    global trim_devices trim_pitch trim_dummy w_unit unit_gate set_drain
+    set jog [expr {$y + $facing * 0.9}]
+    set drops {}
+    set n 0
+    foreach device $trim_devices {
+        lassign $device device_row xc set inner outer
+        if {$device_row ne $row} continue
+        place sg13_lv_nmos trim_$row[incr n] $xc $y w $w_unit l 0.5 nf 2 guard 0 conn_gates 1 \
+            viasrc 100 viadrn 100 viagate 0
+        finger_pads [expr {$xc - 0.88}] 3 0.88 $y
+
+        set drop_x $xc
+        foreach shift {0 -0.3 0.3 -0.6 0.6 -0.9 0.9} {
+            set x [expr {$xc + ($xc < 0 ? $shift : -$shift)}]
+            if {[clear_of $x $columns]} {
+                set drop_x $x
+                break
+            }
+        }
+        if {![clear_of $drop_x $columns]} {
+            error "trim unit at $xc of the $row row finds no clear column for its drain"
+        }
+        vline metal2 $xc $y [expr {$jog + $facing * 0.15}] 0.2
+        hline metal2 $jog [expr {min($xc, $drop_x) - 0.1}] [expr {max($xc, $drop_x) + 0.1}] 0.3
+        lappend drops [list $drop_x $jog $set_drain($set)]
+    }
+    set rail [expr {($trim_dummy - 0.5) * $trim_pitch}]
+    hline metal1 [expr {$y - $facing * $unit_gate}] [expr {-$rail}] $rail 0.16
+
+    # dummies: gates and diffusion on the tie strip
+    set tie_y [expr {$y + $facing * 1.175}]
+    set gate_y [expr {$y + $facing * $unit_gate}]
+    foreach xc [list [expr {-$trim_dummy * $trim_pitch}] [expr {$trim_dummy * $trim_pitch}]] {
+        place sg13_lv_nmos trim_${row}_dummy[expr {$xc < 0 ? "_i" : "_q"}] $xc $y w $w_unit l 0.5 nf 2 \
+            guard 0 conn_gates 1 viasrc 100 viadrn 100 viagate 0
+        finger_pads [expr {$xc - 0.88}] 3 0.88 $y
+        foreach dx {-0.88 0 0.88} {
+            vline metal2 [expr {$xc + $dx}] $tie_y $y 0.2
+            via 1 2 [expr {$xc + $dx}] $tie_y
+        }
+        set outward [expr {$xc < 0 ? -1 : 1}]
+        rect metal1 [expr {$xc + $outward * 0.88}] [expr {$gate_y - 0.08}] \
+            [expr {$xc + $outward * 1.5}] [expr {$gate_y + 0.08}]
+        vline metal1 [expr {$xc + $outward * 1.4}] $tie_y [expr {$gate_y - $facing * 0.08}] 0.2
+    }
+    return $drops
+}
+
+# unit sources of a row at y to their footer nets
+proc unit_sources {row y} {
+    global trim_devices
+    foreach device $trim_devices {
+        lassign $device device_row xc set inner outer
+        if {$device_row ne $row} continue
+        set side [expr {$xc < 0 ? 1 : -1}]
+        to_trunk [expr {$xc + $side * 0.88}] $y f$set$inner
+        to_trunk [expr {$xc - $side * 0.88}] $y f$set$outer
+    }
+}
+
 set y_trim_tie [expr {$top_c2 + 0.35}]
 tie $y_trim_tie [expr {-$half}] $half
 set y_trim [expr {$y_trim_tie + 1.175}]
-set y_jog [expr {$y_trim - 0.9}]
 tie [expr {$y_trim + 1.175}] [expr {-$half}] $half
 set y_cx [expr {$y_trim + 1.175 + 0.35}]
 
-# Footer nets of the trim channel: rotation order within each weight. The
-# units' sources come up to them from below and the footers' drains down
-# from above, always on the grid of the unit centres, where no unit drop runs.
-set cx {}
-foreach weight {0 1 2 3 4 5} {
-    foreach set {A C B D} {
-        lappend cx [list f$set$weight 0]
-    }
-}
-foreach line {0 1 2 3 4 5} {
-    lappend cx [list ti$line $half] [list tq$line $half]
-}
-
-# The channel is drawn once the extents of the footer trunks are known.
-set trim_drops {}
-set n 0
-foreach device $trim_devices {
-    incr n
-    lassign $device xc set inner outer
-    place sg13_lv_nmos trim$n $xc $y_trim w 0.45 l 0.5 nf 2 guard 0 conn_gates 1 \
-        viasrc 100 viadrn 100 viagate 0
-    set side [expr {$xc < 0 ? 1 : -1}]
-    lappend trim_drops [list [expr {$xc + $side * 0.88}] f$set$inner] \
-        [list [expr {$xc - $side * 0.88}] f$set$outer]
-
-    set drop_x $xc
-    foreach shift {0 -0.3 0.3 -0.6 0.6 -0.9 0.9} {
-        set x [expr {$xc + ($xc < 0 ? $shift : -$shift)}]
-        if {[clear_of $x $clear_columns]} {
-            set drop_x $x
-            break
-        }
-    }
-    if {![clear_of $drop_x $clear_columns]} {
-        error "trim unit at $xc finds no clear column for its drain"
-    }
-    vline metal2 $xc [expr {$y_jog - 0.15}] $y_trim 0.2
-    hline metal2 $y_jog [expr {min($xc, $drop_x) - 0.1}] [expr {max($xc, $drop_x) + 0.1}] 0.3
-    drop $drop_x $y_jog $trunk($set_drain($set))
-
-    # Every drain drop runs on down to the vss shield under the lowest sp
-    # trunk, because drops of unequal length would give the I sources more
-    # wire than the Q sources, and a drop ending on a trunk couples to it less.
-    vline metal3 $drop_x [expr {$trunk(sp_i) - 1.2}] $trunk($set_drain($set))
-}
-set rail [expr {$trim_dummy - 1 + 0.5}]
-hline metal1 [expr {$y_trim + 0.445}] [expr {-$rail * $trim_pitch}] [expr {$rail * $trim_pitch}] 0.16
-
-# nbias up from the tails' trunk to the rail
-vline metal3 0 $trunk(nbias) [expr {$y_trim + 0.445}]
-via 3 4 0 $trunk(nbias)
-via 1 3 0 [expr {$y_trim + 0.445}]
-
-# dummies: gates and diffusion on the tie strip below
-foreach xc [list [expr {-$trim_dummy * $trim_pitch}] [expr {$trim_dummy * $trim_pitch}]] {
-    place sg13_lv_nmos trim_dummy[expr {$xc < 0 ? "_i" : "_q"}] $xc $y_trim w 0.45 l 0.5 nf 2 \
-        guard 0 conn_gates 1 viasrc 100 viadrn 100 viagate 0
-    foreach dx {-0.88 0 0.88} {
-        vline metal2 [expr {$xc + $dx}] $y_trim_tie $y_trim 0.2
-        via 1 2 [expr {$xc + $dx}] $y_trim_tie
-    }
-    set outward [expr {$xc < 0 ? -1 : 1}]
-    set gate_y [expr {$y_trim - 0.445}]
-    rect metal1 [expr {$xc + $outward * 0.88}] [expr {$gate_y - 0.08}] \
-        [expr {$xc + $outward * 1.5}] [expr {$gate_y + 0.08}]
-    vline metal1 [expr {$xc + $outward * 1.4}] $y_trim_tie [expr {$gate_y + 0.08}] 0.2
+# A lower drain drops straight down unless a tail drain or a link runs there.
+# Every drop runs on down to the vss shield under the lowest sp trunk, because
+# drops of unequal length would give the I sources more wire than the Q
+# sources, and a drop ending on a trunk couples to it less.
+set lower_columns $tail_columns
+foreach {name x} $link_x {lappend lower_columns $x [expr {-$x}]}
+lappend lower_columns 0.0
+foreach item [unit_row lower $y_trim -1 $lower_columns] {
+    lassign $item x y net
+    drop $x $y $trunk($net)
+    vline metal3 $x [expr {$trunk(sp_i) - 1.2}] $trunk($net)
 }
 
 # ----------------------------------------------------------------------------
 # Trim footers: one a weight and set, I at x < 0 and Q mirrored, drains and
-# gates down to the trim channel on the unit grid, sources up to the tie strip
+# gates down to a trim channel on the unit grid, sources up to the tie strip.
+# The 32-unit footers have a row of their own, over a second channel.
 # ----------------------------------------------------------------------------
 
 proc on_grid {x} {
@@ -429,89 +462,151 @@ proc on_grid {x} {
     return [expr {$k * $trim_pitch}]
 }
 
+# every footer as {row x gate_x set weight nf}, with the row of its units
 set trim_footers {}
-set bound -0.3
-foreach {set weight} {A 4 B 4 A 3 B 3 A 2 B 2 A 1 B 1 A 0 B 0 A 5 B 5} {
-    set nf [expr {$weight == 5 ? 1 : 1 << $weight}]
-    set extent [expr {$nf * 0.255 + 0.15}]
-    set xc [on_grid [expr {$bound - $extent}]]
-    set gate_x [on_grid [expr {$xc - $nf * 0.255 - 0.51}]]
-    lappend trim_footers [list $xc $gate_x $set $weight $nf]
-    set bound [expr {$gate_x - 0.41}]
+foreach {row order} {
+    lower {A 4 B 4 A 3 B 3 A 2 B 2 A 1 B 1 A 0 B 0 A 6 B 6}
+    upper {A 5 B 5}
+} {
+    set bound -0.3
+    foreach {set weight} $order {
+        set nf [expr {$weight == 6 ? 1 : 1 << $weight}]
+        set extent [expr {$nf * 0.255 + 0.15}]
+        set xc [on_grid [expr {$bound - $extent}]]
+        set gate_x [on_grid [expr {$xc - $nf * 0.255 - 0.51}]]
+        lappend trim_footers [list $row $xc $gate_x $set $weight $nf]
+        set bound [expr {$gate_x - 0.41}]
+    }
 }
 foreach footer $trim_footers {
-    lassign $footer xc gate_x set weight nf
-    lappend trim_footers [list [expr {-$xc}] [expr {-$gate_x}] $mirror_set($set) $weight $nf]
-}
-foreach footer $trim_footers {
-    lassign $footer xc gate_x set weight nf
-    lappend trim_drops [list $xc f$set$weight]
+    lassign $footer row xc gate_x set weight nf
+    lappend trim_footers [list $row [expr {-$xc}] [expr {-$gate_x}] $mirror_set($set) $weight $nf]
 }
 
 # footer trunks as wide as their drops
-foreach {x key} [join $trim_drops] {
+set trim_drops {}
+foreach device $trim_devices {
+    lassign $device row xc set inner outer
+    set side [expr {$xc < 0 ? 1 : -1}]
+    lappend trim_drops [expr {$xc + $side * 0.88}] f$set$inner [expr {$xc - $side * 0.88}] f$set$outer
+}
+foreach footer $trim_footers {
+    lassign $footer row xc gate_x set weight nf
+    lappend trim_drops $xc f$set$weight
+}
+foreach {x key} $trim_drops {
     set reach [expr {abs($x) + 0.5}]
     if {![info exists trim_extent($key)] || $reach > $trim_extent($key)} {
         set trim_extent($key) $reach
     }
 }
-set cx_sized {}
-foreach item $cx {
-    lassign $item key extent
-    if {$extent == 0} {set extent $trim_extent($key)}
-    lappend cx_sized [list $key $extent]
-}
-set top_cx [channel $y_cx $cx_sized]
 
-# unit sources up to their footer nets
-set n 0
-foreach device $trim_devices {
-    incr n
-    lassign $device xc set inner outer
-    set side [expr {$xc < 0 ? 1 : -1}]
-    to_trunk [expr {$xc + $side * 0.88}] $y_trim f$set$inner
-    to_trunk [expr {$xc - $side * 0.88}] $y_trim f$set$outer
+# Trunks of a trim channel: the footer nets of the given weights in rotation
+# order within each weight, then their lines. The units' sources reach them
+# from below or from above, and the footers' drains and gates from above on
+# the grid of the unit centres, where no unit source drops.
+proc trim_trunks {weights} {
+    global half trim_extent
+    set trunks {}
+    foreach weight $weights {
+        foreach set {A C B D} {
+            lappend trunks [list f$set$weight $trim_extent(f$set$weight)]
+        }
+    }
+    foreach weight $weights {
+        lappend trunks [list ti$weight $half] [list tq$weight $half]
+    }
+    return $trunks
 }
+
+array set footer_line {
+    A0 ti0 A1 ti1 A2 ti2 A3 ti3 A4 ti4 A5 ti5 A6 ti6
+    B0 ti0 B1 ti1 B2 ti2 B3 ti3 B4 ti4 B5 ti5 B6 ti6
+    C0 tq0 C1 tq1 C2 tq2 C3 tq3 C4 tq4 C5 tq5 C6 tq6
+    D0 tq0 D1 tq1 D2 tq2 D3 tq3 D4 tq4 D5 tq5 D6 tq6
+}
+
+# the footers of a row at y, sources up to the tie strip at tie_y
+proc footer_row {row y tie_y} {
+    global trim_footers footer_line w_unit unit_gate
+    foreach footer $trim_footers {
+        lassign $footer footer_row xc gate_x set weight nf
+        if {$footer_row ne $row} continue
+        # an odd finger count swaps the columns on the Q side, as in the cross pairs
+        set sides [expr {$xc < 0 || $nf % 2 == 0 ? {up down} : {down up}}]
+        lassign [mos trim_foot_$set$weight sg13_lv_nmos $w_unit 0.13 $nf $xc $y {*}$sides \
+            down $xc $gate_x] ux uy dx dy gx gy
+        finger_pads [expr {$xc - $nf * 0.255}] [expr {$nf + 1}] 0.51 $y
+        to_trunk $dx $dy f$set$weight
+        to_trunk $gx $gy $footer_line($set$weight)
+        via 1 2 $ux $uy
+        rect metal1 [expr {$ux - 0.2}] $uy [expr {$ux + 0.2}] $tie_y
+        if {$nf == 1} {
+            # the single gate's unused top contact is below the Metal1 area rule
+            hline metal1 [expr {$y + $unit_gate}] [expr {$xc - 0.3}] [expr {$xc + 0.3}] 0.16
+        }
+    }
+}
+
+set top_cx [channel $y_cx [trim_trunks $row_weights(lower)]]
+unit_sources lower $y_trim
 
 set y_footer_tie [expr {$top_cx + 0.35}]
 tie $y_footer_tie [expr {-$half}] $half
 set y_trim_foot [expr {$y_footer_tie + 1.175}]
 set y_source_tie [expr {$y_trim_foot + 1.175}]
 tie $y_source_tie [expr {-$half}] $half
-array set footer_line {
-    A0 ti0 A1 ti1 A2 ti2 A3 ti3 A4 ti4 A5 ti5
-    B0 ti0 B1 ti1 B2 ti2 B3 ti3 B4 ti4 B5 ti5
-    C0 tq0 C1 tq1 C2 tq2 C3 tq3 C4 tq4 C5 tq5
-    D0 tq0 D1 tq1 D2 tq2 D3 tq3 D4 tq4 D5 tq5
-}
-foreach footer $trim_footers {
-    lassign $footer xc gate_x set weight nf
-    # an odd finger count swaps the columns on the Q side, as in the cross pairs
-    set sides [expr {$xc < 0 || $nf % 2 == 0 ? {up down} : {down up}}]
-    lassign [mos trim_foot_$set$weight sg13_lv_nmos 0.45 0.13 $nf $xc $y_trim_foot {*}$sides \
-        down $xc $gate_x] ux uy dx dy gx gy
-    to_trunk $dx $dy f$set$weight
-    to_trunk $gx $gy $footer_line($set$weight)
-    via 1 2 $ux $uy
-    rect metal1 [expr {$ux - 0.2}] $uy [expr {$ux + 0.2}] $y_source_tie
-    if {$nf == 1} {
-        # the single gate's unused top contact is below the Metal1 area rule
-        hline metal1 [expr {$y_trim_foot + 0.445}] [expr {$xc - 0.3}] [expr {$xc + 0.3}] 0.16
-    }
-}
+footer_row lower $y_trim_foot $y_source_tie
+
+# ----------------------------------------------------------------------------
+# Upper trim row: its channel, the 32-unit footers above it and the units
+# above those, whose sources come down past the footers between their drops
+# ----------------------------------------------------------------------------
+
+set top_cy [channel [expr {$y_source_tie + 0.35}] [trim_trunks $row_weights(upper)]]
+set y_upper_foot_tie [expr {$top_cy + 0.35}]
+tie $y_upper_foot_tie [expr {-$half}] $half
+set y_upper_foot [expr {$y_upper_foot_tie + 1.175}]
+set y_upper_tie [expr {$y_upper_foot + 1.175}]
+tie $y_upper_tie [expr {-$half}] $half
+footer_row upper $y_upper_foot $y_upper_tie
+
+# The coupling pairs' sources come down to the upper sp and sn trunks, so the
+# upper drains keep clear of them as well as of the links.
+set couple_slots [slots 16 2.82]
+set upper_columns $couple_slots
+foreach {name x} $link_x {lappend upper_columns $x [expr {-$x}]}
+set y_upper [expr {$y_upper_tie + 1.175}]
+tie [expr {$y_upper + 1.175}] [expr {-$half}] $half
+set upper_drops [unit_row upper $y_upper 1 $upper_columns]
+unit_sources upper $y_upper
+
+# nbias up from the tails' trunk to both rails
+vline metal3 0 $trunk(nbias) [expr {$y_upper - $unit_gate}]
+via 3 4 0 $trunk(nbias)
+via 1 3 0 [expr {$y_trim + $unit_gate}]
+via 1 3 0 [expr {$y_upper - $unit_gate}]
 
 # ----------------------------------------------------------------------------
 # Coupling sources: their own set of sp and sn trunks, joined to the lower
 # set through the trim rows in slot 12
 # ----------------------------------------------------------------------------
 
-set y_c2u [expr {$y_source_tie + 0.35}]
+set y_c2u [expr {$y_upper + 1.175 + 0.35}]
 set c2u {}
-foreach net {sp_i sp_q sn_i sn_q} {lappend c2u [list upper_$net 35] {vss 0}}
+foreach net {sp_i sp_q sn_i sn_q} {lappend c2u [list upper_$net $half] {vss 0}}
 set top_c2 [channel $y_c2u $c2u]
 foreach net {sp_i sp_q sn_i sn_q} {
     set x [dict get $link_x [string range $net 0 1]]
     connect [expr {[string index $net end] eq "i" ? -$x : $x}] $net upper_$net
+}
+
+# The upper row's drain drops run on up to the shield over the highest sn
+# trunk, as the lower row's run down past the lowest sp trunk.
+foreach item $upper_drops {
+    lassign $item x y net
+    drop $x $y $trunk(upper_$net)
+    vline metal3 $x $trunk(upper_$net) [expr {$trunk(upper_sn_q) + 1.2}]
 }
 
 # ----------------------------------------------------------------------------
@@ -551,7 +646,7 @@ foreach net {ip in qp qn} x {-30.0 -31.5 30.0 31.5} {
 }
 
 set n 0
-foreach segment $centroid xc [slots 16 2.82] {
+foreach segment $centroid xc $couple_slots {
     incr n
     lassign $couple($segment) drain gate source
     lassign [mos couple$n sg13_lv_nmos $w_couple 0.13 2 $xc $y_couple up down up $xc] \
@@ -719,7 +814,7 @@ foreach x [list [expr {-$spine}] $spine] {
 box [format %.3fum [expr {-$spine - 1}]] 0um [format %.3fum [expr {-$spine + 1}]] 2um
 label vss center metal3
 set ports [list nbias $trunk(nbias) en $trunk(en) vtune $y_vtune]
-foreach line {0 1 2 3 4 5} {
+foreach line {0 1 2 3 4 5 6} {
     lappend ports ti$line $trunk(ti$line) tq$line $trunk(tq$line)
 }
 foreach {net y} $ports {

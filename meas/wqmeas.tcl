@@ -801,7 +801,7 @@ proc wqmeas::CheckCodeRange {low high} {
 
 # The code that cancels the untrimmed error, on the straight line through the
 # readings at code 0 and at full_code, rounded and held inside the range.
-proc wqmeas::linear_trim_code {error_zero error_full full_code {low -32} {high 31}} {
+proc wqmeas::linear_trim_code {error_zero error_full full_code {low -64} {high 63}} {
     CheckNumber $error_zero "the untrimmed error"
     CheckNumber $error_full "the error at full scale"
     CheckCodeRange $low $high
@@ -817,11 +817,11 @@ proc wqmeas::linear_trim_code {error_zero error_full full_code {low -32} {high 3
 }
 
 # Successive approximation on the sign of the error, from code (low + high + 1)/2,
-# which is 0 for -32 to 31. A positive error asks for a higher code. The search
+# which is 0 for -64 to 63. A positive error asks for a higher code. The search
 # ends between the highest code read with a positive error and the code above it,
 # and of those two it returns the one with the smaller error. reading is a
 # command prefix that takes a code and returns the signed error there.
-proc wqmeas::bisect_trim_code {reading {low -32} {high 31}} {
+proc wqmeas::bisect_trim_code {reading {low -64} {high 63}} {
     CheckCodeRange $low $high
     set size [expr {$high - $low + 1}]
     if {$size & ($size - 1)} {

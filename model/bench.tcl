@@ -100,7 +100,7 @@ if {[regsub -all -line {^\.include cells/wader_quad\.spice$} $deck $includes dec
 spice trimdac $deck {trimdac.txt}
 set sweep [read_table trimdac.txt {code i_tank_i i_tank_q}]
 set codes [dict get $sweep code]
-sweep_steps $codes [dict get $sweep i_tank_i] -32 31
+sweep_steps $codes [dict get $sweep i_tank_i] -64 63
 set zero [lsearch -exact -real $codes 0]
 set table [open trim_rises.txt w]
 puts $table "# model/bench.tcl, coupling-current rise of each pair from trimdac.txt"
@@ -116,7 +116,7 @@ close $table
 
 # Fits at code 3 and 0.6 V, and at the qmc setting
 
-set band [fit_setting "" 3 0.6 [lindex $rise(31) 0]]
+set band [fit_setting "" 3 0.6 [lindex $rise(63) 0]]
 
 # Varactor: C(vtune) - C(0.6) as a cubic in (vtune - 0.6), least squares,
 # from the free-running frequency at code 3. The tank swings through the
@@ -174,7 +174,7 @@ foreach vt $vtune_points {
 set bank [dict create c_lsb $c_lsb cv1 $cv1 cv2 $cv2 cv3 $cv3]
 
 # The qmc bench's setting, the top of the tuning range
-set qmc [fit_setting qmc_ 0 0.2 [lindex $rise(31) 0]]
+set qmc [fit_setting qmc_ 0 0.2 [lindex $rise(63) 0]]
 
 write_fit fit_band.txt $band "model/bench.tcl, fit at code 3 and vtune 0.6 V"
 write_fit fit_qmc.txt $qmc "model/bench.tcl, fit at code 0 and vtune 0.2 V"
@@ -191,7 +191,7 @@ proc model_runs {prefix fit} {
     dict set runs free [model_settled ${prefix}model_free $card $vddd $vt]
     dict set runs imbalance [model_settled ${prefix}model_imbalance \
         [with_parameters $card [list imb_i [dict get $fit imbalance]]] $vddd $vt]
-    foreach end {top bottom} code {31 -32} {
+    foreach end {top bottom} code {63 -64} {
         lassign $rise($code) rise_i rise_q
         dict set runs $end [model_settled ${prefix}model_trim_$end \
             [with_parameters $card [list couple_rise_i $rise_i couple_rise_q $rise_q]] $vddd $vt]
@@ -283,7 +283,7 @@ proc fit_figures {prefix fit runs} {
     }
 
     # the model at both full-scale trim codes, no imbalance
-    foreach end {top bottom} code {31 -32} {
+    foreach end {top bottom} code {63 -64} {
         figure ${prefix}model_trim_${end}_signed_deg [dict get [dict get $runs $end] qerr]
         figure ${prefix}law_trim_${end}_signed_deg [first_order_error $fit 0.0 {*}$rise($code)]
     }
@@ -295,7 +295,7 @@ fit_figures "" $band $band_runs
 foreach tank {i q} {
     figure couple_${tank}_ma [expr {$couple($tank) * 1e3}]
 }
-figure trim_top_rise_pct [expr {100.0 * [lindex $rise(31) 0]}]
-figure trim_bottom_rise_pct [expr {100.0 * [lindex $rise(-32) 1]}]
+figure trim_top_rise_pct [expr {100.0 * [lindex $rise(63) 0]}]
+figure trim_bottom_rise_pct [expr {100.0 * [lindex $rise(-64) 1]}]
 
 fit_figures qmc_ $qmc $qmc_runs

@@ -123,20 +123,20 @@ proc core_bench_trim {} {
     set channel [open [file join $root benches core.sp]]
     set text [read $channel]
     close $channel
-    set lines [regexp -all -line -inline {^(?:\.param tpos=.*|vt[iq][0-5] t[iq][0-5] 0 .*)$} $text]
-    if {[llength $lines] != 13} {
-        error "benches/core.sp: found [llength $lines] of the 13 trim lines"
+    set lines [regexp -all -line -inline {^(?:\.param tpos=.*|vt[iq][0-6] t[iq][0-6] 0 .*)$} $text]
+    if {[llength $lines] != 15} {
+        error "benches/core.sp: found [llength $lines] of the 15 trim lines"
     }
     return "[join $lines \n]\n"
 }
 
-# both tanks on their coils and banks, wire estimate as in the core bench
+# both tanks on their coils and banks, with the core bench's 38 fF a node
 set tanks "[string map [list @trim@ [core_bench_trim]] {
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vtune vtune 0 {vt}
 ven en 0 {vddd*on}
-xcore ipc inc qpc qnc vtune nbias en ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5 0 wq_core
+xcore ipc inc qpc qnc vtune nbias en ti0 ti1 ti2 ti3 ti4 ti5 ti6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 0 wq_core
 @trim@vmip ip ipc 0
 vmin in inc 0
 vmqp qp qpc 0
@@ -151,10 +151,10 @@ vc1b c1b 0 {vddd*(1-b1)}
 vc2b c2b 0 {vddd*(1-b2)}
 xbank_i ip in c0 c1 c2 c0b c1b c2b 0 wq_bank
 xbank_q qp qn c0 c1 c2 c0b c1b c2b 0 wq_bank
-cip ip 0 50f
-cin in 0 50f
-cqp qp 0 50f
-cqn qn 0 50f
+cip ip 0 38f
+cin in 0 38f
+cqp qp 0 38f
+cqn qn 0 38f
 }]"
 
 # Imposed imbalance: a MIM on each I node, about 1% of the I tank at typical
@@ -173,7 +173,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vtune vtune 0 {vt}
 ven en 0 {vddd*on}
-xcore ip in qp qn vtune nbias en 0 0 0 0 0 0 0 0 0 0 0 0 0 wq_core
+xcore ip in qp qn vtune nbias en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wq_core
 }
 
 proc code_bits {code} {
@@ -363,7 +363,7 @@ proc replay_series {wave start stop omega} {
     return $result
 }
 
-proc replay_run {name series driven vt {scale 1.0} {trim_lines "0 0 0 0 0 0 0 0 0 0 0 0"}} {
+proc replay_run {name series driven vt {scale 1.0} {trim_lines "0 0 0 0 0 0 0 0 0 0 0 0 0 0"}} {
     global bias replay_stop
     set text "[header {Wader-Quad core on the replayed tank waveform}]"
     foreach node {ip in qp qn} {
@@ -442,7 +442,7 @@ proc current_limit {g_active amplitude current} {
 # Every parameter but the bank step and the varactor curve, from the tanks'
 # sweeps, the free runs with and without the imposed MIMs, the core's ac and
 # the replays, all at the setting's code and vtune. trim_rise is the I pair's
-# coupling-current rise at code 31. Files start with prefix.
+# coupling-current rise at code 63. Files start with prefix.
 
 proc fit_setting {prefix code vt trim_rise} {
     global pi imbalance_caps
@@ -509,9 +509,9 @@ proc fit_setting {prefix code vt trim_rise} {
             - v_scaled(q,$scale) - i_scaled(q,$scale)
     }
 
-    # The I pair at code 31 on the same waveform. Its lead moves with its
+    # The I pair at code 63 on the same waveform. Its lead moves with its
     # current, by several degrees at full scale.
-    set lines "vddd vddd vddd vddd vddd 0 0 0 0 0 0 0"
+    set lines "vddd vddd vddd vddd vddd vddd 0 0 0 0 0 0 0 0"
     lassign [phasors [replay_run ${prefix}replay_both_trim $series {i q} $vt 1.0 $lines] $f_free] \
         - - both_trim -
     lassign [phasors [replay_run ${prefix}replay_i_trim $series {i} $vt 1.0 $lines] $f_free] \

@@ -86,8 +86,8 @@ proc trim_rises {run} {
         }
         dict set rises [lindex $line 0] [lrange $line 1 2]
     }
-    if {[dict size $rises] != 64} {
-        error "$path holds [dict size $rises] codes, not 64"
+    if {[dict size $rises] != 128} {
+        error "$path holds [dict size $rises] codes, not 128"
     }
     return $rises
 }
@@ -232,7 +232,7 @@ switch -- $record {
         take_run $run
         set bank [read_fit [file join $run bank.txt]]
         set vddd [card_vddd [model_card $run]]
-        set trim_rise [lindex [dict get [trim_rises $run] 31] 0]
+        set trim_rise [lindex [dict get [trim_rises $run] 63] 0]
 
         # the bench's two fits, then every other setting fitted here
         set fits [dict create 3:0.6 [read_fit [file join $run fit_band.txt]] \
@@ -352,7 +352,7 @@ switch -- $record {
                 set vt [dict get [read_fit [file join $run fit_$setting.txt]] vt]
                 set name ${corner}_$setting
                 set reach 0.0
-                foreach code {31 -32} {
+                foreach code {63 -64} {
                     set error [dict get [model_settled ${name}_full [trimmed $card $rises $code] $vddd $vt] qerr]
                     set reach [expr {max($reach, abs($error))}]
                 }
@@ -362,7 +362,7 @@ switch -- $record {
                     set rise [expr {$span * $step / 128.0}]
                     set imbalanced [with_parameters $card [list imb_i [expr {$rise / 100.0}]]]
                     set untrimmed [dict get [model_settled ${name}_run [trimmed $imbalanced $rises 0] $vddd $vt] qerr]
-                    set full [expr {$untrimmed > 0 ? 31 : -32}]
+                    set full [expr {$untrimmed > 0 ? 63 : -64}]
                     set at_full [dict get [model_settled ${name}_run [trimmed $imbalanced $rises $full] $vddd $vt] qerr]
                     set code [linear_trim_code $untrimmed $at_full $full]
                     set residual [dict get [model_settled ${name}_run [trimmed $imbalanced $rises $code] $vddd $vt] qerr]
@@ -386,13 +386,13 @@ switch -- $record {
             set rises [trim_rises $run]
             set card [model_card $run]
             set vddd [card_vddd $card]
-            for {set code -32} {$code <= 31} {incr code} {
+            for {set code -64} {$code <= 63} {incr code} {
                 set marks [model_settled model_${corner}_trim [trimmed $card $rises $code] $vddd]
                 puts $table [format "%s %d %.4f model" $corner $code [dict get $marks qerr]]
             }
 
             set figures [logged_figures [file join $core_run post.log]]
-            foreach code {0 31 -32} name {reverse_qerr_signed_deg reverse_top_qerr_signed_deg reverse_bottom_qerr_signed_deg} {
+            foreach code {0 63 -64} name {reverse_qerr_signed_deg reverse_top_qerr_signed_deg reverse_bottom_qerr_signed_deg} {
                 if {![dict exists $figures $name]} {
                     error "$core_run/post.log has no $name"
                 }

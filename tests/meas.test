@@ -759,9 +759,9 @@ test search-1.2 {error moving the wrong way gives the other sign} -body {
 } -result {-10}
 
 test search-1.3 {code held inside the range} -body {
-    list [wqmeas::linear_trim_code 9.0 [expr {9.0 - 0.2 * 31}] 31] \
-        [wqmeas::linear_trim_code -9.0 [expr {-9.0 + 0.2 * 32}] -32]
-} -result {31 -32}
+    list [wqmeas::linear_trim_code 15.0 [expr {15.0 - 0.2 * 63}] 63] \
+        [wqmeas::linear_trim_code -15.0 [expr {-15.0 + 0.2 * 64}] -64]
+} -result {63 -64}
 
 test search-1.4 {rounding to the nearest code} -body {
     list [wqmeas::linear_trim_code 1.05 [expr {1.05 - 0.2 * 31}] 31] \
@@ -784,7 +784,7 @@ test search-2.1 {bisection starts untrimmed and finds the zero} -setup {
     set readings {}
 } -body {
     list [wqmeas::bisect_trim_code counted_error] [lindex $readings 0] \
-        [expr {[llength [lsort -unique $readings]] <= 7}]
+        [expr {[llength [lsort -unique $readings]] <= 8}]
 } -result {10 0 1}
 
 test search-2.2 {bisection picks the nearer of the two last codes} -body {
@@ -796,8 +796,8 @@ test search-2.2 {bisection picks the nearer of the two last codes} -body {
 test search-2.3 {bisection at both ends of the range} -body {
     list [wqmeas::bisect_trim_code {apply {{code} {expr {9.0 - 0.1 * $code}}}}] \
         [wqmeas::bisect_trim_code {apply {{code} {expr {-9.0 - 0.1 * $code}}}}] \
-        [wqmeas::bisect_trim_code {apply {{code} {expr {-3.16 - 0.1 * $code}}}}]
-} -result {31 -32 -32}
+        [wqmeas::bisect_trim_code {apply {{code} {expr {-6.36 - 0.1 * $code}}}}]
+} -result {63 -64 -64}
 
 test search-2.4 {bisection over a range that is not a power of two} -body {
     wqmeas::bisect_trim_code line_error -32 30
@@ -864,11 +864,12 @@ test post-1.3 {pair post on a record with no planned stop} -body {
 } -returnCodes error -match glob -result {*no planned stop for "quadrature.txt"*}
 
 # The trim DAC post on tables written here. The I - Q difference steps 15 uA a code
-# and 21 uA from -1 to 0: mean 951/63 uA, least 15/(951/63), largest error 21/(951/63) - 1.
+# and 21 uA from -1 to 0: mean 1911/127 uA, least 15/(1911/127), largest error
+# 21/(1911/127) - 1.
 
 proc trimdac_table {last {garble ""}} {
     set text "code i_tank_i i_tank_q\n"
-    for {set code -32} {$code <= $last} {incr code} {
+    for {set code -64} {$code <= $last} {incr code} {
         set difference [expr {15e-6 * $code + ($code >= 0 ? 6e-6 : 0.0)}]
         set i_tank_q [expr {4.67e-3 + ($difference < 0 ? -$difference : 0.0)}]
         set i_tank_i [expr {4.67e-3 + ($difference > 0 ? $difference : 0.0)}]
@@ -902,21 +903,21 @@ proc run_trimdac_post {text} {
 }
 
 test post-2.1 {trim DAC post on a known sweep} -body {
-    set values [figures [run_trimdac_post [trimdac_table 31]]]
-    list [near {465 0.01} [dict get $values trim_top_ua]] \
-        [near {486 0.01} [dict get $values trim_bottom_ua]] \
-        [near {15.0952 0.001} [dict get $values mean_step_ua]] \
-        [near {0.993691 1e-5} [dict get $values least_step_lsb]] \
-        [near {0.391167 1e-5} [dict get $values dnl_lsb]]
+    set values [figures [run_trimdac_post [trimdac_table 63]]]
+    list [near {945 0.01} [dict get $values trim_top_ua]] \
+        [near {966 0.01} [dict get $values trim_bottom_ua]] \
+        [near {15.0472 0.001} [dict get $values mean_step_ua]] \
+        [near {0.996863 1e-5} [dict get $values least_step_lsb]] \
+        [near {0.395604 1e-5} [dict get $values dnl_lsb]]
 } -result {1 1 1 1 1}
 
 test post-2.2 {trim DAC post on a sweep that stops short} -body {
     run_trimdac_post [trimdac_table 10]
-} -returnCodes error -match glob -result {*the sweep ends at code 10, short of code 31*}
+} -returnCodes error -match glob -result {*the sweep ends at code 10, short of code 63*}
 
 test post-2.3 {trim DAC post on a garbled row} -body {
-    run_trimdac_post [trimdac_table 31 0.00467g]
-} -returnCodes error -match glob -result {*line 39: i_tank_q is not a number: "0.00467g"*}
+    run_trimdac_post [trimdac_table 63 0.00467g]
+} -returnCodes error -match glob -result {*line 71: i_tank_q is not a number: "0.00467g"*}
 
 test post-2.4 {trim DAC post with no table} -body {
     run_trimdac_post ""

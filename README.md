@@ -11,8 +11,10 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
        │   │ wq_core: cross pair I + coupling pair I (gates on qp/qn)   │ │
        │   │          cross pair Q + coupling pair Q (gates on in/ip)   │ │
        │   │          varactors (wells on vss), tails on footers        │ │
+       │   │          trim units on the coupling sources                │ │
        │   └────────────────────────────────────────────────────────────┘ │
        │   wq_bank (I), wq_bank (Q)       <── code[2:0]                    │
+       │   trim decoder (kit cells)       <── trim[6:0]                    │
        │   wq_buffer (I) ──> lo_ip lo_in    wq_buffer (Q) ──> lo_qp lo_qn  │
        │   wq_monitor (senses I, dummy on Q) ──> amp_ok                    │
        │   wq_bias <── ibias                                              │
@@ -22,13 +24,13 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 | Block | File | Function |
 |---|---|---|
-| wq_core | cells/wq_core.spice | both cores, coupling pairs with their source capacitors, tails on footer switches, 16 varactors a node |
+| wq_core | cells/wq_core.spice | both cores, coupling pairs with their source capacitors, tails on footer switches, binary phase-trim units on the four coupling sources, 16 varactors a node |
 | wq_bank | cells/wq_bank.spice | fixed MIM and a 3-bit binary switched MIM bank, one a tank |
 | wq_bias | cells/wq_bias.spice | reference diode, power-down shunt of ibias, start-up boost, buffer and monitor lines |
 | wq_buffer | cells/wq_buffer.spice | source followers AC-coupled into the mixer gates |
 | wq_monitor | cells/wq_monitor.spice | peak detector and comparator with hysteresis, Q dummy load |
 | wq_coil | cells/wq_coil.spice | lumped coil model (2.5 nH, Q = 10 at 2.44 GHz), outside the drawn core |
-| wader_quad | cells/wader_quad.spice | top level: blocks, coils and interface standard cells |
+| wader_quad | cells/wader_quad.spice | top level: blocks, coils, the trim decoder and interface standard cells |
 | wq_seq | rtl/wq_seq.sv | sequencer: bias at enable, buffers on amp_ok, ready one edge later, fault one edge after a time-out that freezes the capture |
 | wq_osc | model/wq_osc.va | Verilog-A envelope model of the two coupled oscillators (doc/model.rst) |
 
