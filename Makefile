@@ -97,8 +97,8 @@ tuning-curves: model-corners
 
 # One record a corner, so make -j3 runs them side by side
 sensitivity: $(MODEL_CORNERS:%=sensitivity-%)
-	cd $(RECORDS)/sensitivity && cat $(MODEL_CORNERS:%=%/sensitivity_%.txt) > sensitivity.txt \
-		&& cat $(MODEL_CORNERS:%=%/attribution_%.txt) > attribution.txt
+	cd $(RECORDS)/sensitivity && cat $(foreach corner,$(MODEL_CORNERS),$(corner)/sensitivity_$(corner).txt) > sensitivity.txt \
+		&& cat $(foreach corner,$(MODEL_CORNERS),$(corner)/attribution_$(corner).txt) > attribution.txt
 	cat $(RECORDS)/sensitivity/sensitivity.txt $(RECORDS)/sensitivity/attribution.txt
 
 $(MODEL_CORNERS:%=sensitivity-%): sensitivity-%: model-corners
@@ -307,7 +307,7 @@ export TRIM_TOML
 define TRIM_TABLE_AWK
 BEGIN {
     count = split(names, column, " ")
-    printf "%-7s", "sample"
+    printf "%-26s", "sample"
     for (i = 1; i <= count; i++)
         printf " %26s", column[i]
     print ""
@@ -317,6 +317,7 @@ FNR == 1 {
     files++
     sample[files] = FILENAME
     sub(/\/command\.log$$/, "", sample[files])
+    sub(/.*\//, "", sample[files])
     sub(/.*_sample_/, "", sample[files])
 }
 
@@ -326,7 +327,7 @@ NF == 3 && $$2 == "=" {
 
 END {
     for (f = 1; f <= files; f++) {
-        printf "%-7s", sample[f]
+        printf "%-26s", sample[f]
         for (i = 1; i <= count; i++) {
             if (!((f, column[i]) in value)) {
                 missing++
@@ -341,7 +342,7 @@ END {
         }
         print ""
     }
-    printf "%-7s", "largest"
+    printf "%-26s", "largest"
     for (i = 1; i <= count; i++)
         printf " %26.4f", worst[i]
     print ""
@@ -363,7 +364,7 @@ TRIM_TYPICAL_SETTING ?= typical:2:0.53
 TRIM_SEARCH_FIGURES  := f_untrimmed_mhz qerr_untrimmed_signed_deg trim_gain_deg trim_code \
 	residual_signed_deg residual_deg amp_diff_pct
 
-.PHONY: trim-config trim-bisect trim-drift trim-gain trim-keep trim-typical
+.PHONY: trim-config trim-bisect trim-drift trim-gain trim-keep trim-typical wake-trim
 trim-config:
 	mkdir -p $(TRIM_BUILD)
 	printf '%s\n' "$$TRIM_TOML" > $(TRIM_CONFIG)
@@ -417,7 +418,7 @@ trim-gain: trim-config
 trim-keep: trim-config
 	out=$(TRIM_BUILD)/keep-typical; \
 	$(SIGNOFF) sim $(TRIM_CONFIG) trim_keep --corner typical $(SIM_NETLIST) --samples 3 \
-		--at code=2 --at vt=0.47 -j 3 --out $$out < /dev/null | tee $$out.log
+		--at code=2 --at vt=0.53 -j 3 --out $$out < /dev/null | tee $$out.log
 
 # The CI search at typical, which CI leaves out for its time
 trim-typical: trim-config
@@ -429,6 +430,13 @@ trim-typical: trim-config
 		awk -v names="$(TRIM_SEARCH_FIGURES)" -v samples=$(TRIM_SAMPLES) -f $(TRIM_BUILD)/table.awk \
 			$$(ls -v $$out/spec/trim/*/command.log) > $$out.txt; status=$$?; \
 		cat $$out.txt; [ $$status -eq 0 ] || exit 1
+
+# The wake bench at both full-scale codes at the slow corner, whose wake-up is
+# the slowest
+WAKE_TRIM_BUILD := build/wake_trim
+wake-trim: rtl layout
+	$(SIGNOFF) sim $(CONFIG) wake --corner slow --at trim=63,-64 -j 2 \
+		--out $(WAKE_TRIM_BUILD) < /dev/null | tee $(WAKE_TRIM_BUILD).log
 
 # ---------------------------------------------------------------------------
 # Tank node load of the buffers and monitor, which the core bench's

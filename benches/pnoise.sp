@@ -36,16 +36,16 @@ vtq4 tq4 0 {vddd*(floor(tneg/16) - 2*floor(tneg/32))}
 vtq5 tq5 0 {vddd*floor(tneg/32)}
 vtq6 tq6 0 {vddd*(trim<0)}
 
-* Probes on the coupling sources: a DC pull of 20 uA on each source of one pair for the
+* Probes on the coupling sources: a DC pull of 100 uA on each source of one pair for the
 * frequency's sensitivity to that pair's current, and an ac current for each node's impedance
-ipull_ip xcore.xi_sp 0 dc {pull_i}
-ipull_in xcore.xi_sn 0 dc {pull_i}
-ipull_qp xcore.xq_sp 0 dc {pull_q}
-ipull_qn xcore.xq_sn 0 dc {pull_q}
-iac_sip 0 xcore.xi_sp dc 0 ac {acs_ip}
-iac_sin 0 xcore.xi_sn dc 0 ac {acs_in}
-iac_sqp 0 xcore.xq_sp dc 0 ac {acs_qp}
-iac_sqn 0 xcore.xq_sn dc 0 ac {acs_qn}
+ipull_ip xcore.xi.sp 0 dc {pull_i}
+ipull_in xcore.xi.sn 0 dc {pull_i}
+ipull_qp xcore.xq.sp 0 dc {pull_q}
+ipull_qn xcore.xq.sn 0 dc {pull_q}
+iac_sip 0 xcore.xi.sp dc 0 ac {acs_ip}
+iac_sin 0 xcore.xi.sn dc 0 ac {acs_in}
+iac_sqp 0 xcore.xq.sp dc 0 ac {acs_qp}
+iac_sqn 0 xcore.xq.sn dc 0 ac {acs_qn}
 
 * Each tank node meets its coil through a source that is 0 V in the transients. In .noise
 * it holds the tanks at one point of the cycle (I leads Q), and its noise is nil.
@@ -129,8 +129,9 @@ let f_high = 20/(t_last_high - t_first_high)
 set f_high = $&f_high
 destroy all
 
-* frequency against each pair's coupling current, 40 uA more on one pair
-set pull = 20e-6
+* Frequency against each pair's coupling current, 200 uA more on one pair. The marks
+* keep six digits, so a smaller pull would read the shift in steps of a few percent.
+set pull = 100e-6
 alterparam vt=0.6
 alterparam pull_i=$pull
 reset
@@ -158,22 +159,22 @@ destroy all
 * together.
 alterparam pull_q=0
 reset
-noise v(xcore.xi_sp) iin lin 1 $offset $offset 1
+noise v(xcore.xi.sp) iin lin 1 $offset $offset 1
 print all > pn_source_ip.txt
 destroy all
-noise v(xcore.xi_sn) iin lin 1 $offset $offset 1
+noise v(xcore.xi.sn) iin lin 1 $offset $offset 1
 print all > pn_source_in.txt
 destroy all
-noise v(xcore.xq_sp) iin lin 1 $offset $offset 1
+noise v(xcore.xq.sp) iin lin 1 $offset $offset 1
 print all > pn_source_qp.txt
 destroy all
-noise v(xcore.xq_sn) iin lin 1 $offset $offset 1
+noise v(xcore.xq.sn) iin lin 1 $offset $offset 1
 print all > pn_source_qn.txt
 destroy all
 alterparam acs_ip=1
 reset
 ac lin 1 $offset $offset
-let z_ip = mag(v(xcore.xi_sp))
+let z_ip = mag(v(xcore.xi.sp))
 set z_ip = $&z_ip
 destroy all
 
@@ -181,7 +182,7 @@ alterparam acs_ip=0
 alterparam acs_in=1
 reset
 ac lin 1 $offset $offset
-let z_in = mag(v(xcore.xi_sn))
+let z_in = mag(v(xcore.xi.sn))
 set z_in = $&z_in
 destroy all
 
@@ -189,7 +190,7 @@ alterparam acs_in=0
 alterparam acs_qp=1
 reset
 ac lin 1 $offset $offset
-let z_qp = mag(v(xcore.xq_sp))
+let z_qp = mag(v(xcore.xq.sp))
 set z_qp = $&z_qp
 destroy all
 
@@ -197,7 +198,7 @@ alterparam acs_qp=0
 alterparam acs_qn=1
 reset
 ac lin 1 $offset $offset
-let z_qn = mag(v(xcore.xq_sn))
+let z_qn = mag(v(xcore.xq.sn))
 set z_qn = $&z_qn
 destroy all
 

@@ -36,6 +36,8 @@ set full_low -64
 set band_high_mhz 2484.0
 set band_low_mhz 2400.0
 set tolerance_mhz 1.0
+set refine_deg 0.2
+set refinements 0
 set vtune_low 0.2
 set vtune_high 1.0
 # first slope of a vtune solve, about the bank code's own over 0.2 to 1.0 V
@@ -174,14 +176,28 @@ proc solve_vtune {trim temperature target start} {
 }
 
 # As the receiver's calibration: the error untrimmed and at the full-scale code
-# that moves it towards zero, then the code on the line through the two
+# that moves it towards zero, then the code on the line through the two. The
+# trim's gain falls towards full scale, so that code overshoots a large error.
+# A check that reads more than refine_deg takes one more step, on the line
+# through the untrimmed reading and the check, and the better of the two stays.
 proc linear_search {vtune temperature} {
-    global full_high full_low
+    global full_high full_low refine_deg refinements
     set untrimmed [error_at $vtune $temperature 0]
     set full [expr {$untrimmed > 0 ? $full_high : $full_low}]
     set at_full [error_at $vtune $temperature $full]
-    return [list [linear_trim_code $untrimmed $at_full $full] \
-        [expr {abs(($at_full - $untrimmed) / $full)}]]
+    set gain [expr {abs(($at_full - $untrimmed) / $full)}]
+    set code [linear_trim_code $untrimmed $at_full $full $full_low $full_high]
+    set check [error_at $vtune $temperature $code]
+    if {abs($check) > $refine_deg && $code != 0} {
+        set next [linear_trim_code $untrimmed $check $code $full_low $full_high]
+        if {$next != $code} {
+            incr refinements
+            if {abs([error_at $vtune $temperature $next]) < abs($check)} {
+                set code $next
+            }
+        }
+    }
+    return [list $code $gain]
 }
 
 proc amplitude_difference {trim vtune temperature} {
@@ -213,6 +229,8 @@ switch $mode {
         untrimmed_figures $vtune $corner_temp
         figure trim_gain_deg $gain
         trimmed_figures $trim $vtune $corner_temp
+        figure refinements $refinements
+        figure transients $runs
     }
     bisect {
         set vtune $env(SIGNOFF_VT)

@@ -1,6 +1,4 @@
 Wader-Quad trim DAC bench: the coupling currents at every trim code, DC
-.param trim=0
-.param trimw={trim + 128*(trim<0)}
 .include cells/wader_quad.spice
 
 vdda vdda 0 {vdd}
@@ -20,14 +18,17 @@ vqp vdda qp 0
 vqn vdda qn 0
 xcore ip in qp qn vtune nbias vddd ti0 ti1 ti2 ti3 ti4 ti5 ti6 tq0 tq1 tq2 tq3 tq4 tq5 tq6 0 wq_core
 
-* trim code through kit cells and the top level's decoder, on vddd
-vtrim0 t0src 0 {vddd*(trimw - 2*floor(trimw/2))}
-vtrim1 t1src 0 {vddd*(floor(trimw/2) - 2*floor(trimw/4))}
-vtrim2 t2src 0 {vddd*(floor(trimw/4) - 2*floor(trimw/8))}
-vtrim3 t3src 0 {vddd*(floor(trimw/8) - 2*floor(trimw/16))}
-vtrim4 t4src 0 {vddd*(floor(trimw/16) - 2*floor(trimw/32))}
-vtrim5 t5src 0 {vddd*(floor(trimw/32) - 2*floor(trimw/64))}
-vtrim6 t6src 0 {vddd*floor(trimw/64)}
+* Trim code through kit cells and the top level's decoder, on vddd. One dc sweep of
+* vcode steps every code, and the bits follow it, so each point starts from the last.
+vcode code 0 0
+bword word 0 v = floor(v(code) + 0.5) + (v(code) < -0.5 ? 128 : 0)
+btrim0 t0src 0 v = {vddd}*(floor(v(word)/1 + 1e-3) - 2*floor(v(word)/2 + 1e-3))
+btrim1 t1src 0 v = {vddd}*(floor(v(word)/2 + 1e-3) - 2*floor(v(word)/4 + 1e-3))
+btrim2 t2src 0 v = {vddd}*(floor(v(word)/4 + 1e-3) - 2*floor(v(word)/8 + 1e-3))
+btrim3 t3src 0 v = {vddd}*(floor(v(word)/8 + 1e-3) - 2*floor(v(word)/16 + 1e-3))
+btrim4 t4src 0 v = {vddd}*(floor(v(word)/16 + 1e-3) - 2*floor(v(word)/32 + 1e-3))
+btrim5 t5src 0 v = {vddd}*(floor(v(word)/32 + 1e-3) - 2*floor(v(word)/64 + 1e-3))
+btrim6 t6src 0 v = {vddd}*(floor(v(word)/64 + 1e-3) - 2*floor(v(word)/128 + 1e-3))
 xdt0 trim0 t0src vddd 0 sg13g2_buf_1
 xdt1 trim1 t1src vddd 0 sg13g2_buf_1
 xdt2 trim2 t2src vddd 0 sg13g2_buf_1
@@ -41,30 +42,18 @@ xdec trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 ti0 ti1 ti2 ti3 ti4 ti5 ti6
 .control
 set num_threads=1
 option numdgt=9
-
-* The code's bits are altered on the sources, so the circuit is parsed once.
-op
-let supply = v(vddd)
-set supply = $&supply
-destroy all
+dc vcode -64 63 1
+let i_tank_i = i(vip) + i(vin)
+let i_tank_q = i(vqp) + i(vqn)
+let codes = v(code)
 echo "code i_tank_i i_tank_q" > trimdac.txt
-let code = -64
-while code < 64
-  let word = code + 128*(code lt 0)
-  let bit = 0
-  let weight = 1
-  while bit < 7
-    let level = $supply*(floor(word/weight) - 2*floor(word/(2*weight)))
-    alter vtrim$&bit dc = $&level
-    let bit = bit + 1
-    let weight = 2*weight
-  end
-  op
-  let i_tank_i = i(vip) + i(vin)
-  let i_tank_q = i(vqp) + i(vqn)
-  echo "$&code $&i_tank_i $&i_tank_q" >> trimdac.txt
-  destroy all
-  let code = code + 1
+let index = 0
+while index < length(codes)
+  let code = floor(codes[index] + 0.5)
+  let current_i = i_tank_i[index]
+  let current_q = i_tank_q[index]
+  echo "$&code $&current_i $&current_q" >> trimdac.txt
+  let index = index + 1
 end
 .endc
 .end

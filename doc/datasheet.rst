@@ -225,6 +225,67 @@ row is judged at typical only, and the bench runs at slow and fast too,
 because the row bank_steps holds the bank's step error at every corner (0.13
 LSB at worst, at most 0.5).
 
+Phase trim
+----------
+
+``trim[6:0]`` sets a difference between the two coupling pairs' currents,
+which turns the phase between the tanks. Code 0 leaves every trim unit off,
+so the untrimmed figures above hold at code 0. A positive code raises the I
+pair's current and moves the quadrature error negative. The input is static,
+and a new code takes effect within the LO's settling time (a few
+nanoseconds). doc/trim.rst describes the circuit and its sizing.
+
+.. list-table:: Reach and step at each corner's best code, no mismatch (``make trim-gain``, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Reach at +63 and -64, top of band (2.484 GHz)
+     - Reach at +63 and -64, bottom of band (2.400 GHz)
+     - Step near code 0, top and bottom
+   * - typical (code 2)
+     - -9.4, +9.8 deg
+     - -4.6, +4.7 deg
+     - 0.22, 0.11 deg
+   * - slow (code 0)
+     - -9.1, +9.4 deg
+     - -5.9, +6.0 deg
+     - 0.19, 0.12 deg
+   * - fast (code 5)
+     - -7.6, +7.9 deg
+     - -3.8, +3.9 deg
+     - 0.21, 0.11 deg
+
+Calibration
+~~~~~~~~~~~
+
+The macro has no phase detector, so the receiver calibrates the trim through
+its own signal path. An image-rejection figure alone cannot steer the search,
+because it is even in the error (+1.5 and -1.5 degrees give the same
+rejection). The receiver needs a signed estimate:
+
+1. Inject one test tone at an offset from the LO and take the baseband I
+   and Q samples.
+2. Form the normalised correlation of I and Q, which is sin θ with its
+   sign, or the image's complex coefficient, whose imaginary part carries
+   the sign of θ.
+3. Read θ at code 0, then at +63 if θ is positive or at -64 if it is
+   negative.
+4. Set the code on the line through the two readings and read θ there. If
+   it still reads more than 0.2 degree, take one more step on the line
+   through the code-0 reading and this one, and keep the better code.
+
+The receiver's estimate also holds its own baseband I/Q mismatch, so the
+search ends where the LO's error and the receiver's cancel. The range keeps
+1 degree for that share. The residuals below are the LO's alone (LO-only):
+the bench reads the error at the mixer loads, with no receiver in the loop.
+
+@DS_SEARCH@
+
+When to calibrate again
+~~~~~~~~~~~~~~~~~~~~~~~
+
+@DS_DRIFT@
+
 Curves
 ------
 

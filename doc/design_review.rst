@@ -239,3 +239,96 @@ name a run that is on the pending list and not yet built.
      - tests/meas.test: a pair that stops at 9 ns of a planned 10 ns is
        refused by the package and by the pair post, and the full pair
        passes.
+   * - DR-20
+     - The imbalance sensitivity depends on the setting, and the model
+       was fitted only at code 3 and 0.6 V.
+     - high
+     - The model bench also fits the model at the qmc setting (code 0,
+       0.2 V) and prints the agreement there. ``make sensitivity`` fits it
+       at each corner's best code at both band ends and sets the
+       transistors' error for 1% of I-tank rise beside the model's,
+       with and without the swing capacitance (doc/model.rst).
+     - The row ``model_agreement_qmc_fast`` (at most 1.5 degrees at the
+       fast corner at the qmc setting) beside the specification's row at
+       typical; ``make sensitivity``.
+   * - DR-21
+     - The coupling's quadrature part is small.
+     - medium
+     - A larger source capacitor lowers the lead rather than raising it,
+       and the trim's gain falls as the cotangent of the lead, so the lead
+       was raised only as far as the trim allows: the capacitor went from
+       14 to 10 um (design failures). Three sizes were tried for the
+       stretch row (10, 7 and 6 um); it stays missed at the fast corner's
+       qmc setting and is on the pending list with its best figure.
+     - qmc at every corner, the model bench's lead, the core bench's
+       reverse kicks and the tune, wake and pnoise rows in CI.
+   * - DR-22
+     - Separate gate lines for the two coupling pairs add untrimmed
+       mismatch.
+     - high
+     - One shared nbias line. The trim units sink extra current at the
+       four coupling sources, identical sets, each weight on its own
+       footer, every unit off at code 0, in two rows of the core's tail
+       array with the I and Q units of each weight on one centroid.
+     - qmc at every corner at code 0 (the untrimmed rows); LVS of the
+       drawn core; ``trim_line_on_wrong_pair`` patches the schematic and
+       the layout script and is caught by ``trim_monotonic_nominal``.
+   * - DR-23
+     - The trim's range, step and amplitude budgets conflict, and the
+       equation over-reads the gain.
+     - high
+     - Sized from transistor runs (``make trim-gain``) at both full-scale
+       codes at every corner and both band ends. The gain spreads 2.5
+       times, so the trim has seven bits of a 0.38 um unit. The range
+       meets 1.5 times the worst sample plus 1 degree, and the full-scale
+       step meets 0.2 degree. Near code 0 the gain is up to 1.45 times
+       higher and that step is 0.22 degree (doc/trim.rst).
+     - ``make trim-gain``; the row ``trim_amplitude`` at the codes the
+       search sets (at most 5%); ``core_reverse_trim_top`` and
+       ``core_reverse_trim_bottom`` at both full-scale codes.
+   * - DR-24
+     - An image-rejection reading cannot steer a bisection.
+     - high
+     - The datasheet's procedure forms a signed estimate (the normalised
+       I·Q correlation or the image's complex coefficient), keeps 1 degree
+       of range for the receiver's own mismatch, and labels the bench's
+       residual LO-only.
+     - The trim bench reads the signed error at the mixer loads; the row
+       ``trim_residual``; datasheet, section Phase trim.
+   * - DR-25
+     - Bisection in CI breaks the 30-minute aim.
+     - high
+     - In CI each sample takes three or four transients in one ngspice
+       process (untrimmed, full scale, the computed code, and one more
+       step when the check reads above 0.2 degree), at the fast corner
+       only. Bisection and the search at typical are make targets. The
+       trim DAC bench steps its codes in one dc sweep. The trim rows come
+       after the wake rows, so wake's runs start first.
+     - The clean-clone ``.ci/run`` time and each bench's CPU time in the
+       README; ``make trim-bisect`` and ``make trim-typical``
+       (doc/trim.rst).
+   * - DR-26
+     - A two-point model cannot show the trim's monotonicity.
+     - medium
+     - A dc sweep of every code over 30 mismatch samples at every corner.
+       The model takes each code's coupling-current rise from the same
+       sweep.
+     - The trim DAC bench and its rows ``trim_monotonic`` and
+       ``trim_monotonic_nominal``; ``make trim-curve``.
+   * - DR-27
+     - Trim units add noise that the phase-noise estimate does not see.
+     - medium
+     - The pnoise bench reads each coupling source's noise current
+       (tails and trim units) from .noise and its impedance, and the
+       frequency's pull from a DC current on each pair, and adds that FM
+       as it adds the varactor gates'.
+     - The row ``phase_noise_trim`` at both full-scale codes
+       (doc/pnoise.rst).
+   * - DR-28
+     - A code found at one setting does not hold across the band.
+     - medium
+     - The residual row holds where the search ran. The drift is recorded
+       by a search at the top of the band, read again at the bottom and at
+       -40 and 125 C with vtune solved for the same frequency; the
+       datasheet says when to calibrate again.
+     - ``make trim-drift`` (doc/trim.rst).

@@ -19,7 +19,7 @@ the kit's KLayout layer colours).
 Floorplan
 ---------
 
-The core is 228 um wide and 175.75 um tall (40,071 um\ :sup:`2`). The I
+The core is 228 um wide and 239.45 um tall (54,595 um\ :sup:`2`). The I
 half lies at x < 0 and the Q half is its mirror image. Rows of devices
 alternate with channels of horizontal trunks, and each device drops its
 drain, source and gate on Metal3 straight to a trunk of the channel beside
@@ -44,9 +44,32 @@ it. From the bottom up:
      -
    * - channel 2
      - Metal4 with a vss shield beside every trunk, and the two source
-       capacitors (14 um squares) over it on either side of the coupling
-       row
-     - cs_i, cs_q, sp and sn of both halves twice
+       capacitors (10 um squares) over the lower sp and sn trunks
+     - cs_i, cs_q, the lower sp and sn trunks of both halves
+   * - lower trim row
+     - 64 trim devices of two 0.38 um fingers (every weight but the 32
+       units) with a dummy at each end, drains down to the lower sp and sn
+       trunks
+     -
+   * - trim channel
+     - Metal4, the footer nets of the lower row's weights in rotation, and
+       the trim lines
+     - f nets of weights 1 to 16 and the extra unit, ti0 to ti4, ti6, tq0
+       to tq4, tq6
+   * - trim footer row
+     - one footer a weight and set (l=0.13u), as wide as its units
+     -
+   * - upper trim channel and footers
+     - the 32-unit footers (ng=32) over a channel of their own
+     - f nets of the 32 units, ti5, tq5
+   * - upper trim row
+     - 64 devices of the 32-unit weight, the lower row mirrored top to
+       bottom, drains up to the upper sp and sn trunks
+     -
+   * - coupling source channel
+     - Metal4, the upper sp and sn trunks between vss shields, joined to the
+       lower ones through the trim rows in slot 12
+     - sp and sn of both halves
    * - coupling row
      - 16 segments of the coupling pairs, w=3u each
      -
@@ -102,6 +125,22 @@ Tail units
     The 48 units (16 core-tail units a half and 4 for each coupling source)
     follow an order in which every group's positions sum to zero and the Q
     groups mirror the I groups, so that all six tails share one centroid.
+
+Trim units
+    The four trim sets (sp and sn of each half) share the two trim rows, in
+    slots of 2.4 um with the I half on the left and the Q half its mirror
+    with I and Q swapped. For 8, 16 units every set's positions sum to
+    zero. The I and Q centroids of 1, 2 and 4 units and of the extra unit
+    lie at most half a slot (1.2 um) from the centre, and those of the 32
+    units 0.075 um from it, because the used slots of a row add up to an odd
+    number. The script prints each weight's two centroids and stops if a set
+    has the wrong count. The upper row is the lower row mirrored top to
+    bottom, and its drain drops run on to the shield above the highest sn
+    trunk as the lower row's run on below the lowest sp trunk, so drops to
+    sp and to sn are of one kind. The trim's gate rails take nbias from the
+    tails' trunk at x = 0. At 0.38 um the kit's contacts leave too little
+    Metal1 on a finger for the area rule, so every finger column gets a
+    small Metal1 pad.
 
 Varactors
     The order ``in qp ip qn`` repeats four times with a dummy at each end.

@@ -85,7 +85,7 @@ The bench checks the model's free-running state against the transistors before
 the imbalance, then adds a MIM of 4.6 by 4.6 um to each I node (a rise of the
 I tank's capacitance that its ac sweep measures) and compares the quadrature
 error. Figures of ``signoff sim signoff/wader_quad.toml model --corner
-typical``, model against extracted core:
+typical,slow,fast`` (``make model-corners``), model against extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -94,23 +94,43 @@ typical``, model against extracted core:
      - Transistors
      - Model
    * - frequency
-     - 2443.63 MHz
-     - 2443.60 MHz
+     - 2448.79 MHz
+     - 2448.77 MHz
    * - I amplitude, fundamental at the tank
-     - 887.9 mV
-     - 887.7 mV
+     - 939.5 mV
+     - 939.3 mV
    * - quadrature error, free running
-     - -0.37 deg
-     - -0.34 deg
-   * - quadrature error, I tank +1.03%
-     - -10.07 deg
-     - -8.92 deg
+     - -0.20 deg
+     - -0.17 deg
+   * - quadrature error, I tank +1.04%
+     - -9.57 deg
+     - -8.94 deg
 
-The difference, 1.15 deg, is the row model_agreement (at most 1.5 deg). The
-same bench reads 0.81 deg at slow and 1.44 deg at fast, where the row is not
-judged (clean-clone CI run of ``signoff run signoff/wader_quad.toml``). The
-row bank_steps holds the bank's largest frequency step error against its mean
-step at every corner (0.13 LSB at typical, at most 0.5).
+The difference, 0.63 deg, is the row model_agreement (at most 1.5 deg). The
+same bench reads 0.63 deg at slow and 0.69 deg at fast, where the row is not
+judged. The row bank_steps holds the bank's largest frequency step error
+against its mean step at every corner (0.13 LSB at typical, at most 0.5).
+
+The bench fits the model a second time at the qmc setting (code 0, vtune
+0.2 V), where the qmc bench finds its worst sample, and compares the error
+with the I tank 1.13 to 1.19% up there. The row model_agreement_qmc_fast
+holds that difference at the fast corner within 1.5 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - qmc setting
+     - typical
+     - slow
+     - fast
+   * - transistors, model
+     - -11.88, -10.88 deg
+     - -10.28, -9.38 deg
+     - -18.36, -17.66 deg
+   * - difference
+     - 1.00 deg
+     - 0.90 deg
+     - 0.71 deg
 
 Two effects had to be in the model before it agreed (doc/failures.rst). The
 tank's loss and capacitance must be read at the operating frequency, because
@@ -155,6 +175,126 @@ The model runs a little short of the transistors, by about 12% at 1% and 6% at
 3%. The error is close to linear, about 8.7 degrees for each percent of
 capacitance difference, so an untrimmed error of 4 degrees allows about 0.45%
 of capacitance mismatch between the tanks.
+
+Sensitivity over the settings
+-----------------------------
+
+``make sensitivity`` fits the model again at each corner's best code at both
+band ends (about 2.484 and 2.400 GHz) and puts the transistors' error for 1%
+of I-tank rise beside the model's, the model without its swing capacitance
+(``cs`` at 0) and the first-order law. The fits and runs are on the extracted
+core from the model bench's own folders (``make model-corners``).
+
+.. list-table:: Quadrature error for each percent of I-tank rise (deg)
+   :header-rows: 1
+
+   * - Corner, setting
+     - f (MHz)
+     - Transistors
+     - Model
+     - Model, no swing capacitance
+     - Swing slope (fF/V)
+     - I, Q amplitude change
+   * - typical, code 3, 0.6 V
+     - 2449
+     - -9.05
+     - -8.47
+     - -6.38
+     - 47
+     - +4.6%, -6.9%
+   * - typical, code 2, 0.53 V (top)
+     - 2497
+     - -9.72
+     - -9.13
+     - -6.46
+     - 51
+     - +5.1%, -7.7%
+   * - typical, code 2, 0.90 V (bottom)
+     - 2404
+     - -7.07
+     - -6.45
+     - -6.34
+     - 3
+     - +3.4%, -5.1%
+   * - typical, qmc setting
+     - 2612
+     - -10.08
+     - -9.25
+     - -6.62
+     - 40
+     - +5.6%, -8.4%
+   * - slow, code 0, 0.50 V (top)
+     - 2502
+     - -9.47
+     - -8.79
+     - -6.66
+     - 42
+     - +5.5%, -8.6%
+   * - slow, code 0, 0.87 V (bottom)
+     - 2413
+     - -7.56
+     - -6.82
+     - -6.50
+     - 10
+     - +4.1%, -6.3%
+   * - fast, code 5, 0.44 V (top)
+     - 2489
+     - -8.85
+     - -8.28
+     - -6.11
+     - 47
+     - +4.3%, -6.2%
+   * - fast, code 5, 0.82 V (bottom)
+     - 2405
+     - -6.93
+     - -6.36
+     - -6.01
+     - 11
+     - +3.1%, -4.5%
+   * - fast, qmc setting
+     - 2689
+     - -15.80
+     - -15.25
+     - -6.30
+     - 77
+     - +8.1%, -12.8%
+
+Without its swing capacitance the model reads 6.0 to 6.7 degrees a percent
+at every setting, so the spread between settings comes from the swing. A
+rise of the I tank detunes it, its amplitude rises and Q's falls, and where
+the varactor sits near its C-V floor (low vtune) its capacitance follows the
+swing steeply. The amplitude difference then adds capacitance to the tank
+that is already larger, and the error grows. At the fast corner's qmc setting
+(code 0, 0.2 V, above the band) the swing slope is 77 fF/V and the
+amplitudes split by +8 and -13%, so the error for a given imbalance is 1.8
+times that at the corner's band code at the top of the band. That is why the
+fast corner's top of range reads worse than its band code. The attribution
+record (``attribution.txt``: the qmc fit with one group of parameters at a
+time taken from another setting) agrees: taking the swing slope from the band
+code brings the fast qmc fit from -15.3 to -9.1 to -9.2 degrees a percent, while
+the tank Q moves it by 1.8 to 3.0 and the coupling by 1.0 to 1.7.
+
+Trim in the model
+-----------------
+
+The model takes the trim as a rise of each pair's coupling current over its
+code-0 value (``couple_rise_i``, ``couple_rise_q``). The model bench reads
+each code's tank currents from the trim DAC bench's sweep at the same corner
+(``trim_rises.txt``) and divides them by the pair's own coupling current, and
+the pair's m and lead follow the rise with slopes fitted from a replay at
+code +63 (``couple_m_slope``, ``couple_phi_slope``). At code 3 and 0.6 V the
+model reads -7.81, -5.70 and -7.63 degrees at +63 at typical, slow and fast,
+against -7.59 from the core bench at fast. The first-order law with the same
+rise reads -25 to -31 degrees, so the law is far off at full scale.
+
+``make model-residual`` runs the search (untrimmed, full scale, the computed
+code and the fourth reading) in the model for I-tank rises that span the
+trim's reach, at code 3 and 0.6 V and at the qmc setting at every corner
+(``doc/model_residual.png``). ``make trim-curve`` puts the model's error at
+every code beside the core bench's full-scale points and transistor runs at
+±8 and ±16 (``doc/model_trim.png``).
+
+@MODEL_RECORDS@
 
 Tuning curves
 -------------

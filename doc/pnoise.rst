@@ -11,9 +11,10 @@ Method
 ------
 
 The bench (benches/pnoise.sp with benches/pnoise_post.tcl) holds the core
-bench's circuit: the extracted core, both banks at code 3, the coils, the
-50 fF wire load on each tank node and ``vtune`` at 0.6 V from an ideal
-source. It works in four steps.
+bench's circuit: the extracted core, both banks at code 3, the coils, 38 fF
+on each tank node (the top level's 12 fF wire estimate and 26 fF of buffer
+and monitor input, from ``make tank-load``) and ``vtune`` at 0.6 V from an
+ideal source. It works in five steps.
 
 1. A 40 ns transient from a forward kick gives ``f0`` over 20 cycles and the
    peak differential amplitude of each tank. The amplitude over 24 to 32 ns
@@ -44,8 +45,17 @@ source. It works in four steps.
    ``vtune`` through its own rppd (w=0.5u, l=38u, about 20 kΩ), so the bench runs ``.noise`` at
    1 MHz on each of the four gates and takes a quarter of the tuning gain
    for each gate. With K the tuning gain and v_gate each gate's noise
-   density, the FM share is L_fm = Σ (K/4 · v_gate)² / (2 fm²), and
-   ``pn_1mhz_dbc`` is the power sum of L_tank and L_fm.
+   density, the FM share is L_fm = Σ (K/4 · v_gate)² / (2 fm²).
+5. The coupling current moves the frequency too, since the oscillation sits
+   below the tank resonance by an offset that the coupling sets. Two more
+   transients put 100 uA more on each source of one pair and give the
+   frequency's pull for each pair (``pull_i_mhz_per_ma``). A ``.noise`` run
+   on each coupling source at 1 MHz and an AC run of its impedance give the
+   noise current of its tail and trim units (``source_ip_pa``). With K_c the
+   pull and i_s each source's noise current, the coupling share is
+   L_c = Σ (K_c · i_s)² / (2 fm²), and ``pn_1mhz_dbc`` is the power sum of
+   L_tank, L_fm and L_c. The bench runs at code 0 and, for the row
+   ``phase_noise_trim``, at both full-scale trim codes.
 
 The quasi-static states capture how the cross pair switches and how the
 tail current steers to one side of the tank, which a single ``.noise`` at

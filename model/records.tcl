@@ -16,16 +16,18 @@ set record [lindex $argv 0]
 set out [file normalize [lindex $argv 1]]
 set arguments [lrange $argv 2 end]
 file mkdir $out
+set start [pwd]
 cd $out
 
 # CORNER=PATH[:PATH], paths normalised, as a list of corner and paths
 proc corner_runs {arguments} {
+    global start
     set result {}
     foreach argument $arguments {
         if {![regexp {^(\w+)=(.+)$} $argument -> corner paths]} {
             error "expected CORNER=RUN, got \"$argument\""
         }
-        lappend result $corner [lmap path [split $paths :] {file normalize $path}]
+        lappend result $corner [lmap path [split $paths :] {file normalize [file join $start $path]}]
     }
     return $result
 }
@@ -114,7 +116,7 @@ proc logged_figures {path} {
 
 switch -- $record {
     imbalance {
-        set run [file normalize [lindex $arguments 0]]
+        set run [file normalize [file join $start [lindex $arguments 0]]]
         take_run $run
         set card [model_card $run]
         set vddd [card_vddd $card]
@@ -172,7 +174,7 @@ switch -- $record {
     }
 
     tuning {
-        set tune_runs [file normalize [lindex $arguments 0]]
+        set tune_runs [file normalize [file join $start [lindex $arguments 0]]]
         set table [open tuning.txt w]
         puts $table "# model/records.tcl tuning, tune bench runs $tune_runs"
         puts $table "# corner code vtune_v f_mhz source"
@@ -284,7 +286,7 @@ switch -- $record {
                     / [dict get $fit c_tank_$tank]}]
             }
             set law_swing [expr {[first_order_error $fit [expr {$rise + $swing}]] / (100.0 * $rise)}]
-            puts $table [format "%s %d %.1f %.2f %.2f %.3f %.4f %.2f %.2f %.1f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f" \
+            puts $table [format "%s %d %.2f %.2f %.2f %.3f %.4f %.2f %.2f %.1f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f" \
                 $corner $code $vt [expr {[dict get $fit f_free] / 1e6}] \
                 [expr {([dict get $fit f_free] - [dict get $fit f0_i]) / 1e6}] \
                 [expr {([dict get $fit q_i] + [dict get $fit q_q]) / 2.0}] \
@@ -323,7 +325,7 @@ switch -- $record {
                 lappend swing_changes cs_$tank [expr {[dict get $fit c_slope_$tank]
                     * [dict get $top c_tank_$tank] / [dict get $fit c_tank_$tank]}]
             }
-            puts $table [format "%s %d %.1f %.3f %.3f %.3f %.3f %.3f %.3f" $corner $code $vt \
+            puts $table [format "%s %d %.2f %.3f %.3f %.3f %.3f %.3f %.3f" $corner $code $vt \
                 [per_pct $top ${name}_none {}] \
                 [per_pct $top ${name}_q $q_changes] \
                 [per_pct $top ${name}_coupling $coupling_changes] \
@@ -338,7 +340,8 @@ switch -- $record {
     residual {
         # As the search bench: the error untrimmed and at the full-scale code
         # that moves it towards zero, the code on the line through the two,
-        # and the residual there, for I-tank rises that span the trim's range
+        # one more step if needed, and the residual, for I-tank rises that
+        # span the trim's range
         set table [open residual.txt w]
         puts $table "# model/records.tcl residual"
         puts $table "# corner setting rise_pct untrimmed_deg code residual_deg"
@@ -358,14 +361,26 @@ switch -- $record {
                 }
                 set slope [dict get [model_settled ${name}_slope [with_parameters $card {imb_i 0.001}] $vddd $vt] qerr]
                 set span [expr {1.1 * $reach / abs($slope) * 0.1}]
-                for {set step -128} {$step <= 128} {incr step} {
-                    set rise [expr {$span * $step / 128.0}]
+                for {set step -40} {$step <= 40} {incr step} {
+                    set rise [expr {$span * $step / 40.0}]
                     set imbalanced [with_parameters $card [list imb_i [expr {$rise / 100.0}]]]
                     set untrimmed [dict get [model_settled ${name}_run [trimmed $imbalanced $rises 0] $vddd $vt] qerr]
                     set full [expr {$untrimmed > 0 ? 63 : -64}]
                     set at_full [dict get [model_settled ${name}_run [trimmed $imbalanced $rises $full] $vddd $vt] qerr]
-                    set code [linear_trim_code $untrimmed $at_full $full]
+                    set code [linear_trim_code $untrimmed $at_full $full -64 63]
                     set residual [dict get [model_settled ${name}_run [trimmed $imbalanced $rises $code] $vddd $vt] qerr]
+
+                    # the bench's one further step when the check reads more than 0.2 degree
+                    if {abs($residual) > 0.2 && $code != 0} {
+                        set next [linear_trim_code $untrimmed $residual $code -64 63]
+                        if {$next != $code} {
+                            set again [dict get [model_settled ${name}_run [trimmed $imbalanced $rises $next] $vddd $vt] qerr]
+                            if {abs($again) < abs($residual)} {
+                                set code $next
+                                set residual $again
+                            }
+                        }
+                    }
                     puts $table [format "%s %s %.5f %.4f %d %.4f" $corner $setting $rise $untrimmed $code $residual]
                 }
             }

@@ -95,13 +95,15 @@ The project needs, on the machine:
 Two commands do all the set-up and work:
 
 ```
-make typical    # builds the sequencer model and runs the whole circuit at typical, printing its figures
+make typical    # the wake bench on the whole macro at typical (about 8 minutes), then a table of its figures
 make test       # the unit tests, then signoff run on signoff/wq_core.toml and signoff/wader_quad.toml
 ```
 
 `make layout` draws the core (layout/wq_core.tcl in Magic), extracts it and writes the netlist that every bench simulates; `make test` builds it first.
 
 `make model` compiles the envelope model with OpenVAF, and `make flow` takes the sequencer through the stock OpenROAD flow into build/flow/ and prints its violations and slacks. The model's long records are make targets that need Python 3 with matplotlib for their plots, named by `PYTHON=`: `make model-imbalance` (quadrature error against a capacitance rise of either tank) and `make tuning-curves` (all codes at three corners beside the tune bench's band ends, read from a signoff run's folders named by `TUNE_RUNS=`), both in doc/model.rst; `make wake-plot` draws the wake-up at typical. The datasheet is doc/datasheet.rst.
+
+The phase trim's records are make targets too (doc/trim.rst): `make trim-gain` (reach and step at both full-scale codes at each corner's band ends), `make trim-typical` (the CI search at typical), `make trim-bisect` (bisection at typical and fast), `make trim-drift` (the code read again at the other band end and at -40 and 125 C), `make trim-keep` (a sample keeps its mismatch over the search's runs) and `make wake-trim` (the wake bench at both full-scale codes at the slow corner). The model's trim and sensitivity records are `make sensitivity`, `make model-residual` and `make trim-curve` (doc/model.rst). `make tank-load` measures the buffers' and monitor's load on the tank nodes, which the core bench's capacitors stand for.
 
 `make cv` records the varactor's C-V at three corners (doc/varactor_cv.rst; its plot needs Python 3 with matplotlib, named by `PYTHON=`), and `make seq-smoke` runs the sequencer alone in d_cosim. The long runs outside CI are make targets too: `make qmc-setting` (doc/qmc.rst), `make wake-phase`, `make wake-lowest` and `make crossings` (doc/corners.rst), `make reenable` (doc/reenable.rst) and `make layout-png` (doc/layout.rst).
 
