@@ -362,7 +362,7 @@ TRIM_GAIN_FIGURES  := f_untrimmed_mhz qerr_untrimmed_signed_deg qerr_top_signed_
 # the CI search's setting at typical, the top band end
 TRIM_TYPICAL_SETTING ?= typical:2:0.53
 TRIM_SEARCH_FIGURES  := f_untrimmed_mhz qerr_untrimmed_signed_deg trim_gain_deg trim_code \
-	residual_signed_deg residual_deg amp_diff_pct
+	residual_signed_deg residual_deg amp_diff_pct refinements transients
 
 .PHONY: trim-config trim-bisect trim-drift trim-gain trim-keep trim-typical wake-trim
 trim-config:

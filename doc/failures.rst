@@ -275,3 +275,28 @@ runs into build/typical, and ends with a table of ready, the LO amplitude,
 the quadrature error, the settling figures and the power, read from the
 run's own logs by benches/typical_table.tcl, which fails if a figure is
 missing.
+
+Six trim bits could not cover the gain's spread
+-----------------------------------------------
+
+The first trim had six bits of a 0.45 um unit, sized on the core bench at
+code 3 and 0.6 V, where its reach was about 4 degrees at every corner. Read at
+each corner's band ends (``make trim-gain``, extracted core) the gain spread
+2.5 times, from 0.22 degree a code at the top of the band at typical to 0.086
+at the bottom at fast. So the step was over 0.2 degree at the top while the
+reach at the bottom fell to 2.7 degrees, short of the 3.7 that the worst
+sample asks for. A seventh bit (a 32-unit weight in a row of its own) and a
+0.38 um unit now give 3.77 degrees at the bottom at fast (doc/trim.rst).
+
+The search's line overshot large errors
+---------------------------------------
+
+The search first set the code on the line through the untrimmed and the
+full-scale readings. The trim's gain falls towards full scale (0.12 degree a
+code over the whole range against 0.21 near code 0 at the fast corner's top
+band end), so that line overshoots an error of a degree or more. Six of 30
+samples ended above 0.5 degree, 1.07 at worst (``signoff sim
+signoff/wader_quad.toml trim --corner fast --samples 30 --at code=5 --at
+vt=0.44``). The search now takes one more step, on the line through the
+untrimmed reading and the check, when the check reads more than 0.2 degree,
+and the worst residual of the same run is 0.13 degree.

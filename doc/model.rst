@@ -294,7 +294,22 @@ trim's reach, at code 3 and 0.6 V and at the qmc setting at every corner
 every code beside the core bench's full-scale points and transistor runs at
 ±8 and ±16 (``doc/model_trim.png``).
 
-@MODEL_RECORDS@
+.. image:: model_trim.png
+
+.. image:: model_residual.png
+
+The model follows the trim's compression towards full scale, since it takes
+each code's current from the sweep and moves m and the lead with it. Near
+code 0 it reads 15 to 25% less than the transistors' runs at ±8 and ±16
+(-1.40 against -1.68 degrees at +8 at typical), about as much as it falls
+short on tank imbalance, and at full scale it agrees within 0.3 degree at
+typical and fast and 0.75 at slow. In the model the search leaves at most 0.19
+degree at code 3 and 0.6 V for any untrimmed error within 3 degrees, and at
+most 0.35 degree at the edge of the fast corner's reach (9 degrees). At the
+qmc setting it leaves 0.28 degree at worst, over untrimmed errors of up to
+20 degrees at the fast corner. The records are from ``make model-residual``
+and ``make trim-curve`` (``PYTHON=`` a Python with matplotlib) on the model
+bench runs of ``make model-corners``, extracted core.
 
 Tuning curves
 -------------

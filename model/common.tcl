@@ -627,13 +627,19 @@ proc write_fit {path fit title} {
     close $channel
 }
 
-proc read_fit {path} {
+# the lines of a file that a model bench run wrote
+proc run_lines {path} {
     if {![file exists $path]} {
         error "$path is missing; run the model bench there first"
     }
     set channel [open $path]
     set lines [split [string trim [read $channel]] \n]
     close $channel
+    return $lines
+}
+
+proc read_fit {path} {
+    set lines [run_lines $path]
     set fit [dict create]
     foreach line $lines {
         if {[string match "#*" $line]} {

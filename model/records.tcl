@@ -75,12 +75,7 @@ proc card_vddd {card} {
 # every code's coupling-current rises, as the bench read them
 proc trim_rises {run} {
     set path [file join $run trim_rises.txt]
-    if {![file exists $path]} {
-        error "$path is missing; run the model bench there first"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [run_lines $path]
     set rises [dict create]
     foreach line [lrange $lines 2 end] {
         if {[llength $line] != 3} {
