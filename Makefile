@@ -134,7 +134,7 @@ CONFIG       := signoff/wader_quad.toml
 TYPICAL_RUN  := build/typical
 typical: rtl layout
 	@echo "make typical: the wake bench on the whole macro at the typical corner (extracted core,"
-	@echo "sequencer in d_cosim), five transients in one ngspice run, about 8 minutes on one core."
+	@echo "sequencer in d_cosim), five transients in one ngspice run, up to about 16 minutes on one core."
 	$(SIGNOFF) sim $(CONFIG) wake --corner typical --out $(TYPICAL_RUN) < /dev/null
 	@$(TCLSH) benches/typical_table.tcl $(TYPICAL_RUN)/spec/wake/typical
 

@@ -136,63 +136,63 @@ README.
      - From
    * - Coverage, best single code's margin
      - at least 0 MHz
-     - 26.7 MHz (code 2)
-     - 30.6 MHz (code 0)
-     - 29.1 MHz (code 5)
+     - 23.3 MHz (code 2)
+     - 27.3 MHz (code 0)
+     - 29.0 MHz (code 5)
      - extracted core, tune
    * - LO amplitude at the mixer gate, least
      - at least 300 mV
-     - 564 mV
-     - 472 mV
-     - 602 mV
+     - 603 mV
+     - 503 mV
+     - 641 mV
      - extracted core, tune
    * - Start-up to 10%, either kick
      - 
-     - 17.1 ns
-     - 18.6 ns
-     - 19.1 ns
+     - 16.2 ns
+     - 17.7 ns
+     - 17.8 ns
      - extracted core, tune
    * - Quadrature error, worst of 30 mismatch samples
      - at most 4 deg
-     - 1.47 deg
-     - 1.17 deg
-     - 3.09 deg
+     - 2.18 deg
+     - 1.58 deg
+     - 5.22 deg, not met
      - extracted core, qmc
    * - Enable to ready, slowest refclk phase
      - at most 100 ns
-     - 78.7 ns
-     - 86.4 ns
-     - 70.7 ns
+     - 79.6 ns
+     - 87.8 ns
+     - 71.4 ns
      - extracted core, wake
    * - Amplitude departure and quadrature error from ready on
      - at most 10%, 4 deg
-     - 0.19%, 0.42 deg
-     - 0.23%, 0.30 deg
-     - 0.16%, 0.25 deg
+     - 0.20%, 0.24 deg
+     - 0.22%, 0.20 deg
+     - 0.18%, 0.03 deg
      - extracted core, wake
    * - Active power, vdda and vddd
      - at most 25 mW at typical
      - 19.4 mW
-     - 15.4 mW
-     - 23.3 mW
+     - 
+     - 
      - extracted core, wake
    * - Power-down vdda current
      - at most 3 uA at fast
      - 
      - 
-     - 1.31 uA
+     - 1.52 uA
      - extracted core, pdown
    * - Quadrature error with the I tank's capacitance 1% up, model against transistors
      - at most 1.5 deg
-     - 1.15 deg
-     - 0.81 deg
-     - 1.44 deg
+     - 0.63 deg
+     - 0.63 deg
+     - 0.69 deg
      - model and extracted core, model
    * - Phase noise at 1 MHz, Leeson estimate from .noise
      - at most -112 dBc/Hz (stretch)
-     - -117.6 dBc/Hz
-     - -119.9 dBc/Hz
      - -115.7 dBc/Hz
+     - -117.4 dBc/Hz
+     - -114.3 dBc/Hz
      - extracted core, pnoise (estimate)
    * - Sequencer bench, failed checks of 540
      - 0
@@ -213,16 +213,19 @@ README.
      - 
      - stock OpenROAD flow, slow and fast Liberty, flow
 
-One row is not met. The stretch goal of 2 degrees of untrimmed quadrature
-error is missed at the fast corner, where the worst mismatch sample at code 0
-and vtune 0.2 V (2.685 GHz, above the band) reads 3.09 degrees. Inside the
-band the worst is 1.48 degrees. The binding limit of 4 degrees is met at every
-corner.
+Two rows are not met, and the macro is not signed off. Since the trim joined
+the core, the untrimmed quadrature error at the fast corner's qmc setting
+(code 0, vtune 0.2 V, 2.684 GHz, above the band) reads 5.22 degrees at its
+worst sample against the limit of 4, where the design before the trim read
+3.09. The stretch goal of 2 degrees is missed there and at typical (2.18).
+Inside the band the calibrated trim takes the error to 0.13 degree at worst
+at the fast corner. The open items and what is known of their causes are in
+signoff/pending.
 
 The model's figure is the difference between the quadrature errors of model
-and transistors with the imbalance (-8.92 against -10.07 deg at typical). The
+and transistors with the imbalance (-8.94 against -9.57 deg at typical). The
 row is judged at typical only, and the bench runs at slow and fast too,
-because the row bank_steps holds the bank's step error at every corner (0.13
+because the row bank_steps holds the bank's step error at every corner (0.14
 LSB at worst, at most 0.5).
 
 Phase trim
@@ -279,12 +282,34 @@ search ends where the LO's error and the receiver's cancel. The range keeps
 1 degree for that share. The residuals below are the LO's alone (LO-only):
 the bench reads the error at the mixer loads, with no receiver in the loop.
 
-@DS_SEARCH@
+.. list-table:: The search at a band end, 30 mismatch samples, extracted core, LO-only
+   :header-rows: 1
+
+   * - Figure
+     - fast, top band end (code 5, 0.44 V)
+   * - Untrimmed error, worst
+     - 1.81 deg
+   * - Codes set
+     - -9 to +6
+   * - Residual after the search, worst
+     - 0.13 deg
+   * - I/Q amplitude difference at the code set, worst
+     - 2.1%
+
+The fast column is the row ``trim_residual`` of the CI run named in the
+README.
 
 When to calibrate again
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-@DS_DRIFT@
+A code found at one setting drifts when the PLL moves vtune. In the drift
+record (``make trim-drift``, typical, 10 samples, searched at 2484 MHz) the
+error moved by up to 0.52 degree at the other end of the band, and by up to
+0.31 degree at -40 C and 0.36 degree at 125 C at the same frequency, each
+sample with its own sign across the band. Calibrate again after a channel
+change of more than 40 MHz and after a temperature change of more than
+60 C. If the drift is about linear in frequency and temperature, that keeps
+the LO-only error within 0.5 degree for every sample of the record.
 
 Curves
 ------

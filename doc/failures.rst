@@ -270,7 +270,9 @@ make typical ran silent
 
 ``make typical``, the README's first command, ran the wake bench for about
 8 minutes with no output and then printed one dense line of internal
-figures. It now says what it runs and how long it takes before it starts,
+figures. It now says what it runs and how long it takes before it starts
+(up to about 16 minutes since the trim joined the core: the CI run's wake
+run at typical took 946 s),
 runs into build/typical, and ends with a table of ready, the LO amplitude,
 the quadrature error, the settling figures and the power, read from the
 run's own logs by benches/typical_table.tcl, which fails if a figure is
@@ -300,3 +302,19 @@ signoff/wader_quad.toml trim --corner fast --samples 30 --at code=5 --at
 vt=0.44``). The search now takes one more step, on the line through the
 untrimmed reading and the check, when the check reads more than 0.2 degree,
 and the worst residual of the same run is 0.13 degree.
+
+The untrimmed error at the fast corner's qmc setting rose with the trim
+-------------------------------------------------------------------------
+
+With the seven-bit trim drawn into the core and the 10 um source capacitor,
+the qmc bench's worst sample at the fast corner (code 0, vtune 0.2 V) reads
+5.22 degrees on the extracted core, over the limit of 4, where the drawn core
+before the trim read 3.09 (clean-clone CI run named in the README). The 30
+samples there have a mean of -1.06 degrees and a sigma of 1.60. The
+schematic of the same core reads a mean of -0.06 and a sigma of 1.39, 3.36
+degrees at worst, which meets the row (``signoff sim signoff/wader_quad.toml
+qmc --corner fast --samples 30 --schematic``). So about one degree of the
+rise is systematic and comes with the drawing, at the setting where a tank
+imbalance counts 1.8 times; at code 3 and 0.6 V the drawn core's systematic
+error is 0.01 degree at the fast corner. The cause is not found yet and no
+fix has been tried; the row is on the pending list.

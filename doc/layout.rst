@@ -188,18 +188,22 @@ difference between them. The architecture budgets that difference at about
    * - Figure
      - Value
    * - ip, in, qp, qn
-     - 100.64, 101.95, 100.53, 100.95 fF
+     - 100.77, 101.94, 100.66, 100.95 fF
    * - largest difference
-     - 1.42 fF
+     - 1.27 fF
    * - quadrature error, typical, slow, fast
-     - 0.37, 0.23, 0.20 degrees (forward kick)
+     - 0.20, 0.17, 0.01 degrees (forward kick)
 
 The figures come from ``signoff run signoff/wq_core.toml`` in the
 clean-clone CI run named in the README (core bench, the extracted core with
 its banks and coils, no mismatch). The quadrature error
-is systematic, since the schematic reads 0.002 degrees on the same bench. It
+is systematic, since the schematic reads 0.001 degrees on the same bench. It
 follows the difference between the two tanks rather than between single
-nodes: ip and in together carry 1.1 fF more than qp and qn. Two trials on
+nodes: ip and in together carry 1.1 fF more than qp and qn. At the qmc
+setting at the fast corner the drawn core's systematic error is larger
+(the mean of the qmc bench's 30 samples is -1.06 degrees on the extracted
+core against -0.06 on the schematic), and its source is an open item on the
+pending list. Two trials on
 the way there show how sensitive it is. Making the four TopMetal1 runs
 equally long took the tanks from 2.0 to 1.1 fF apart and the error at
 typical from 0.53 to 0.37 degrees. A vss shield between the ip and qp
@@ -230,10 +234,10 @@ margins.
      - 16.55
    * - Metal1 wider than 0.3 um, run above 1 um
      - 0.22 um
-     - 2.00 (166 wide lines)
+     - 2.00 (250 wide lines)
    * - Metal2 to Metal5 wider than 0.39 um
      - 0.24 um
-     - 0.46 (1,049 wide lines)
+     - 0.46 (2,470 wide lines)
    * - Metal1 to Metal5, width and run above 10 um
      - 0.6 um
      - 2.00 (6 wide lines)

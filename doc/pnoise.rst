@@ -68,11 +68,9 @@ not hinge on the method.
 Results
 -------
 
-The runs below are ``signoff sim signoff/wader_quad.toml pnoise --corner
-CORNER --out build/sim_pnoise`` (``build/sim_pnoise_slow`` and
-``build/sim_pnoise_fast`` for the other two), on commit 7de1de2 with the
-extracted core that ``make layout`` builds from it. Coils and banks are
-schematic. Each run is one ngspice thread and took 23 to 25 s.
+The runs below are the pnoise bench of the clean-clone CI run named in the
+README (``signoff run signoff/wader_quad.toml``), on the extracted core with
+the trim at code 0. Coils and banks are schematic.
 
 .. list-table:: Phase-noise estimate at code 3 and vtune = 0.6 V, extracted core
    :header-rows: 1
@@ -82,63 +80,73 @@ schematic. Each run is one ngspice thread and took 23 to 25 s.
      - slow
      - fast
    * - ``f0_ghz``
-     - 2.444
-     - 2.370
-     - 2.515
+     - 2.449
+     - 2.376
+     - 2.520
    * - Tank amplitude, I, peak differential (``tank_amp_v``)
-     - 0.883 V
-     - 0.785 V
-     - 0.933 V
+     - 0.934 V
+     - 0.837 V
+     - 0.980 V
    * - Coil Q at f0 (``q_loaded``)
-     - 9.94
-     - 9.65
-     - 10.23
+     - 9.96
+     - 9.67
+     - 10.25
    * - Carrier power, both tanks (``carrier_mw``)
-     - 1.98 mW
-     - 1.66 mW
-     - 2.09 mW
+     - 2.22 mW
+     - 1.89 mW
+     - 2.31 mW
    * - Noise factor, cycle-weighted (``noise_factor``)
-     - 3.38
-     - 3.14
-     - 3.42
+     - 3.36
+     - 3.13
+     - 3.40
    * - Noise factor at the DC operating point (``noise_factor_op``)
      - 3.60
-     - 3.40
-     - 3.64
+     - 3.41
+     - 3.63
    * - Tuning gain (``kvco_mhz_per_v``)
-     - 212 MHz/V
-     - 178 MHz/V
-     - 239 MHz/V
+     - 211 MHz/V
+     - 179 MHz/V
+     - 235 MHz/V
    * - Noise at each varactor gate, 1 MHz (``gate_ip_nv``)
      - 16.4 nV/√Hz
      - 14.6 nV/√Hz
      - 18.5 nV/√Hz
+   * - Pull of the I and Q pairs' current (``pull_i_mhz_per_ma``)
+     - 9.9, 10.2 MHz/mA
+     - 9.6, 9.7 MHz/mA
+     - 9.9, 10.3 MHz/mA
+   * - Noise current of a coupling source (``source_ip_pa``)
+     - 71.9 pA/√Hz
+     - 64.9 pA/√Hz
+     - 73.2 pA/√Hz
    * - Tank share, Leeson (``pn_tank_dbc``)
-     - -126.7 dBc/Hz
-     - -127.4 dBc/Hz
-     - -125.7 dBc/Hz
+     - -127.2 dBc/Hz
+     - -127.9 dBc/Hz
+     - -126.1 dBc/Hz
    * - FM share from the gates (``pn_fm_dbc``)
-     - -118.2 dBc/Hz
-     - -120.8 dBc/Hz
-     - -116.1 dBc/Hz
+     - -118.3 dBc/Hz
+     - -120.7 dBc/Hz
+     - -116.3 dBc/Hz
+   * - FM share from the coupling current (``pn_coupling_dbc``)
+     - -119.8 dBc/Hz
+     - -121.1 dBc/Hz
+     - -119.6 dBc/Hz
    * - rppd share of the estimate (``rppd_noise_pct``)
-     - 88%
-     - 82%
-     - 90%
+     - 55%
+     - 48%
+     - 64%
    * - **Phase noise at 1 MHz** (``pn_1mhz_dbc``, at most -112)
-     - **-117.6 dBc/Hz**
-     - **-119.9 dBc/Hz**
      - **-115.7 dBc/Hz**
+     - **-117.4 dBc/Hz**
+     - **-114.3 dBc/Hz**
 
-The row is met at every corner, with the least margin (3.7 dB) at the fast
-corner. The estimate is set by the varactor bias resistors, not by the
-tank. Their thermal noise reaches the gates almost unfiltered at 1 MHz,
-since the gate's pole (rppd against about 4 pF) lies near 2 MHz, and
-the FM share sits 7 to 10 dB above the tank share. Inside the tank the
-rppd add only 1.1 to 1.3% of F (``rppd_tank_pct``). The FM share goes
-with the square of the tuning gain and with the resistance, so halving the
-rppd would gain up to 3 dB, and a code or ``vtune`` with a steeper tuning
-curve than 0.6 V at code 3 reads worse.
+The row is met at every corner, with the least margin (2.3 dB) at the fast
+corner. The varactor bias resistors still set most of the estimate, but the
+coupling current's FM now comes within 0.4 to 3.3 dB of the gates' share and
+costs 1.5 to 2.5 dB of the estimate. At the full-scale trim codes the
+estimate moves by 0.2 dB at most (row ``phase_noise_trim``: -115.5, -117.4
+and -114.2 dBc/Hz at worst of the two codes), since the coupling sources'
+noise rises with the units that are on while the other pair's falls.
 
 The rppd check
 --------------

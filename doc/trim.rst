@@ -116,18 +116,22 @@ code, and the step near zero is read at codes +8 and -8.
      - 16.6%, 13.7%
 
 The range budget asks for 1.5 times the worst untrimmed sample over the
-band's settings plus 1 degree for the receiver's own mismatch. The worst
-untrimmed sample of the search bench at the fast corner's top band end is
-1.81 degrees (below), which asks for 3.71 degrees, and the least reach is
-3.77 degrees, at the fast corner's bottom band end. The step budget of 0.2
-degree holds on the full-scale step (0.153 at most). Near code 0 the gain is
-up to 1.45 times higher (0.221 degree a code at the top of the band at
-typical), because the trim's pull compresses as one pair's amplitude grows.
-That step is 10% over the budget, and the step's half, which is what
-the search can leave, is 0.11 degree. A smaller unit would meet the step
-near zero but lose the range at the bottom of the band at fast, so the two
-budgets leave no room between them at seven bits, and the step near zero
-stays over the budget by that much.
+band's settings plus 1 degree for the receiver's own mismatch. The least
+reach is 3.77 degrees, at the fast corner's bottom band end. That covers the
+fast corner's top band end, whose worst of 30 samples is 1.81 degrees (asks
+for 3.71), but not the typical corner's top band end, where one sample of the
+drift record reads 2.18 degrees (asks for 4.27). At each band end the reach
+there covers every sample measured there (9.4 degrees at typical's top), so
+the receiver's search finds its code, but the budget as written is missed
+and is on the pending list. The step budget of 0.2 degree holds on the
+full-scale step (0.153 at most). Near code 0 the gain is up to 1.45 times
+higher (0.221 degree a code at the top of the band at typical), because the
+trim's pull compresses as one pair's amplitude grows. That step is 10% over
+the budget, and its half, which is what the search can leave, is 0.11
+degree. A smaller unit would meet the step near zero but lose more of the
+reach at the bottom of the band at fast, so at seven bits the two budgets
+leave no room between them. An eighth bit, or a larger unit for the upper
+weights only, would be the next step.
 
 The amplitudes at full scale are 10 to 22% apart, but the codes that the
 search needs stay within ±14 at the fast corner, where the worst sample's
@@ -214,4 +218,39 @@ Bisection
 Drift after calibration
 -----------------------
 
-@DRIFT@
+``make trim-drift`` searches at the top of the band at typical (code 2, vtune
+solved for 2484 MHz, 0.56 to 0.57 V) on 10 mismatch samples, then keeps the
+code and reads the error again with vtune solved for the same code at the
+other band end (2400 MHz, 0.89 to 0.90 V), and for 2484 MHz at -40 C and at
+125 C, as the PLL would move it. The figures are the change from the
+residual where the search ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 10 samples
+     - Range
+     - Worst
+   * - Untrimmed error at 2484 MHz
+     - -2.18 to +0.78 deg
+     - 2.18 deg
+   * - Residual where the search ran
+     - -0.05 to +0.19 deg
+     - 0.19 deg
+   * - Change at 2400 MHz
+     - -0.52 to +0.49 deg
+     - 0.52 deg
+   * - Change at -40 C (vtune 0.62 to 0.64 V)
+     - -0.31 to -0.07 deg
+     - 0.31 deg
+   * - Change at 125 C (vtune 0.46 to 0.48 V)
+     - +0.02 to +0.36 deg
+     - 0.36 deg
+
+The drift follows each sample's own mismatch, with either sign across the
+band and one sign over temperature, so a code found at one end of the band
+can leave up to about 0.7 degree at the other. The datasheet asks for a new
+calibration after a channel change of more than 40 MHz or a temperature
+change of more than 60 C. If the drift is about linear in frequency and
+temperature, that keeps the LO-only error within 0.5 degree for every sample
+of this record.

@@ -36,52 +36,56 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 ## Results
 
-The core is drawn (layout/wq_core.tcl, doc/layout.rst) and every bench simulates its extracted netlist, with parallel fingers merged and all of Magic's capacitance. The coils, banks, buffers, monitor, bias and interface cells stay schematic, and the tank wiring outside the core keeps an estimated 12 fF a node in the top level. So the "extracted core" figures below come from the extracted core inside an otherwise schematic macro, and the block rows come from the schematic. The model row compares the Verilog-A model (doc/model.rst) with the extracted core, and the sequencer rows come from the RTL and its routed layout. The specification's limits are in signoff/wader_quad.limits.toml, and the datasheet is doc/datasheet.rst.
+The core is drawn (layout/wq_core.tcl, doc/layout.rst) and every bench simulates its extracted netlist, with parallel fingers merged and all of Magic's capacitance. The coils, banks, buffers, monitor, bias, trim decoder and interface cells stay schematic, and the tank wiring outside the core keeps an estimated 12 fF a node in the top level. So the "extracted core" figures below come from the extracted core inside an otherwise schematic macro, and the block rows come from the schematic. The model rows compare the Verilog-A model (doc/model.rst) with the extracted core, and the sequencer rows come from the RTL and its routed layout. The specification's limits are in signoff/wader_quad.limits.toml, and the datasheet is doc/datasheet.rst.
 
-All figures are from the clean-clone CI run of the commit that added the flow's failure notes (`bash .ci/run`, 8 cores, 18 minutes); the later runs named under Bench times gave the same figures, which runs `signoff run signoff/wq_core.toml` and then `signoff run signoff/wader_quad.toml`. Both end in SIGNOFF PASS. The stretch row on quadrature error (2 deg) is missed at the fast corner and printed as a note, and it stays on the pending list.
+All figures are from the clean-clone CI run of the commit that added the trim's sequence rows and model records (`bash .ci/run`, 8 cores, 48 minutes). wq_core ends in SIGNOFF PASS. The macro ends in SIGNOFF FAIL: the specification's row quadrature_mismatch (at most 4 degrees untrimmed) is missed at the fast corner, 5.22 degrees at its worst sample, where the design before the trim read 3.09. That row and the run's 48 minutes, against the aim of 30, are on the pending list with what is known of their causes; this is not signed off. The stretch row on quadrature error (2 deg) is missed at the fast corner too.
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Coverage, best single code's margin | at least 0 MHz | 26.7 (code 2) | 30.6 (code 0) | 29.1 (code 5) | extracted core | tune |
-| Tuning range, all codes and vtune | | 2.228 to 2.611 GHz | 2.154 to 2.527 GHz | 2.306 to 2.689 GHz | extracted core | tune |
-| LO amplitude at the mixer gate, least | at least 300 mV | 564 mV | 472 mV | 602 mV | extracted core | tune |
-| Start-up to 10% from either kick, designed sequence | at most 100 ns | 17.1 ns | 18.6 ns | 19.1 ns | extracted core | tune |
-| Quadrature error, worst of 30 mismatch samples (code 0, vtune 0.2 V) | at most 4 deg | 1.47 deg | 1.17 deg | 3.09 deg | extracted core | qmc |
-| Quadrature error, stretch | at most 2 deg | 1.47 deg | 1.17 deg | 3.09 deg, not met | extracted core | qmc |
-| Enable to ready, slowest refclk phase | at most 100 ns | 78.7 ns | 86.4 ns | 70.7 ns | extracted core | wake |
-| Amplitude departure from ready on | at most 10% | 0.19% | 0.23% | 0.16% | extracted core | wake |
-| Quadrature error from ready on | at most 4 deg | 0.42 deg | 0.30 deg | 0.25 deg | extracted core | wake |
-| Final quadrature error, whole circuit | at most 4 deg | 0.43 deg | 0.29 deg | 0.25 deg | extracted core | wake |
-| Active power, vdda and vddd | at most 25 mW (typical) | 19.4 mW | 15.4 mW | 23.3 mW | extracted core | wake |
-| Power-down vdda current | at most 3 uA (fast) | | | 1.31 uA (1.31 uA with vddd at 1.08 V) | extracted core | pdown |
-| Model against transistors, quadrature error with the I tank 1% up | at most 1.5 deg (typical) | 1.15 deg (-8.92 against -10.07) | 0.81 deg | 1.44 deg | model and extracted core | model |
-| Sequencer bench, failed checks (72 cases, 540 checks) | 0 | 0 | | | RTL in d_cosim, Verilog-A model | seqtb |
-| Sequencer reset test, unknown outputs (68 samples) | 0 | 0 | | | RTL in Icarus | seqtb |
+| Coverage, best single code's margin | at least 0 MHz | 23.3 (code 2) | 27.3 (code 0) | 29.0 (code 5) | extracted core | tune |
+| LO amplitude at the mixer gate, least | at least 300 mV | 603 mV | 503 mV | 641 mV | extracted core | tune |
+| Start-up to 10% from either kick, designed sequence | at most 100 ns | 16.2 ns | 17.7 ns | 17.8 ns | extracted core | tune |
+| Quadrature error, worst of 30 mismatch samples (code 0, vtune 0.2 V) | at most 4 deg | 2.18 deg | 1.58 deg | 5.22 deg, not met | extracted core | qmc |
+| Quadrature error, stretch | at most 2 deg | 2.18 deg, not met | 1.58 deg | 5.22 deg, not met | extracted core | qmc |
+| Enable to ready, slowest refclk phase | at most 100 ns | 79.6 ns | 87.8 ns | 71.4 ns | extracted core | wake |
+| Amplitude departure from ready on | at most 10% | 0.20% | 0.22% | 0.18% | extracted core | wake |
+| Quadrature error from ready on | at most 4 deg | 0.24 deg | 0.20 deg | 0.03 deg | extracted core | wake |
+| Final quadrature error, whole circuit | at most 4 deg | 0.23 deg | 0.20 deg | 0.02 deg | extracted core | wake |
+| Active power, vdda and vddd | at most 25 mW (typical) | 19.4 mW | | | extracted core | wake |
+| Power-down vdda current | at most 3 uA (fast) | | | 1.52 uA (1.53 uA with vddd at 1.08 V) | extracted core | pdown |
+| Model against transistors, quadrature error with the I tank 1% up | at most 1.5 deg (typical) | 0.63 deg | | | model and extracted core | model |
+| Sequencer bench, failed checks | 0 | 0 | | | RTL in d_cosim, Verilog-A model | seqtb |
+| Sequencer reset test, unknown outputs | 0 | 0 | | | RTL in Icarus | seqtb |
 | Routed sequencer: routing DRC and antenna violations | 0 | 0 | | | routed layout, slow and fast Liberty | flow |
 | Routed sequencer: worst setup and hold slack, 5% derate | at least 0 ns | 4.13 ns, 0.113 ns | | | routed layout, slow and fast Liberty | flow |
-| Phase noise at 1 MHz, Leeson estimate from .noise | at most -112 dBc/Hz (stretch) | -117.6 dBc/Hz | -119.9 dBc/Hz | -115.7 dBc/Hz | extracted core | pnoise |
+| Phase noise at 1 MHz, Leeson estimate from .noise, coupling FM included | at most -112 dBc/Hz (stretch) | -115.7 dBc/Hz | -117.4 dBc/Hz | -114.3 dBc/Hz | extracted core | pnoise |
 
 The project's own rows in the same run:
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Core alone, systematic quadrature error | at most 1 deg | 0.37 deg | 0.23 deg | 0.20 deg | extracted core | core (wq_core.toml) |
-| Core alone, largest difference of the tank nodes' wiring capacitance | at most 3.5 fF | 1.42 fF | | | extracted core | core (wq_core.toml) |
-| Core alone, reverse-kick quadrature error | at most 4 deg | 0.37 deg | 0.27 deg | 0.21 deg | extracted core | core |
-| Bank steps, largest error against the mean step | at most 0.5 LSB | 0.131 | 0.135 | 0.124 | extracted core, schematic bank | model |
-| Rule LU.b margin, worst N+ point | at least 0 um | 16.55 um | | | drawn core | rules (wq_core.toml) |
-| Wide-metal spacing margins, Metal1, Metal2 to 5, 10 um lines | at least 0 um | 2.00, 0.46, 2.00 um | | | drawn core | rules (wq_core.toml) |
-| Bias line settling | at most 20 ns | | 9.06 ns (worst) | | schematic | bias |
+| Core alone, systematic quadrature error | at most 1 deg | 0.20 deg | 0.17 deg | 0.01 deg | extracted core | core (wq_core.toml) |
+| Core alone, largest difference of the tank nodes' wiring capacitance | at most 3.5 fF | 1.27 fF | | | extracted core | core (wq_core.toml) |
+| Core alone, reverse-kick quadrature error | at most 4 deg | 0.19 deg | 0.16 deg | 0.02 deg | extracted core | core |
+| Core alone at trim +63 and -64, reverse kick against forward kick | at most 1 deg | 0.013, 0.028 deg | 0.038, 0.051 deg | 0.001, 0.021 deg | extracted core | core |
+| Core alone at trim +63 and -64, error after a reverse kick | at most 20 deg | 8.05, 7.98 deg | 6.44, 6.30 deg | 7.60, 7.91 deg | extracted core | core |
+| Trim DAC, least step against the mean step, 30 samples | at least 0.1 LSB | 0.237 | | | extracted core, schematic decoder | trimdac |
+| Trim DAC, least step, no mismatch | at least 0.1 LSB | | 0.952 (worst) | | extracted core, schematic decoder | trimdac |
+| Trim search residual, LO-only, worst of 30 (code 5, 0.44 V) | at most 0.5 deg | | | 0.129 deg | extracted core | trim |
+| I and Q amplitudes at the code the search set, worst of 30 | at most 5% | | | 2.1% | extracted core | trim |
+| Power-down vdda current at trim +63 and -64 | at most 3 uA (fast) | | | 1.52 uA | extracted core | pdown |
+| Phase noise at 1 MHz at trim +63 and -64 (stretch) | at most -112 dBc/Hz | -115.5 dBc/Hz | -117.4 dBc/Hz | -114.2 dBc/Hz | extracted core | pnoise |
+| Model against transistors at the qmc setting, I tank 1% up | at most 1.5 deg (fast) | | | 0.71 deg | model and extracted core | model |
+| Bank steps, largest error against the mean step | at most 0.5 LSB | 0.131 | 0.136 | 0.125 | extracted core, schematic bank | model |
+| Bias line settling | at most 20 ns | | 10.45 ns (worst) | | schematic | bias |
 | Buffer gain into the mixer load | at least 0.65 | | 0.731 (worst) | | schematic | buffer |
 | Monitor delay, 0.45 V to amp_ok | at most 8 ns | 6.30 ns (worst) | | | schematic | monitor |
 
-The wq_core configuration also passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro has three planted faults, and the faults check passes in 185 s: coupling_not_inverted patches the core's schematic and layout script alike and is caught by the core bench's row core_reverse_start, bank_unit_on_wrong_code moves the model bench's bank figures and is caught by bank_steps, and capture_after_timeout lets the sequencer's capture run on after the time-out and is caught by seqtb.
+The wq_core configuration passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro has four planted faults, and the faults check passes in 473 s: coupling_not_inverted and trim_line_on_wrong_pair patch the core's schematic and layout script alike and are caught by core_reverse_start and trim_monotonic_nominal, bank_unit_on_wrong_code is caught by bank_steps, and capture_after_timeout by seqtb. The phase trim is described in doc/trim.rst and in the datasheet's section on it.
 
-The qmc setting is the worst of a search at typical (doc/qmc.rst). The fast corner turns out much worse at that setting (3.09 deg at 2.685 GHz, 200 MHz above the band) than at typical, so the search's choice of corner, made on code 0 at 1.0 V, did not find the worst corner for this setting. The stretch row of 2 degrees is missed there, and no fix has been tried yet. The run carries one note that is not a failure: a qmc sample's operating point converged only through ngspice's transient fallback.
+The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 12.8 ns, amp_ok comes 37.7 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 50 ps after amp_ok, ready comes at 63.0 ns and the LO has settled by then. At trim -64 the slow corner's ready comes at 88.5 ns (`make wake-trim`, extracted core).
 
-The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 10.6 ns, amp_ok comes 36.2 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 50 ps after amp_ok, ready comes at 61.5 ns and the LO has settled by then. The sequencer's time-out now sets fault one refclk edge later than before, and ready is unchanged (78.68 ns at typical before and after).
-
-Other runs are recorded in doc/: the model, its imbalance record and tuning curves (doc/model.rst), the phase-noise estimate (doc/pnoise.rst), the varactor C-V at three corners (`make cv`), the qmc setting search (`make qmc-setting`), the refclk phase sweep, the wake-up at the lowest frequency and the crossings (doc/corners.rst), the drawn core (doc/layout.rst) and the re-enable run on transistors (`make reenable`, both cases pass at typical, before the core was drawn and before the sequencer's time-out change).
+Other runs are recorded in doc/: the phase trim's sizing, search and drift records (doc/trim.rst), the model, its imbalance, sensitivity, residual and trim records and tuning curves (doc/model.rst), the phase-noise estimate (doc/pnoise.rst), the varactor C-V at three corners (`make cv`), the qmc setting search (`make qmc-setting`), the refclk phase sweep, the wake-up at the lowest frequency and the crossings (doc/corners.rst), the drawn core (doc/layout.rst) and the re-enable run on transistors (`make reenable`, both cases pass at typical, before the core was drawn and before the sequencer's time-out change).
 
 ## Tools
 
@@ -95,7 +99,7 @@ The project needs, on the machine:
 Two commands do all the set-up and work:
 
 ```
-make typical    # the wake bench on the whole macro at typical (about 8 minutes), then a table of its figures
+make typical    # the wake bench on the whole macro at typical (up to about 16 minutes), then a table of its figures
 make test       # the unit tests, then signoff run on signoff/wq_core.toml and signoff/wader_quad.toml
 ```
 
@@ -109,24 +113,26 @@ The phase trim's records are make targets too (doc/trim.rst): `make trim-gain` (
 
 ## Bench times
 
-Wall time of each bench in the clean-clone CI run named above, from its run folders. Each run is one ngspice thread (the flow runs OpenROAD with two), so the sum of the run times is about the bench's CPU time; runs of one bench go in parallel across corners and samples on 8 slots.
+Wall time of each bench in the clean-clone CI run named above, from its run folders (the first file of a run to its last). Each run is one ngspice thread (the flow runs OpenROAD with two), so the sum of the run times is about the bench's CPU time; runs of one bench go in parallel across corners and samples on 8 slots.
 
 | Bench | Runs | Longest run | CPU time, all runs | Starts, ends (s into the spec check) |
 |---|---|---|---|---|
-| wake | 3 | 542 s | 27 min | 315, 857 |
-| qmc | 90 | 26 s | 27 min | 0, 328 |
-| tune | 3 | 497 s | 24 min | 0, 497 |
-| model | 3 | 89 s | 4.1 min | 324, 597 |
-| monitor | 3 | 51 s | 2.5 min | 482, 535 |
-| flow | 1 | 105 s | 1.8 min | 341, 446 |
-| pnoise | 3 | 33 s | 1.5 min | 413, 475 |
-| core | 3 | 12 s | 0.6 min | 496, 519 |
-| bias | 3 | 11 s | 0.5 min | 460, 483 |
-| buffer | 3 | 4 s | 0.2 min | 475, 484 |
-| seqtb | 1 | 13 s | 0.2 min | 328, 341 |
-| pdown | 2 | 2 s | 0.1 min | 322, 532 |
+| trim | 30 | 188 s | 86 min | 1359, 2270 |
+| qmc | 90 | 60 s | 64 min | 0, 797 |
+| tune | 3 | 1106 s | 53 min | 0, 1106 |
+| wake | 3 | 1036 s | 50 min | 753, 1799 |
+| pnoise | 9 | 111 s | 15 min | 916, 1452 |
+| model | 3 | 221 s | 11 min | 797, 1340 |
+| trimdac | 33 | 10 s | 4.0 min | 1176, 1260 |
+| core | 3 | 79 s | 3.8 min | 1099, 1178 |
+| monitor | 3 | 46 s | 2.3 min | 1053, 1135 |
+| flow | 1 | 101 s | 1.7 min | 815, 916 |
+| bias | 3 | 10 s | 0.5 min | 1016, 1046 |
+| seqtb | 1 | 15 s | 0.3 min | 800, 815 |
+| pdown | 4 | 6 s | 0.3 min | 794, 1263 |
+| buffer | 3 | 4 s | 0.2 min | 1046, 1055 |
 
-The whole `.ci/run` took 18 minutes: the build and the wq_core configuration under a minute, the macro's spec check 14 minutes and its three planted faults 3 minutes. The wake bench is still the critical path. It now shares the slots with the model, flow and phase-noise benches, and its longest run took 542 s, against 537 s before them. The run before it, of the commit that checks OpenVAF and Icarus in CI, gave the same figures in 20 minutes, and so did the last run, of the commit that gives the posts and the model one marks reader, in 21 minutes (both configurations SIGNOFF PASS).
+The whole `.ci/run` took 48 minutes (313 CPU-minutes): the build and the wq_core configuration about 2 minutes, the macro's spec check 38 minutes and its four planted faults 8 minutes. That is over the aim of 30 minutes. Every transient of the macro now runs about 1.8 times longer than before the trim (a qmc run 45 s against 23 to 26 s), since the extracted core grew from its earlier devices by the 56 trim units and footers and their wiring, and the trim search adds 86 CPU-minutes. The wake bench started at 753 s, after the qmc runs, and ended at 1799 s. The item is on the pending list.
 
 ## Layout of the repository
 
@@ -141,6 +147,6 @@ The whole `.ci/run` took 18 minutes: the build and the wq_core configuration und
 | tests/ | tcltest cases, the Icarus reset testbench, test inputs in tests/cases/ (seqtb's case table in tests/cases/seqtb/), planted faults in tests/faults/ |
 | layout/ | the Magic script that draws the core, the GDS and netlist fix-ups after it, the rule-margin script and the layout plot |
 | signoff/ | the macro's configuration, the drawn core's own configuration (wq_core.toml), the copied locked limits and the pending list |
-| doc/ | datasheet, design review table, failure notes, notes on the model, phase noise, the varactor C-V, the drawn core, the qmc setting, corners and re-enable |
+| doc/ | datasheet, design review table, failure notes, notes on the phase trim, the model, phase noise, the varactor C-V, the drawn core, the qmc setting, corners and re-enable |
 
 A deck that writes a record for a post script also writes the stop time it planned for it, as one number in NAME.stop beside NAME.txt. The post scripts end their windows at that time, and `wqmeas` refuses a record that ends before it or runs past it, so a transient that stops short fails its post rather than being measured on what it reached.
