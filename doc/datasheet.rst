@@ -286,18 +286,23 @@ the bench reads the error at the mixer loads, with no receiver in the loop.
    :header-rows: 1
 
    * - Figure
+     - typical, top band end (code 2, 0.53 V)
      - fast, top band end (code 5, 0.44 V)
    * - Untrimmed error, worst
+     - 2.17 deg
      - 1.81 deg
    * - Codes set
+     - -10 to +5
      - -9 to +6
    * - Residual after the search, worst
+     - 0.19 deg
      - 0.13 deg
    * - I/Q amplitude difference at the code set, worst
+     - 1.4%
      - 2.1%
 
 The fast column is the row ``trim_residual`` of the CI run named in the
-README.
+README, and the typical column is ``make trim-typical``.
 
 When to calibrate again
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -284,7 +284,7 @@ name a run that is on the pending list and not yet built.
        full-scale step meets 0.2 degree, but near code 0 the gain is up to
        1.45 times higher and that step is 0.22 degree. The least reach
        (3.77 degrees, fast, bottom of the band) covers the fast corner's
-       worst sample but not one typical sample of 2.18 degrees; both
+       worst sample but not typical's (2.17 of 30 samples); both
        budgets are on the pending list (doc/trim.rst).
      - ``make trim-gain``; the row ``trim_amplitude`` at the codes the
        search sets (at most 5%); ``core_reverse_trim_top`` and

@@ -120,7 +120,8 @@ band's settings plus 1 degree for the receiver's own mismatch. The least
 reach is 3.77 degrees, at the fast corner's bottom band end. That covers the
 fast corner's top band end, whose worst of 30 samples is 1.81 degrees (asks
 for 3.71), but not the typical corner's top band end, where one sample of the
-drift record reads 2.18 degrees (asks for 4.27). At each band end the reach
+search's 30 samples reach 2.17 degrees (asks for 4.25; 2.18 in the drift
+record). At each band end the reach
 there covers every sample measured there (9.4 degrees at typical's top), so
 the receiver's search finds its code, but the budget as written is missed
 and is on the pending list. The step budget of 0.2 degree holds on the
@@ -190,30 +191,36 @@ design.
      - typical, top band end
    * - Untrimmed error, worst
      - 1.81 deg
-     - @TYP_UNTRIMMED@
+     - 2.17 deg
    * - Full-scale step, least and most
      - 0.116, 0.131 deg
-     - @TYP_GAIN@
+     - 0.143, 0.160 deg
    * - Codes set
      - -9 to +6
-     - @TYP_CODES@
+     - -10 to +5
    * - Samples that took the fourth reading
      - 27
-     - @TYP_REFINED@
+     - 23
    * - Residual, LO-only, worst (at most 0.5)
      - 0.129 deg
-     - @TYP_RESIDUAL@
+     - 0.194 deg
    * - I/Q amplitude difference at the code set, worst (at most 5%)
      - 2.1%
-     - @TYP_AMP@
+     - 1.4%
 
 The typical column is ``make trim-typical`` (the same bench at code 2 and
-0.53 V), which CI leaves out for its time.
+0.53 V, 2491 to 2495 MHz over the samples), which CI leaves out for its
+time. Both corners meet 0.5 degree LO-only on every sample.
 
 Bisection
 ---------
 
-@BISECT@
+``make trim-bisect`` runs the trim_bisect bench of the trim configuration
+(bisection on the sign of the measured error, seven readings a sample) at
+typical (code 2, 0.53 V) and fast (code 5, 0.44 V). It has not been run to
+its end yet: the runs started in an earlier session on 10 of the 30 samples
+were lost with its machine, and no figure of it is recorded here. It stays
+on the pending list (trim_records) until it is.
 
 Drift after calibration
 -----------------------
