@@ -178,10 +178,15 @@ name a run that is on the pending list and not yet built.
        in two sets between vss shields, and every trunk of the source and
        varactor-gate channels shielded, in the order in which the I-to-Q
        rotation maps the nets (the layout note). The first extraction read
-       1.28 degrees before the shields.
+       1.28 degrees before the shields. With the trim drawn in, the fast
+       corner's qmc setting showed a systematic -0.6 degree from drops of
+       unequal length and from neighbouring tank drops; every drop now runs
+       through its channel and a vss line lies between neighbouring tank
+       drops, which leaves the tanks 0.07 fF apart.
      - core bench on the extracted core at every corner
        (``signoff/wq_core.toml``: rows core_quadrature, at most 1 degree,
-       and tank_capacitance_spread, at most 3.5 fF).
+       and tank_capacitance_spread, at most 3.5 fF), and the qmc bench's 30
+       samples at every corner (row quadrature_mismatch).
    * - DR-15
      - ready and fault can be high together when amp_ok comes at the edge
        where the time-out expires.

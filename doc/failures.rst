@@ -319,5 +319,52 @@ degrees at worst, which meets the row (``signoff sim signoff/wader_quad.toml
 qmc --corner fast --samples 30 --schematic``). So about one degree of the
 rise is systematic and comes with the drawing, at the setting where a tank
 imbalance counts 1.8 times; at code 3 and 0.6 V the drawn core's systematic
-error is 0.01 degree at the fast corner. The cause is not found yet and no
-fix has been tried; the row is on the pending list.
+error is 0.01 degree at the fast corner.
+
+The cause was the wiring of the tank drops, not the trim. Adding capacitors
+to the extracted netlist by hand at the fast corner's qmc setting, without
+mismatch, showed where the error came from (``signoff sim`` on copies of the
+configuration that name the changed netlists, ``--samples 0``): the drawn
+core read -0.60 degree against 0.02 on the schematic, and balancing the
+tanks' own capacitance (ip and in together carried about 1 fF more than qp
+and qn, and the capacitance from ip to in 0.9 fF more than from qp to qn)
+moved it by about +1.3 degrees, while balancing the cross-pair tails moved it
+by +0.12 and the coupling sources by -0.41 (all three together: +0.39). Extracting the script cut off after
+each row showed that the tank difference came from the coupling pair row.
+There a drop ended on its own trunk, so a drop to the nearest trunk was short
+and one to the farthest long, and neighbouring drops ran beside each other
+for unequal lengths. The row's order also cannot give every pair of tank
+nodes the same number of neighbouring drops (an ip drop faced an in drop
+twice, and a qp drop faced a qp drop once, where no qn drop faced a qp drop),
+and each pair of neighbours is worth about 0.5 fF. No order of the 16
+segments that keeps the mirror and the common centroid balances them (a
+search over all 2,520 orders).
+
+The fix, in the layout script: every drop into a channel runs on through all
+of that channel's trunks to the shield beyond them, every channel's trunks
+have vss shields on both sides, and a vss line on Metal3 runs between every
+two neighbouring tank drops of the coupling and cross pair rows, tied to the
+channel's shields. The tanks then differ by 0.07 fF in effective
+capacitance, the sp, sn, cs and varactor-gate nets of I and Q by 0.7 fF at
+most, and the 30 samples at the fast corner read 3.36 degrees at worst
+(sample 1; sample 4 went from -5.22 to -1.84) with a sigma of 1.18 degrees
+and a mean of -0.44 (``signoff sim signoff/wader_quad.toml qmc --corner fast
+--samples 30``, extracted core). The shields and the longer drops add about
+38 fF to each tank node, which lowers the band by about 0.75%.
+
+An operating point that no longer converged
+-------------------------------------------
+
+With the drop shields in the extracted core, the qmc bench's sample 26 at the
+slow corner stopped before its transient: gmin stepping, source stepping and
+the transient operating point all failed (``signoff sim
+signoff/wader_quad.toml qmc --corner slow --samples 30``), where the same
+sample had run before the change. The capacitors that changed play no part
+in the operating point, so the change only moved the solver's path. Its run
+folder's deck, run again in ngspice, converged with 1 pS from every node to
+ground (``rshunt=1e12``) and with gmin raised to 1e-10, and did not with
+1e12 ohm on the 28 trim footer nodes alone or on the four floating metal
+pieces alone, so no single node was found to blame. The macro's
+configuration now sets ``rshunt=1e12`` for every bench, about 1e-9 of the
+tank's own loss, and the 30 samples at the slow corner all run (1.29 degrees
+at worst).

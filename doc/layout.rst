@@ -19,7 +19,7 @@ the kit's KLayout layer colours).
 Floorplan
 ---------
 
-The core is 228 um wide and 239.45 um tall (54,595 um\ :sup:`2`). The I
+The core is 228 um wide and 244.25 um tall (55,689 um\ :sup:`2`). The I
 half lies at x < 0 and the Q half is its mirror image. Rows of devices
 alternate with channels of horizontal trunks, and each device drops its
 drain, source and gate on Metal3 straight to a trunk of the channel beside
@@ -67,7 +67,7 @@ it. From the bottom up:
        bottom, drains up to the upper sp and sn trunks
      -
    * - coupling source channel
-     - Metal4, the upper sp and sn trunks between vss shields, joined to the
+     - Metal4, the upper sp and sn trunks with a vss shield on each side, joined to the
        lower ones through the trim rows in slot 12
      - sp and sn of both halves
    * - coupling row
@@ -81,7 +81,7 @@ it. From the bottom up:
      - 16 segments of the cross pairs, w=6u each
      -
    * - channel 4
-     - Metal4 with a vss shield between the trunks
+     - Metal4 with a vss shield on each side of every trunk
      - cs_i, cs_q
    * - varactor row
      - 16 varactors of w=64u, l=0.5u in one NWell on vss, a dummy at each
@@ -160,6 +160,25 @@ Channel order
     of nets then sees the same number of crossings, and the link between a
     net's two sets has the same length for all four tank nodes.
 
+Drops through their channel
+    Every drop into a channel (tail drains, coupling and cross pair drains,
+    gates and sources, varactor gates, the vtune resistors' gate ends, the
+    trim drains) runs on past its own trunk to the shield beyond the
+    channel's last trunk, and every trunk has a vss shield on both sides.
+    A drop then crosses the same trunks and has the same length whichever
+    trunk it ends on, so the net at the near end of a channel carries as
+    much wire as the net at the far end. Before this, cs_q carried 13.8 fF
+    more than cs_i and sp_q 7.9 fF more than sp_i.
+
+Drop shields
+    A vss line on Metal3 runs between every two neighbouring tank drops of
+    the coupling and cross pair rows, tied to the channel's shields. The
+    16 segments cannot be ordered so that every pair of tank nodes faces
+    the same number of neighbouring drops while the rows keep the mirror and
+    the common centroid (no order of the 2,520 does), and an unshielded pair
+    of neighbours is about 0.5 fF. The shields and the longer drops add
+    about 38 fF to each tank node.
+
 Extracted netlist
 -----------------
 
@@ -188,29 +207,38 @@ difference between them. The architecture budgets that difference at about
    * - Figure
      - Value
    * - ip, in, qp, qn
-     - 100.77, 101.94, 100.66, 100.95 fF
+     - 139.22, 139.90, 139.11, 139.85 fF
    * - largest difference
-     - 1.27 fF
+     - 0.79 fF (ip to in; I to Q 0.11 fF at most)
+   * - capacitance ip to in, qp to qn
+     - 6.12, 6.05 fF
    * - quadrature error, typical, slow, fast
-     - 0.20, 0.17, 0.01 degrees (forward kick)
+     - 0.06, 0.09, 0.07 degrees (forward kick)
 
-The figures come from ``signoff run signoff/wq_core.toml`` in the
-clean-clone CI run named in the README (core bench, the extracted core with
-its banks and coils, no mismatch). The quadrature error
-is systematic, since the schematic reads 0.001 degrees on the same bench. It
-follows the difference between the two tanks rather than between single
-nodes: ip and in together carry 1.1 fF more than qp and qn. At the qmc
-setting at the fast corner the drawn core's systematic error is larger
-(the mean of the qmc bench's 30 samples is -1.06 degrees on the extracted
-core against -0.06 on the schematic), and its source is an open item on the
-pending list. Two trials on
-the way there show how sensitive it is. Making the four TopMetal1 runs
-equally long took the tanks from 2.0 to 1.1 fF apart and the error at
-typical from 0.53 to 0.37 degrees. A vss shield between the ip and qp
-capacitor blocks, which face each other across the centre line, took 0.9 fF
-off the capacitance from ip to qp and raised the error to 0.64 degrees (with
-the runs of unequal length), so that capacitance works against the tank
-difference and the shield was left out.
+The figures come from ``signoff run signoff/wq_core.toml`` (core bench, the
+extracted core with its banks and coils, no mismatch), run on the commit that
+added the drop shields; the clean-clone CI run named in the README repeats
+it. The quadrature error is systematic, since the schematic reads 0.001
+degrees on the same bench. It follows the difference between the two tanks'
+effective capacitance (half the sum of a tank's two nodes plus half the
+capacitance between them) rather than between single nodes, and that
+difference is now 0.07 fF.
+
+At the qmc setting at the fast corner (code 0, vtune 0.2 V) a tank imbalance
+counts 1.8 times as much as at the band code (``make sensitivity``), and there
+the drawn core's systematic error was -0.60 degree without mismatch before
+the drop shields, against 0.02 on the schematic, with 5.22 degrees for the
+worst of the 30 samples. With the drops run through their channels and
+shielded from each other it is -0.13 degree, and the worst sample reads 3.36
+degrees (``signoff sim signoff/wader_quad.toml qmc --corner fast --samples
+0`` and ``--samples 30``, extracted core; the design failures tell how the
+cause was found). Two earlier trials show how sensitive the error is. Making
+the four TopMetal1 runs equally long took the tanks from 2.0 to 1.1 fF apart
+and the error at typical from 0.53 to 0.37 degrees. A vss shield between the
+ip and qp capacitor blocks, which face each other across the centre line,
+took 0.9 fF off the capacitance from ip to qp and raised the error to 0.64
+degrees (with the runs of unequal length), so that capacitance worked against
+the tank difference of the time and the shield was left out.
 
 Rule margins
 ------------

@@ -166,6 +166,17 @@ proc to_trunk {x y key} {
     drop $x $y $trunk($key) $trunk_metal($key)
 }
 
+# A drop that runs on past its trunk to the shield at far, so that every drop
+# into a channel crosses all of its trunks and runs beside its neighbours for
+# the same length, whichever trunk it ends on. Without it a drop to the
+# nearest trunk is short and one to the farthest is long, and the I and Q
+# nets of a channel see different capacitance (doc/layout.rst).
+proc through {x y key far} {
+    global trunk
+    to_trunk $x $y $key
+    vline metal3 $x $trunk($key) $far
+}
+
 # Metal3 link between a net's lower and upper trunk
 proc connect {x lower upper} {
     global trunk trunk_metal
@@ -247,9 +258,10 @@ array set tail_source {Ti cs_ft_i Tq cs_ft_q Pi sp_ft_i Pq sp_ft_q Ni sn_ft_i Nq
 # Every trunk lies between vss shields, and the nets follow the order in which
 # the I-to-Q rotation maps them onto each other (sp_i, sp_q, sn_i, sn_q), so
 # that every pair of nets sees the same crossings.
-set c2 {}
+set c2 {{vss 0}}
 foreach net {cs_i cs_q sp_i sp_q sn_i sn_q} {lappend c2 [list $net $half] {vss 0}}
 set top_c2 [channel $y_c2 $c2]
+set far_c2 [expr {$top_c2 - 0.9}]
 
 set n 0
 set tail_columns {}
@@ -257,7 +269,7 @@ foreach unit $order xc [slots 48 3.56] {
     incr n
     lassign [mos tail$n sg13_lv_nmos $w_tail 0.5 2 $xc $y_tail up down down $xc] \
         ux uy dx dy gx gy
-    to_trunk $ux $uy $tail_drain($unit)
+    through $ux $uy $tail_drain($unit) $far_c2
     to_trunk $dx $dy $tail_source($unit)
     to_trunk $gx $gy nbias
     lappend tail_columns $ux
@@ -593,9 +605,10 @@ via 1 3 0 [expr {$y_upper - $unit_gate}]
 # ----------------------------------------------------------------------------
 
 set y_c2u [expr {$y_upper + 1.175 + 0.35}]
-set c2u {}
+set c2u {{vss 0}}
 foreach net {sp_i sp_q sn_i sn_q} {lappend c2u [list upper_$net $half] {vss 0}}
 set top_c2 [channel $y_c2u $c2u]
+set far_c2u [expr {$trunk(upper_sp_i) - 1.2}]
 foreach net {sp_i sp_q sn_i sn_q} {
     set x [dict get $link_x [string range $net 0 1]]
     connect [expr {[string index $net end] eq "i" ? -$x : $x}] $net upper_$net
@@ -644,6 +657,29 @@ set top_c3 [channel $y_c3 $c3 5 1.7 1.0]
 foreach net {ip in qp qn} x {-30.0 -31.5 30.0 31.5} {
     connect $x lower_$net $net
 }
+# the coupling pairs' drops end 0.3 um short of the shield between the two
+# sets of tank trunks and the cross pairs' drops 0.3 um beyond it
+set far_couple [expr {$trunk(lower_qn) + 1.4}]
+set far_cross [expr {$trunk(ip) - 1.4}]
+
+# A vss line on Metal3 between two neighbouring tank drops, through to the
+# end of the drops, tied to the given vss shields of the channel. The order
+# of the segments cannot give every pair of tank nodes the same number of
+# neighbouring drops (an I node would face its own tank's other node where a
+# Q node faces itself), and 0.5 fF a neighbour is a tenth of a degree of
+# quadrature error at the fast corner, so no two tank drops face each other.
+proc drop_shield {x y1 y2 shields} {
+    vline metal3 $x $y1 $y2
+    foreach y $shields {
+        via 3 5 $x $y
+    }
+}
+set couple_shields {}
+set cross_shields {}
+foreach net {ip qp in qn} {
+    lappend couple_shields [expr {$trunk(lower_$net) - 1.7}]
+    lappend cross_shields [expr {$trunk($net) + 1.7}]
+}
 
 set n 0
 foreach segment $centroid xc $couple_slots {
@@ -651,9 +687,14 @@ foreach segment $centroid xc $couple_slots {
     lassign $couple($segment) drain gate source
     lassign [mos couple$n sg13_lv_nmos $w_couple 0.13 2 $xc $y_couple up down up $xc] \
         ux uy dx dy gx gy
-    to_trunk $ux $uy lower_$drain
-    to_trunk $dx $dy upper_$source
-    to_trunk $gx $gy lower_$gate
+    through $ux $uy lower_$drain $far_couple
+    through $dx $dy upper_$source $far_c2u
+    through $gx $gy lower_$gate $far_couple
+    # between the drain and the gate, and between the gate and the next drain out
+    set outward [expr {$xc < 0 ? -1 : 1}]
+    foreach offset {0.655 2.065} {
+        drop_shield [expr {$xc + $outward * $offset}] $y_c3 $far_couple $couple_shields
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -666,7 +707,11 @@ set y_cross [expr {$top_c3 + 1.3 + $w_cross / 2.0}]
 tie [expr {$top_c3 + 0.35}] [expr {-$half}] $half
 set y_c4 [expr {$y_cross + $w_cross / 2.0 + 1.2}]
 tie [expr {$y_c4 - 0.35}] [expr {-$half}] $half
-set top_c4 [channel $y_c4 [list [list cs_i_up $half] {vss 0} [list cs_q_up $half]]]
+set top_c4 [channel $y_c4 [list {vss 0} [list cs_i_up $half] {vss 0} [list cs_q_up $half] {vss 0}]]
+set far_c4 [expr {$top_c4 - 0.9}]
+# between the two middle drains
+drop_shield 0 $y_c3 $far_couple $couple_shields
+
 set n 0
 foreach segment $centroid xc [slots 16 3.33] {
     incr n
@@ -680,14 +725,20 @@ foreach segment $centroid xc [slots 16 3.33] {
     }
     lassign [mos cross$n sg13_lv_nmos $w_cross 0.13 3 $xc $y_cross {*}$sides down $xc] \
         ux uy dx dy gx gy
-    to_trunk $dx $dy $drain
-    to_trunk $ux $uy ${source}_up
-    to_trunk $gx $gy $gate
+    through $dx $dy $drain $far_cross
+    through $ux $uy ${source}_up $far_c4
+    through $gx $gy $gate $far_cross
+    set outward [expr {$xc < 0 ? -1 : 1}]
+    foreach offset {0.7825 2.4475} {
+        drop_shield [expr {$xc + $outward * $offset}] $far_cross $top_c3 $cross_shields
+    }
 }
+drop_shield 0 $far_cross $top_c3 $cross_shields
 
-# the cs trunks above the cross pairs join those under the coupling pairs
+# the cs trunks above the cross pairs join those under the coupling pairs,
+# both links running on to the shield over the higher trunk
 foreach net {cs_i cs_q} x [list [expr {-[dict get $link_x cs]}] [dict get $link_x cs]] {
-    vline metal3 $x $trunk($net) $trunk(${net}_up)
+    vline metal3 $x $trunk($net) $far_c4
     via 3 4 $x $trunk($net)
     via 3 4 $x $trunk(${net}_up)
 }
@@ -703,6 +754,7 @@ set y_bus [expr {$y_var - $w_var / 2.0 - 0.85}]
 set y_ntap [expr {$y_var - $w_var / 2.0 - 1.7}]
 set y_c5 [expr {$y_var + $w_var / 2.0 + 1.2}]
 set top_c5 [channel $y_c5 {{vss 0} {g_ip 114} {vss 0} {g_qp 114} {vss 0} {g_in 114} {vss 0} {g_qn 114} {vss 0}}]
+set far_c5 [expr {$top_c5 - 0.9}]
 
 # The order alternates pairs of nodes that couple the tanks with one sign
 # (ip-qp, in-qn) and the other (ip-qn, qp-in), so that neighbouring gates add
@@ -732,7 +784,7 @@ foreach node $row xc $xs {
         # gate to the well's vss bus
         vline metal2 $gx $y_bus $gy 0.4
     } else {
-        to_trunk $gx $gy g_$node
+        through $gx $gy g_$node $far_c5
     }
 }
 
@@ -779,6 +831,7 @@ foreach node {in ip qp qn} xc {-81.0 -27.0 27.0 81.0} xr {-112.0 -109.0 109.0 11
     place rppd rvt_$node $xr $y_mim w 0.5 l 38 bar 0
     drop $xr [expr {$y_mim + 19.24}] $y_vtune
     drop $xr [expr {$y_mim - 19.24}] $trunk(g_$node)
+    vline metal3 $xr $trunk(g_$node) [expr {$trunk(g_ip) - 1.2}]
 }
 
 # ----------------------------------------------------------------------------
