@@ -77,7 +77,7 @@ MODEL_RUNS    = $(MODEL_ALL)/spec/model/$(1)
 CORE_RUNS     = $(RECORDS)/core_corners/spec/core/$(1)
 MODEL_CORNERS := typical slow fast
 # corner:code:vtune, each corner's best code at both band ends (tune bench)
-SENSITIVITY_SETTINGS ?= typical:2:0.53 typical:2:0.9 slow:0:0.5 slow:0:0.87 fast:5:0.44 fast:5:0.82
+SENSITIVITY_SETTINGS ?= typical:2:0.48 typical:2:0.85 slow:0:0.48 slow:0:0.85 fast:4:0.52 fast:4:0.88
 
 .PHONY: model-imbalance model-corners tuning-curves sensitivity model-residual trim-curve wake-plot
 .PHONY: $(MODEL_CORNERS:%=sensitivity-%)
@@ -263,7 +263,7 @@ TRIM_JOBS      ?= 3
 TRIM_SAMPLES   ?= 30
 TRIM_CELLS     := ["wq_coil", "wq_core", "wq_bank", "wq_bias", "wq_buffer", "wq_monitor"]
 # corner:code:vtune of the band end where each corner's bisection runs
-TRIM_BISECT_SETTINGS ?= typical:2:0.53 fast:5:0.44
+TRIM_BISECT_SETTINGS ?= typical:2:0.48 fast:4:0.52
 # corner:code of the drift record; vtune is solved for the band ends
 TRIM_DRIFT_SETTING   ?= typical:2
 TRIM_DRIFT_SAMPLES   ?= 10
@@ -356,11 +356,11 @@ export TRIM_TABLE_AWK
 
 # corner:code:vtune of both band ends at each corner's best code (tune bench on
 # the extracted core: about 2.484 and 2.400 GHz)
-TRIM_GAIN_SETTINGS ?= typical:2:0.53 typical:2:0.9 slow:0:0.5 slow:0:0.87 fast:5:0.44 fast:5:0.82
+TRIM_GAIN_SETTINGS ?= typical:2:0.48 typical:2:0.85 slow:0:0.48 slow:0:0.85 fast:4:0.52 fast:4:0.88
 TRIM_GAIN_FIGURES  := f_untrimmed_mhz qerr_untrimmed_signed_deg qerr_top_signed_deg qerr_bottom_signed_deg \
 	step_top_deg step_bottom_deg step_near_top_deg step_near_bottom_deg amp_diff_top_pct amp_diff_bottom_pct
 # the CI search's setting at typical, the top band end
-TRIM_TYPICAL_SETTING ?= typical:2:0.53
+TRIM_TYPICAL_SETTING ?= typical:2:0.48
 TRIM_SEARCH_FIGURES  := f_untrimmed_mhz qerr_untrimmed_signed_deg trim_gain_deg trim_code \
 	residual_signed_deg residual_deg amp_diff_pct refinements transients
 
@@ -418,7 +418,7 @@ trim-gain: trim-config
 trim-keep: trim-config
 	out=$(TRIM_BUILD)/keep-typical; \
 	$(SIGNOFF) sim $(TRIM_CONFIG) trim_keep --corner typical $(SIM_NETLIST) --samples 3 \
-		--at code=2 --at vt=0.53 -j 3 --out $$out < /dev/null | tee $$out.log
+		--at code=2 --at vt=0.48 -j 3 --out $$out < /dev/null | tee $$out.log
 
 # The CI search at typical, which CI leaves out for its time
 trim-typical: trim-config

@@ -246,16 +246,16 @@ nanoseconds). doc/trim.rst describes the circuit and its sizing.
      - Reach at +63 and -64, bottom of band (2.400 GHz)
      - Step near code 0, top and bottom
    * - typical (code 2)
-     - -9.4, +9.8 deg
-     - -4.6, +4.7 deg
-     - 0.22, 0.11 deg
+     - -9.7, +9.7 deg
+     - -5.5, +5.5 deg
+     - 0.22, 0.13 deg
    * - slow (code 0)
-     - -9.1, +9.4 deg
-     - -5.9, +6.0 deg
-     - 0.19, 0.12 deg
-   * - fast (code 5)
-     - -7.6, +7.9 deg
-     - -3.8, +3.9 deg
+     - -8.9, +9.0 deg
+     - -6.2, +6.3 deg
+     - 0.18, 0.13 deg
+   * - fast (code 4)
+     - -8.1, +8.1 deg
+     - -3.8, +3.8 deg
      - 0.21, 0.11 deg
 
 Calibration
@@ -286,20 +286,20 @@ the bench reads the error at the mixer loads, with no receiver in the loop.
    :header-rows: 1
 
    * - Figure
-     - typical, top band end (code 2, 0.53 V)
-     - fast, top band end (code 5, 0.44 V)
+     - typical, top band end (code 2, 0.48 V)
+     - fast, top band end (code 4, 0.52 V)
    * - Untrimmed error, worst
-     - 2.17 deg
-     - 1.81 deg
+     - 1.66 deg
+     - 1.52 deg
    * - Codes set
-     - -10 to +5
-     - -9 to +6
+     - -7 to +4
+     - -7 to +5
    * - Residual after the search, worst
      - 0.19 deg
-     - 0.13 deg
+     - 0.15 deg
    * - I/Q amplitude difference at the code set, worst
-     - 1.4%
-     - 2.1%
+     - 1.1%
+     - 1.6%
 
 The fast column is the row ``trim_residual`` of the CI run named in the
 README, and the typical column is ``make trim-typical``.
@@ -308,13 +308,14 @@ When to calibrate again
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 A code found at one setting drifts when the PLL moves vtune. In the drift
-record (``make trim-drift``, typical, 10 samples, searched at 2484 MHz) the
-error moved by up to 0.52 degree at the other end of the band, and by up to
-0.31 degree at -40 C and 0.36 degree at 125 C at the same frequency, each
-sample with its own sign across the band. Calibrate again after a channel
-change of more than 40 MHz and after a temperature change of more than
-60 C. If the drift is about linear in frequency and temperature, that keeps
-the LO-only error within 0.5 degree for every sample of the record.
+record (``make trim-drift``, typical, 10 samples, searched at 2484 MHz,
+extracted core) the error moved by up to 0.38 degree at the other end of the
+band, and by up to 0.20 degree at -40 C and 0.27 degree at 125 C at the same
+frequency, each sample with its own sign across the band. Calibrate again
+after a channel change of more than 40 MHz and after a temperature change of
+more than 60 C. If the drift is about linear in frequency and temperature,
+that keeps the LO-only error within 0.4 degree for every sample of the
+record.
 
 Curves
 ------

@@ -275,9 +275,9 @@ name a run that is on the pending list and not yet built.
        four coupling sources, identical sets, each weight on its own
        footer, every unit off at code 0, in two rows of the core's tail
        array with the I and Q units of each weight on one centroid.
-     - qmc at every corner at code 0 (the untrimmed rows, of which
-       quadrature_mismatch is missed at the fast corner since the trim
-       joined the core and is on the pending list); LVS of the drawn core; ``trim_line_on_wrong_pair`` patches the schematic and
+     - qmc at every corner at code 0 (the untrimmed rows; quadrature_mismatch
+       was missed at the fast corner once the trim rows were drawn, until
+       the drop shields, DR-14); LVS of the drawn core; ``trim_line_on_wrong_pair`` patches the schematic and
        the layout script and is caught by ``trim_monotonic_nominal``.
    * - DR-23
      - The trim's range, step and amplitude budgets conflict, and the
@@ -287,10 +287,11 @@ name a run that is on the pending list and not yet built.
        codes at every corner and both band ends. The gain spreads 2.5
        times, so the trim has seven bits of a 0.38 um unit. The
        full-scale step meets 0.2 degree, but near code 0 the gain is up to
-       1.45 times higher and that step is 0.22 degree. The least reach
-       (3.77 degrees, fast, bottom of the band) covers the fast corner's
-       worst sample but not typical's (2.17 of 30 samples); both
-       budgets are on the pending list (doc/trim.rst).
+       1.45 times higher and that step is 0.22 degree, on the pending
+       list. The least reach (3.79 degrees, fast, bottom of the band)
+       covers 1.5 times the worst of 30 samples plus 1 degree at the top of
+       the band at typical (1.66 degrees, asks 3.49) and at fast (1.52,
+       asks 3.28) (doc/trim.rst).
      - ``make trim-gain``; the row ``trim_amplitude`` at the codes the
        search sets (at most 5%); ``core_reverse_trim_top`` and
        ``core_reverse_trim_bottom`` at both full-scale codes.

@@ -288,10 +288,12 @@ each corner's band ends (``make trim-gain``, extracted core) the gain spread
 at the bottom at fast. So the step was over 0.2 degree at the top while the
 reach at the bottom fell to 2.7 degrees, short of the 3.7 that the worst
 sample asks for. A seventh bit (a 32-unit weight in a row of its own) and a
-0.38 um unit now give 3.77 degrees at the bottom at fast, which covers the
+0.38 um unit gave 3.77 degrees at the bottom at fast, which covered the
 fast corner's worst sample but not the typical corner's 2.17 degrees at the
-top of the band (4.25 asked); that budget is on the pending list
-(doc/trim.rst).
+top of the band (4.25 asked). That sample was half a degree worse for the
+drawn core's systematic error; with the drop shields (below) the typical
+corner's worst of 30 reads 1.66 degrees (3.49 asked) against a least reach
+of 3.79 (doc/trim.rst).
 
 The search's line overshot large errors
 ---------------------------------------

@@ -196,68 +196,68 @@ core from the model bench's own folders (``make model-corners``).
      - Swing slope (fF/V)
      - I, Q amplitude change
    * - typical, code 3, 0.6 V
-     - 2449
-     - -9.05
-     - -8.47
-     - -6.38
-     - 47
-     - +4.6%, -6.9%
-   * - typical, code 2, 0.53 V (top)
-     - 2497
-     - -9.72
-     - -9.13
-     - -6.46
+     - 2435
+     - -8.97
+     - -8.43
+     - -6.33
+     - 49
+     - +4.6%, -6.6%
+   * - typical, code 2, 0.48 V (top)
+     - 2490
+     - -9.59
+     - -9.09
+     - -6.43
      - 51
-     - +5.1%, -7.7%
-   * - typical, code 2, 0.90 V (bottom)
+     - +5.0%, -7.3%
+   * - typical, code 2, 0.85 V (bottom)
      - 2404
-     - -7.07
-     - -6.45
-     - -6.34
-     - 3
-     - +3.4%, -5.1%
-   * - typical, qmc setting
-     - 2612
-     - -10.08
-     - -9.25
-     - -6.62
-     - 40
-     - +5.6%, -8.4%
-   * - slow, code 0, 0.50 V (top)
-     - 2502
-     - -9.47
-     - -8.79
-     - -6.66
-     - 42
-     - +5.5%, -8.6%
-   * - slow, code 0, 0.87 V (bottom)
-     - 2413
-     - -7.56
-     - -6.82
-     - -6.50
-     - 10
-     - +4.1%, -6.3%
-   * - fast, code 5, 0.44 V (top)
-     - 2489
-     - -8.85
-     - -8.28
-     - -6.11
-     - 47
-     - +4.3%, -6.2%
-   * - fast, code 5, 0.82 V (bottom)
-     - 2405
-     - -6.93
-     - -6.36
-     - -6.01
-     - 11
-     - +3.1%, -4.5%
-   * - fast, qmc setting
-     - 2689
-     - -15.80
-     - -15.25
+     - -7.41
+     - -6.78
      - -6.30
+     - 15
+     - +3.6%, -5.2%
+   * - typical, qmc setting
+     - 2594
+     - -10.04
+     - -9.28
+     - -6.58
+     - 42
+     - +5.5%, -8.0%
+   * - slow, code 0, 0.48 V (top)
+     - 2490
+     - -9.26
+     - -8.68
+     - -6.65
+     - 41
+     - +5.4%, -8.1%
+   * - slow, code 0, 0.85 V (bottom)
+     - 2406
+     - -7.68
+     - -6.97
+     - -6.46
+     - 15
+     - +4.1%, -6.2%
+   * - fast, code 4, 0.52 V (top)
+     - 2490
+     - -8.94
+     - -8.38
+     - -6.05
+     - 49
+     - +4.4%, -6.1%
+   * - fast, code 4, 0.88 V (bottom)
+     - 2404
+     - -6.76
+     - -6.16
+     - -5.97
+     - 7
+     - +3.0%, -4.3%
+   * - fast, qmc setting
+     - 2670
+     - -15.28
+     - -14.75
+     - -6.23
      - 77
-     - +8.1%, -12.8%
+     - +7.9%, -11.9%
 
 Without its swing capacitance the model reads 6.0 to 6.7 degrees a percent
 at every setting, so the spread between settings comes from the swing. A
@@ -266,13 +266,19 @@ the varactor sits near its C-V floor (low vtune) its capacitance follows the
 swing steeply. The amplitude difference then adds capacitance to the tank
 that is already larger, and the error grows. At the fast corner's qmc setting
 (code 0, 0.2 V, above the band) the swing slope is 77 fF/V and the
-amplitudes split by +8 and -13%, so the error for a given imbalance is 1.8
-times that at the corner's band code at the top of the band. That is why the
+amplitudes split by +8 and -12%, so the error for a given imbalance is 1.7
+times that at the corner's best code at the top of the band. That is why the
 fast corner's top of range reads worse than its band code. The attribution
 record (``attribution.txt``: the qmc fit with one group of parameters at a
 time taken from another setting) agrees: taking the swing slope from the band
-code brings the fast qmc fit from -15.3 to -9.1 to -9.2 degrees a percent, while
-the tank Q moves it by 1.8 to 3.0 and the coupling by 1.0 to 1.7.
+code brings the fast qmc fit from -14.8 to -9.0 to -9.3 degrees a percent,
+while the tank Q moves it by 1.8 to 2.8 and the coupling by 1.0 to 1.6.
+
+The record is from ``make sensitivity`` on the extracted core with the drop
+shields (doc/layout.rst), at each corner's best code and the band-end
+settings of doc/trim.rst. The same record on the core before the drop
+shields, at the earlier settings, read -15.8 degrees a percent at the fast
+corner's qmc setting and -8.85 at its band code's top.
 
 Trim in the model
 -----------------
@@ -283,8 +289,9 @@ each code's tank currents from the trim DAC bench's sweep at the same corner
 (``trim_rises.txt``) and divides them by the pair's own coupling current, and
 the pair's m and lead follow the rise with slopes fitted from a replay at
 code +63 (``couple_m_slope``, ``couple_phi_slope``). At code 3 and 0.6 V the
-model reads -7.81, -5.70 and -7.63 degrees at +63 at typical, slow and fast,
-against -7.59 from the core bench at fast. The first-order law with the same
+model reads -7.66, -5.43 and -7.73 degrees at +63 at typical, slow and fast,
+against -7.94, -6.21 and -7.73 from the core bench (``make trim-curve``, the
+extracted core with the drop shields). The first-order law with the same
 rise reads -25 to -31 degrees, so the law is far off at full scale.
 
 ``make model-residual`` runs the search (untrimmed, full scale, the computed

@@ -78,65 +78,76 @@ code, and the step near zero is read at codes +8 and -8.
      - Step, full scale (deg)
      - Step near zero (deg)
      - I/Q amplitude at +63, -64
-   * - typical, top (code 2, 0.53 V)
-     - 2493
-     - -9.63, +9.51
-     - 0.149, 0.153
-     - 0.215, 0.221
-     - 20.9%, 16.1%
-   * - typical, bottom (code 2, 0.90 V)
-     - 2399
-     - -4.66, +4.67
-     - 0.073, 0.074
-     - 0.109, 0.110
-     - 15.4%, 12.5%
-   * - slow, top (code 0, 0.50 V)
-     - 2499
-     - -9.35, +9.06
-     - 0.144, 0.146
-     - 0.190, 0.190
-     - 15.0%, 11.8%
-   * - slow, bottom (code 0, 0.87 V)
-     - 2408
-     - -6.04, +5.87
-     - 0.093, 0.094
-     - 0.122, 0.123
-     - 12.5%, 10.1%
-   * - fast, top (code 5, 0.44 V)
-     - 2486
-     - -7.58, +7.89
-     - 0.120, 0.123
-     - 0.201, 0.211
-     - 21.5%, 16.9%
-   * - fast, bottom (code 5, 0.82 V)
+   * - typical, top (code 2, 0.48 V)
+     - 2488
+     - -9.62, +9.79
+     - 0.153, 0.152
+     - 0.221, 0.221
+     - 20.0%, 16.4%
+   * - typical, bottom (code 2, 0.85 V)
      - 2400
-     - -3.69, +3.97
-     - 0.060, 0.061
-     - 0.112, 0.113
-     - 16.6%, 13.7%
+     - -5.40, +5.57
+     - 0.087, 0.086
+     - 0.126, 0.125
+     - 15.6%, 13.4%
+   * - slow, top (code 0, 0.48 V)
+     - 2486
+     - -8.83, +9.06
+     - 0.142, 0.140
+     - 0.178, 0.174
+     - 14.1%, 12.0%
+   * - slow, bottom (code 0, 0.85 V)
+     - 2401
+     - -6.12, +6.34
+     - 0.099, 0.098
+     - 0.127, 0.126
+     - 12.2%, 10.6%
+   * - fast, top (code 4, 0.52 V)
+     - 2485
+     - -8.03, +8.20
+     - 0.128, 0.127
+     - 0.214, 0.213
+     - 21.1%, 17.3%
+   * - fast, bottom (code 4, 0.88 V)
+     - 2399
+     - -3.74, +3.87
+     - 0.061, 0.059
+     - 0.109, 0.108
+     - 16.1%, 13.7%
+
+The settings are each corner's best code from the tune bench on the
+extracted core with the drop shields (doc/layout.rst), with vtune read off a
+vtune sweep of the qmc bench without mismatch for about 2.484 and 2.400 GHz
+(``signoff sim signoff/wader_quad.toml qmc --corner CORNER --samples 0 --at
+code=N --at vt=0.25,0.35,...,0.95``). The drop shields lowered the band by
+about 0.75%, so the fast corner's best code is now 4 where it was 5, and the
+earlier settings (code 5 at 0.44 and 0.82 V at fast, 0.53 and 0.9 V at
+typical, 0.5 and 0.87 V at slow) no longer sat on the band ends.
 
 The range budget asks for 1.5 times the worst untrimmed sample over the
 band's settings plus 1 degree for the receiver's own mismatch. The least
-reach is 3.77 degrees, at the fast corner's bottom band end. That covers the
-fast corner's top band end, whose worst of 30 samples is 1.81 degrees (asks
-for 3.71), but not the typical corner's top band end, where one sample of the
-search's 30 samples reach 2.17 degrees (asks for 4.25; 2.18 in the drift
-record). At each band end the reach
-there covers every sample measured there (9.4 degrees at typical's top), so
-the receiver's search finds its code, but the budget as written is missed
-and is on the pending list. The step budget of 0.2 degree holds on the
-full-scale step (0.153 at most). Near code 0 the gain is up to 1.45 times
-higher (0.221 degree a code at the top of the band at typical), because the
-trim's pull compresses as one pair's amplitude grows. That step is 10% over
-the budget, and its half, which is what the search can leave, is 0.11
-degree. A smaller unit would meet the step near zero but lose more of the
-reach at the bottom of the band at fast, so at seven bits the two budgets
-leave no room between them. An eighth bit, or a larger unit for the upper
-weights only, would be the next step.
+reach is 3.79 degrees, at the fast corner's bottom band end. The worst of 30
+samples is 1.66 degrees at the typical corner's top band end (asks for 3.49)
+and 1.52 degrees at the fast corner's (asks for 3.28), so the budget holds
+with 0.3 degree to spare. Before the drop shields the drawn core added about
+half a degree of systematic error at the top of the band, and the typical
+corner's worst sample read 2.17 degrees, which the reach did not cover. At
+the slow corner the reach is 6.2 degrees at least, against 1.29 degrees for
+the worst qmc sample (code 0, 0.2 V, above the band). The step budget of 0.2
+degree holds on the full-scale step (0.153 at most). Near code 0 the gain is
+up to 1.45 times higher (0.221 degree a code at the top of the band at
+typical), because the trim's pull compresses as one pair's amplitude grows.
+That step is 10% over the budget, and its half, which is what the search can
+leave, is 0.11 degree. A smaller unit would meet the step near zero but lose
+reach at the bottom of the band at fast, which now keeps 0.3 degree over its
+budget, so at seven bits the two budgets leave little room between them. An
+eighth bit, or a larger unit for the upper weights only, would be the next
+step; the step near zero is on the pending list.
 
-The amplitudes at full scale are 10 to 22% apart, but the codes that the
-search needs stay within ±14 at the fast corner, where the worst sample's
-amplitudes are 4.1% apart (row ``trim_amplitude``, at most 5%).
+The amplitudes at full scale are 10 to 21% apart, but the codes that the
+search needs stay within -7 to +5 at the fast corner's top band end, where
+the worst sample's amplitudes are 1.6% apart (row ``trim_amplitude``, at
+most 5%).
 
 Trim DAC
 --------
@@ -177,11 +188,11 @@ overshoots a large error, and 6 of 30 samples at the fast corner ended
 above 0.5 degree (1.07 at worst).
 
 The row ``trim_residual`` holds the search at the fast corner's top band end
-(code 5, vtune 0.44 V, 2484 to 2488 MHz over the samples) over 30 mismatch
+(code 4, vtune 0.52 V, 2484 to 2487 MHz over the samples) over 30 mismatch
 samples, and ``trim_amplitude`` holds the I and Q amplitudes there. The
-figures below are from ``signoff sim signoff/wader_quad.toml trim --corner
-fast --samples 30 --at code=5 --at vt=0.44`` on the extracted core of this
-design.
+fast column is from ``signoff sim signoff/wader_quad.toml trim --corner fast
+--samples 30 --at code=4 --at vt=0.52`` on the extracted core with the drop
+shields, the same runs as the CI bench's.
 
 .. list-table::
    :header-rows: 1
@@ -190,47 +201,89 @@ design.
      - fast, top band end
      - typical, top band end
    * - Untrimmed error, worst
-     - 1.81 deg
-     - 2.17 deg
+     - 1.52 deg
+     - 1.66 deg
    * - Full-scale step, least and most
-     - 0.116, 0.131 deg
-     - 0.143, 0.160 deg
+     - 0.122, 0.135 deg
+     - 0.142, 0.161 deg
    * - Codes set
-     - -9 to +6
-     - -10 to +5
+     - -7 to +5
+     - -7 to +4
    * - Samples that took the fourth reading
-     - 27
-     - 23
+     - 21
+     - 16
    * - Residual, LO-only, worst (at most 0.5)
-     - 0.129 deg
-     - 0.194 deg
+     - 0.149 deg
+     - 0.193 deg
    * - I/Q amplitude difference at the code set, worst (at most 5%)
-     - 2.1%
-     - 1.4%
+     - 1.6%
+     - 1.1%
 
 The typical column is ``make trim-typical`` (the same bench at code 2 and
-0.53 V, 2491 to 2495 MHz over the samples), which CI leaves out for its
+0.48 V, 2487 to 2490 MHz over the samples), which CI leaves out for its
 time. Both corners meet 0.5 degree LO-only on every sample.
 
 Bisection
 ---------
 
-``make trim-bisect`` runs the trim_bisect bench of the trim configuration
-(bisection on the sign of the measured error, seven readings a sample) at
-typical (code 2, 0.53 V) and fast (code 5, 0.44 V). It has not been run to
-its end yet: the runs started in an earlier session on 10 of the 30 samples
-were lost with its machine, and no figure of it is recorded here. It stays
-on the pending list (trim_records) until it is.
+``make trim-bisect TRIM_SAMPLES=10`` runs the trim_bisect bench of the trim
+configuration at the top band end at typical (code 2, 0.48 V) and at fast
+(code 4, 0.52 V) on the first 10 of the 30 samples, with the extracted core
+with the drop shields. Each sample takes seven readings: a bisection on the
+sign of the measured error over the codes -64 to 63, as a receiver without
+a line fit would run it. The other 20 samples have not been run, for the
+session's time; the pending list says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 10 samples
+     - typical, top band end
+     - fast, top band end
+   * - Untrimmed error, worst
+     - 1.66 deg
+     - 1.52 deg
+   * - Codes set
+     - -7 to +2
+     - -7 to +1
+   * - Residual, LO-only, worst
+     - 0.081 deg
+     - 0.106 deg
+   * - Step at the code set, largest
+     - 0.245 deg
+     - 0.231 deg
+   * - I/Q amplitude difference, worst
+     - 0.8%
+     - 1.0%
+   * - Readings a sample
+     - 7
+     - 7
+
+Bisection ends within half a step of zero on every sample and needs seven
+readings against three or four for the linear search, whose residual on the
+same samples is up to 0.15 degree at fast and 0.19 at typical. The step at the code set, read between
+the two codes around it, is up to 0.245 degree near code 0 at typical, over
+the budget of 0.2 as in the gain record; none of the 10 samples failed.
+
+Wake-up at full-scale codes
+---------------------------
+
+``make wake-trim`` runs the wake bench (sequencer in d_cosim, whole macro,
+slowest refclk phase) at the slow corner, whose wake-up is the slowest, at
+trim +63 and -64 on the extracted core with the drop shields. Ready comes at
+87.1 ns at +63 and 87.9 ns at -64 (at most 100 ns), amp_ok at 37.0 and 37.8
+ns, and active power is 15.9 mW at both codes. The trim's full-scale current
+moves wake-up by less than a nanosecond.
 
 Drift after calibration
 -----------------------
 
 ``make trim-drift`` searches at the top of the band at typical (code 2, vtune
-solved for 2484 MHz, 0.56 to 0.57 V) on 10 mismatch samples, then keeps the
+solved for 2484 MHz, 0.49 to 0.51 V) on 10 mismatch samples, then keeps the
 code and reads the error again with vtune solved for the same code at the
-other band end (2400 MHz, 0.89 to 0.90 V), and for 2484 MHz at -40 C and at
-125 C, as the PLL would move it. The figures are the change from the
-residual where the search ran.
+other band end (2400 MHz, 0.85 V), and for 2484 MHz at -40 C and at 125 C,
+as the PLL would move it. The figures are the change from the residual where
+the search ran, on the extracted core with the drop shields.
 
 .. list-table::
    :header-rows: 1
@@ -239,25 +292,27 @@ residual where the search ran.
      - Range
      - Worst
    * - Untrimmed error at 2484 MHz
-     - -2.18 to +0.78 deg
-     - 2.18 deg
+     - -1.65 to +0.48 deg
+     - 1.65 deg
    * - Residual where the search ran
-     - -0.05 to +0.19 deg
-     - 0.19 deg
+     - -0.05 to +0.18 deg
+     - 0.18 deg
    * - Change at 2400 MHz
-     - -0.52 to +0.49 deg
-     - 0.52 deg
-   * - Change at -40 C (vtune 0.62 to 0.64 V)
-     - -0.31 to -0.07 deg
-     - 0.31 deg
-   * - Change at 125 C (vtune 0.46 to 0.48 V)
-     - +0.02 to +0.36 deg
-     - 0.36 deg
+     - -0.38 to +0.20 deg
+     - 0.38 deg
+   * - Change at -40 C (vtune 0.56 to 0.57 V)
+     - -0.20 to +0.08 deg
+     - 0.20 deg
+   * - Change at 125 C (vtune 0.36 to 0.38 V)
+     - -0.06 to +0.27 deg
+     - 0.27 deg
 
 The drift follows each sample's own mismatch, with either sign across the
-band and one sign over temperature, so a code found at one end of the band
-can leave up to about 0.7 degree at the other. The datasheet asks for a new
-calibration after a channel change of more than 40 MHz or a temperature
+band and mostly one sign over temperature, so a code found at one end of the
+band can leave up to about 0.55 degree at the other. The datasheet asks for a
+new calibration after a channel change of more than 40 MHz or a temperature
 change of more than 60 C. If the drift is about linear in frequency and
-temperature, that keeps the LO-only error within 0.5 degree for every sample
-of this record.
+temperature, that keeps the LO-only error within 0.4 degree for every sample
+of this record. The record before the drop shields (same command, the
+earlier settings) read changes of up to 0.52 degree across the band and 0.36
+degree at 125 C.

@@ -83,7 +83,7 @@ The project's own rows in the same run:
 
 The wq_core configuration passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro has four planted faults, and the faults check passes in 473 s: coupling_not_inverted and trim_line_on_wrong_pair patch the core's schematic and layout script alike and are caught by core_reverse_start and trim_monotonic_nominal, bank_unit_on_wrong_code is caught by bank_steps, and capture_after_timeout by seqtb. The phase trim is described in doc/trim.rst and in the datasheet's section on it.
 
-The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 12.8 ns, amp_ok comes 37.7 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 50 ps after amp_ok, ready comes at 63.0 ns and the LO has settled by then. At trim -64 the slow corner's ready comes at 88.5 ns (`make wake-trim`, extracted core).
+The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 12.8 ns, amp_ok comes 37.7 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 50 ps after amp_ok, ready comes at 63.0 ns and the LO has settled by then. At trim +63 and -64 the slow corner's ready comes at 87.1 and 87.9 ns (`make wake-trim`, extracted core with the drop shields).
 
 Other runs are recorded in doc/: the phase trim's sizing, search and drift records (doc/trim.rst), the model, its imbalance, sensitivity, residual and trim records and tuning curves (doc/model.rst), the phase-noise estimate (doc/pnoise.rst), the varactor C-V at three corners (`make cv`), the qmc setting search (`make qmc-setting`), the refclk phase sweep, the wake-up at the lowest frequency and the crossings (doc/corners.rst), the drawn core (doc/layout.rst) and the re-enable run on transistors (`make reenable`, both cases pass at typical, before the core was drawn and before the sequencer's time-out change).
 
