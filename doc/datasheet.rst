@@ -136,39 +136,39 @@ README.
      - From
    * - Coverage, best single code's margin
      - at least 0 MHz
-     - 23.3 MHz (code 2)
-     - 27.3 MHz (code 0)
-     - 29.0 MHz (code 5)
+     - 33.6 MHz (code 2)
+     - 28.5 MHz (code 0)
+     - 23.6 MHz (code 4)
      - extracted core, tune
    * - LO amplitude at the mixer gate, least
      - at least 300 mV
-     - 603 mV
+     - 602 mV
      - 503 mV
-     - 641 mV
+     - 637 mV
      - extracted core, tune
    * - Start-up to 10%, either kick
      - 
-     - 16.2 ns
-     - 17.7 ns
+     - 16.3 ns
      - 17.8 ns
+     - 18.4 ns
      - extracted core, tune
    * - Quadrature error, worst of 30 mismatch samples
      - at most 4 deg
-     - 2.18 deg
-     - 1.58 deg
-     - 5.22 deg, not met
+     - 1.74 deg
+     - 1.29 deg
+     - 3.36 deg
      - extracted core, qmc
    * - Enable to ready, slowest refclk phase
      - at most 100 ns
      - 79.6 ns
-     - 87.8 ns
+     - 87.2 ns
      - 71.4 ns
      - extracted core, wake
    * - Amplitude departure and quadrature error from ready on
      - at most 10%, 4 deg
-     - 0.20%, 0.24 deg
-     - 0.22%, 0.20 deg
-     - 0.18%, 0.03 deg
+     - 0.19%, 0.06 deg
+     - 0.21%, 0.10 deg
+     - 0.17%, 0.07 deg
      - extracted core, wake
    * - Active power, vdda and vddd
      - at most 25 mW at typical
@@ -184,15 +184,15 @@ README.
      - extracted core, pdown
    * - Quadrature error with the I tank's capacitance 1% up, model against transistors
      - at most 1.5 deg
-     - 0.63 deg
-     - 0.63 deg
-     - 0.69 deg
+     - 0.55 deg
+     - 0.59 deg
+     - 0.61 deg
      - model and extracted core, model
    * - Phase noise at 1 MHz, Leeson estimate from .noise
      - at most -112 dBc/Hz (stretch)
      - -115.7 dBc/Hz
-     - -117.4 dBc/Hz
-     - -114.3 dBc/Hz
+     - -117.5 dBc/Hz
+     - -114.4 dBc/Hz
      - extracted core, pnoise (estimate)
    * - Sequencer bench, failed checks of 540
      - 0
@@ -213,19 +213,17 @@ README.
      - 
      - stock OpenROAD flow, slow and fast Liberty, flow
 
-Two rows are not met, and the macro is not signed off. Since the trim joined
-the core, the untrimmed quadrature error at the fast corner's qmc setting
-(code 0, vtune 0.2 V, 2.684 GHz, above the band) reads 5.22 degrees at its
-worst sample against the limit of 4, where the design before the trim read
-3.09. The stretch goal of 2 degrees is missed there and at typical (2.18).
-Inside the band the calibrated trim takes the error to 0.13 degree at worst
-at the fast corner. The open items and what is known of their causes are in
-signoff/pending.
+Every row of the specification is met and the macro ends in SIGNOFF PASS;
+only the stretch goal of 2 degrees for the untrimmed quadrature error is
+missed, at the fast corner's qmc setting (code 0, vtune 0.2 V, 2.66 GHz,
+above the band), 3.36 degrees at its worst sample. Inside the band the
+calibrated trim takes the error to 0.15 degree at worst at the fast corner.
+The open items are in signoff/pending.
 
 The model's figure is the difference between the quadrature errors of model
-and transistors with the imbalance (-8.94 against -9.57 deg at typical). The
+and transistors with the imbalance (-8.56 against -9.12 deg at typical). The
 row is judged at typical only, and the bench runs at slow and fast too,
-because the row bank_steps holds the bank's step error at every corner (0.14
+because the row bank_steps holds the bank's step error at every corner (0.13
 LSB at worst, at most 0.5).
 
 Phase trim

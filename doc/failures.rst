@@ -314,7 +314,8 @@ The untrimmed error at the fast corner's qmc setting rose with the trim
 With the seven-bit trim drawn into the core and the 10 um source capacitor,
 the qmc bench's worst sample at the fast corner (code 0, vtune 0.2 V) reads
 5.22 degrees on the extracted core, over the limit of 4, where the drawn core
-before the trim read 3.09 (clean-clone CI run named in the README). The 30
+before the trim read 3.09 (clean-clone CI run of the commit that added the
+trim's sequence rows). The 30
 samples there have a mean of -1.06 degrees and a sigma of 1.60. The
 schematic of the same core reads a mean of -0.06 and a sigma of 1.39, 3.36
 degrees at worst, which meets the row (``signoff sim signoff/wader_quad.toml

@@ -45,34 +45,35 @@ schematic coils and banks. Nothing is kept between runs.
      - Typical, I / Q
    * - tank resonance and Q, pairs off
      - ac current into one tank, where the impedance turns real and the phase slope there
-     - 2.5127 / 2.5131 GHz, Q 9.41 / 9.42
+     - 2.5020 / 2.5021 GHz, Q 9.39 / 9.39
    * - tank capacitance ``C``, loss ``G``
      - the tank's ac sweep read at the free-running frequency (slope of the susceptance), and the free run's own core current, which the outside carries back
-     - 1.618 / 1.618 pF, 2.768 / 2.768 mS
+     - 1.631 / 1.631 pF, 2.786 / 2.786 mS
    * - bank step ``c_lsb``
      - ac at every code at 0.6 V
-     - 43.4 fF
+     - 43.5 fF
    * - varactor cubic ``cv1..cv3``
      - free runs at code 3 with vtune at 0.2, 0.4, 0.8 and 1.0 V, as a capacitance against 0.6 V
-     - fit within 2.0 fF
+     - fit within 1.5 fF
    * - active conductance ``ga``
      - ac of the core alone on port sources, pairs on against off
-     - 4.73 / 4.73 mS (excess gain 1.71)
+     - 4.74 / 4.75 mS (excess gain 1.70)
    * - current limit ``imax``
      - the core's own in-phase current in the free run, solved against the tanh
-     - 2.04 / 2.05 mA
+     - 2.07 / 2.08 mA
    * - coupling ``m`` and ``phi``
      - the core's ports replay the free run's tank waveform, both tanks and one at a time; the difference is the coupling pair's drain-current fundamental
-     - 0.542 / 0.534, 26.3 / 25.1 deg
+     - 0.569 / 0.561, 30.4 / 29.7 deg
    * - swing capacitance slope ``cs`` at ``a_ref``
      - the same replays with the swing scaled by 0.95 and 1.05
-     - 40 / 39 fF/V at 0.89 / 0.88 V
+     - 49 / 48 fF/V at the free run's amplitude
 
 The coupling is taken from the drain-current fundamental while the pair is
 driven by the real waveform, not from a small-signal transconductance, because
 both pairs switch fully (design review, DR-16). The phase lead of the coupling
-current is 26 degrees at the fundamental, well below the 45 degrees that the
-source capacitor was sized for at the switching gm.
+current is 30 degrees at the fundamental with the 10 um source capacitor,
+well below the 45 degrees that a source capacitor sized at the switching gm
+would give.
 
 The replays fade the swing in over their first 2 ns. A replay that starts
 mid-swing puts a large dc current into the coil at the operating point, and
@@ -85,7 +86,9 @@ The bench checks the model's free-running state against the transistors before
 the imbalance, then adds a MIM of 4.6 by 4.6 um to each I node (a rise of the
 I tank's capacitance that its ac sweep measures) and compares the quadrature
 error. Figures of ``signoff sim signoff/wader_quad.toml model --corner
-typical,slow,fast`` (``make model-corners``), model against extracted core:
+typical,slow,fast`` (``make model-corners``), model against extracted core;
+the figures are the model bench of the clean-clone CI run named in the
+README, on the core with the drop shields:
 
 .. list-table::
    :header-rows: 1
@@ -94,26 +97,26 @@ typical,slow,fast`` (``make model-corners``), model against extracted core:
      - Transistors
      - Model
    * - frequency
-     - 2448.79 MHz
-     - 2448.77 MHz
+     - 2434.57 MHz
+     - 2434.57 MHz
    * - I amplitude, fundamental at the tank
-     - 939.5 mV
-     - 939.3 mV
+     - 930.9 mV
+     - 930.9 mV
    * - quadrature error, free running
-     - -0.20 deg
-     - -0.17 deg
-   * - quadrature error, I tank +1.04%
-     - -9.57 deg
-     - -8.94 deg
+     - +0.055 deg
+     - +0.055 deg
+   * - quadrature error, I tank +1.02%
+     - -9.12 deg
+     - -8.56 deg
 
-The difference, 0.63 deg, is the row model_agreement (at most 1.5 deg). The
-same bench reads 0.63 deg at slow and 0.69 deg at fast, where the row is not
+The difference, 0.55 deg, is the row model_agreement (at most 1.5 deg). The
+same bench reads 0.59 deg at slow and 0.61 deg at fast, where the row is not
 judged. The row bank_steps holds the bank's largest frequency step error
 against its mean step at every corner (0.13 LSB at typical, at most 0.5).
 
 The bench fits the model a second time at the qmc setting (code 0, vtune
 0.2 V), where the qmc bench finds its worst sample, and compares the error
-with the I tank 1.13 to 1.19% up there. The row model_agreement_qmc_fast
+with the I tank 1.12 to 1.18% up there. The row model_agreement_qmc_fast
 holds that difference at the fast corner within 1.5 degrees.
 
 .. list-table::
@@ -124,19 +127,19 @@ holds that difference at the fast corner within 1.5 degrees.
      - slow
      - fast
    * - transistors, model
-     - -11.88, -10.88 deg
-     - -10.28, -9.38 deg
-     - -18.36, -17.66 deg
+     - -11.48, -10.60 deg
+     - -9.86, -9.02 deg
+     - -17.16, -16.55 deg
    * - difference
-     - 1.00 deg
-     - 0.90 deg
-     - 0.71 deg
+     - 0.88 deg
+     - 0.84 deg
+     - 0.61 deg
 
 Two effects had to be in the model before it agreed (doc/failures.rst). The
 tank's loss and capacitance must be read at the operating frequency, because
 the coil's series loss gives a parallel loss that moves 6% between the tank's
 own peak and the oscillation. And the core's capacitance rises with its swing
-(40 fF/V at 0.89 V), so the larger amplitude of the detuned tank adds about a
+(49 fF/V at typical, code 3 and 0.6 V), so the larger amplitude of the detuned tank adds about a
 third to the imposed imbalance. The model holds that slope at the operating
 amplitude, quadratic in the amplitude. The remaining gap is most likely the
 amplitude law of the self current: the scaled replays show the core's
@@ -308,13 +311,14 @@ every code beside the core bench's full-scale points and transistor runs at
 The model follows the trim's compression towards full scale, since it takes
 each code's current from the sweep and moves m and the lead with it. Near
 code 0 it reads 15 to 25% less than the transistors' runs at ±8 and ±16
-(-1.40 against -1.68 degrees at +8 at typical), about as much as it falls
+(-1.19 against -1.43 degrees at +8 at typical), about as much as it falls
 short on tank imbalance, and at full scale it agrees within 0.3 degree at
-typical and fast and 0.75 at slow. In the model the search leaves at most 0.19
-degree at code 3 and 0.6 V for any untrimmed error within 3 degrees, and at
-most 0.35 degree at the edge of the fast corner's reach (9 degrees). At the
-qmc setting it leaves 0.28 degree at worst, over untrimmed errors of up to
-20 degrees at the fast corner. The records are from ``make model-residual``
+typical and fast and 0.8 at slow. In the model the search leaves at most 0.20
+degree at code 3 and 0.6 V at every corner for any untrimmed error that the
+trim can reach (up to 8.9 degrees at the fast corner); a larger rise ends at
+a full-scale code, outside the reach. At the qmc setting it leaves 0.28
+degree at worst at the fast corner, over untrimmed errors of up to 22
+degrees. The records are from ``make model-residual``
 and ``make trim-curve`` (``PYTHON=`` a Python with matplotlib) on the model
 bench runs of ``make model-corners``, extracted core.
 
@@ -329,10 +333,11 @@ README.
 
 .. image:: tuning.png
 
-At code 3, where the varactor curve is fitted, the model lies 2 to 6 MHz below
-the tune bench's band ends at every corner. The other codes take the bank's
-small-signal step, and the largest gap is 14 MHz (0.6%) at code 0 and 0.2 V
-at slow. The mean gap over all codes and both ends is 5 MHz at typical, 6 MHz
-at slow and 4 MHz at fast. Part of the offset is the circuit: the tune bench
+At code 3, where the varactor curve is fitted, the model lies within 2.5 MHz
+of the tune bench's band ends at every corner. The other codes take the
+bank's small-signal step, and the largest gap is 11 MHz (0.5%) at code 7 and
+1.0 V at slow, where the transistors lie below the model. The mean gap over
+all codes and both ends is 3 MHz at typical, 5 MHz at slow and 2 MHz at fast
+(the extracted core with the drop shields). Part of the offset is the circuit: the tune bench
 simulates the whole macro with its buffers and monitor, while the model bench
 takes the core bench's circuit with its wire estimate.

@@ -38,50 +38,50 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 The core is drawn (layout/wq_core.tcl, doc/layout.rst) and every bench simulates its extracted netlist, with parallel fingers merged and all of Magic's capacitance. The coils, banks, buffers, monitor, bias, trim decoder and interface cells stay schematic, and the tank wiring outside the core keeps an estimated 12 fF a node in the top level. So the "extracted core" figures below come from the extracted core inside an otherwise schematic macro, and the block rows come from the schematic. The model rows compare the Verilog-A model (doc/model.rst) with the extracted core, and the sequencer rows come from the RTL and its routed layout. The specification's limits are in signoff/wader_quad.limits.toml, and the datasheet is doc/datasheet.rst.
 
-All figures are from the clean-clone CI run of the commit that added the trim's sequence rows and model records (`bash .ci/run`, 8 cores, 48 minutes). wq_core ends in SIGNOFF PASS. The macro ends in SIGNOFF FAIL: the specification's row quadrature_mismatch (at most 4 degrees untrimmed) is missed at the fast corner, 5.22 degrees at its worst sample, where the design before the trim read 3.09. That row and the run's 48 minutes, against the aim of 30, are on the pending list with what is known of their causes; this is not signed off. The stretch row on quadrature error (2 deg) is missed at the fast corner too.
+All figures are from the clean-clone CI run of the commit that moved the band-end settings with the band after the drop shields (5e3f3af, `bash .ci/run`, 8 cores, 34 minutes). wq_core and the macro both end in SIGNOFF PASS. The run's 34 minutes are over the aim of 30 and on the pending list, with the trim's near-zero step, the stretch row on quadrature error (missed at the fast corner, 3.36 deg against 2) and the trim records not run in full. The drawn core's tank drops now run through their channels between vss shields (doc/layout.rst); before that the fast corner's worst sample read 5.22 deg and the row quadrature_mismatch was missed.
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Coverage, best single code's margin | at least 0 MHz | 23.3 (code 2) | 27.3 (code 0) | 29.0 (code 5) | extracted core | tune |
-| LO amplitude at the mixer gate, least | at least 300 mV | 603 mV | 503 mV | 641 mV | extracted core | tune |
-| Start-up to 10% from either kick, designed sequence | at most 100 ns | 16.2 ns | 17.7 ns | 17.8 ns | extracted core | tune |
-| Quadrature error, worst of 30 mismatch samples (code 0, vtune 0.2 V) | at most 4 deg | 2.18 deg | 1.58 deg | 5.22 deg, not met | extracted core | qmc |
-| Quadrature error, stretch | at most 2 deg | 2.18 deg, not met | 1.58 deg | 5.22 deg, not met | extracted core | qmc |
-| Enable to ready, slowest refclk phase | at most 100 ns | 79.6 ns | 87.8 ns | 71.4 ns | extracted core | wake |
-| Amplitude departure from ready on | at most 10% | 0.20% | 0.22% | 0.18% | extracted core | wake |
-| Quadrature error from ready on | at most 4 deg | 0.24 deg | 0.20 deg | 0.03 deg | extracted core | wake |
-| Final quadrature error, whole circuit | at most 4 deg | 0.23 deg | 0.20 deg | 0.02 deg | extracted core | wake |
+| Coverage, best single code's margin | at least 0 MHz | 33.6 (code 2) | 28.5 (code 0) | 23.6 (code 4) | extracted core | tune |
+| LO amplitude at the mixer gate, least | at least 300 mV | 602 mV | 503 mV | 637 mV | extracted core | tune |
+| Start-up to 10% from either kick, designed sequence | at most 100 ns | 16.3 ns | 17.8 ns | 18.4 ns | extracted core | tune |
+| Quadrature error, worst of 30 mismatch samples (code 0, vtune 0.2 V) | at most 4 deg | 1.74 deg | 1.29 deg | 3.36 deg | extracted core | qmc |
+| Quadrature error, stretch | at most 2 deg | 1.74 deg | 1.29 deg | 3.36 deg, not met | extracted core | qmc |
+| Enable to ready, slowest refclk phase | at most 100 ns | 79.6 ns | 87.2 ns | 71.4 ns | extracted core | wake |
+| Amplitude departure from ready on | at most 10% | 0.19% | 0.21% | 0.17% | extracted core | wake |
+| Quadrature error from ready on | at most 4 deg | 0.06 deg | 0.10 deg | 0.07 deg | extracted core | wake |
+| Final quadrature error, whole circuit | at most 4 deg | 0.04 deg | 0.08 deg | 0.05 deg | extracted core | wake |
 | Active power, vdda and vddd | at most 25 mW (typical) | 19.4 mW | | | extracted core | wake |
 | Power-down vdda current | at most 3 uA (fast) | | | 1.52 uA (1.53 uA with vddd at 1.08 V) | extracted core | pdown |
-| Model against transistors, quadrature error with the I tank 1% up | at most 1.5 deg (typical) | 0.63 deg | | | model and extracted core | model |
+| Model against transistors, quadrature error with the I tank 1% up | at most 1.5 deg (typical) | 0.55 deg | | | model and extracted core | model |
 | Sequencer bench, failed checks | 0 | 0 | | | RTL in d_cosim, Verilog-A model | seqtb |
 | Sequencer reset test, unknown outputs | 0 | 0 | | | RTL in Icarus | seqtb |
 | Routed sequencer: routing DRC and antenna violations | 0 | 0 | | | routed layout, slow and fast Liberty | flow |
 | Routed sequencer: worst setup and hold slack, 5% derate | at least 0 ns | 4.13 ns, 0.113 ns | | | routed layout, slow and fast Liberty | flow |
-| Phase noise at 1 MHz, Leeson estimate from .noise, coupling FM included | at most -112 dBc/Hz (stretch) | -115.7 dBc/Hz | -117.4 dBc/Hz | -114.3 dBc/Hz | extracted core | pnoise |
+| Phase noise at 1 MHz, Leeson estimate from .noise, coupling FM included | at most -112 dBc/Hz (stretch) | -115.7 dBc/Hz | -117.5 dBc/Hz | -114.4 dBc/Hz | extracted core | pnoise |
 
 The project's own rows in the same run:
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Core alone, systematic quadrature error | at most 1 deg | 0.20 deg | 0.17 deg | 0.01 deg | extracted core | core (wq_core.toml) |
-| Core alone, largest difference of the tank nodes' wiring capacitance | at most 3.5 fF | 1.27 fF | | | extracted core | core (wq_core.toml) |
-| Core alone, reverse-kick quadrature error | at most 4 deg | 0.19 deg | 0.16 deg | 0.02 deg | extracted core | core |
-| Core alone at trim +63 and -64, reverse kick against forward kick | at most 1 deg | 0.013, 0.028 deg | 0.038, 0.051 deg | 0.001, 0.021 deg | extracted core | core |
-| Core alone at trim +63 and -64, error after a reverse kick | at most 20 deg | 8.05, 7.98 deg | 6.44, 6.30 deg | 7.60, 7.91 deg | extracted core | core |
-| Trim DAC, least step against the mean step, 30 samples | at least 0.1 LSB | 0.237 | | | extracted core, schematic decoder | trimdac |
+| Core alone, systematic quadrature error | at most 1 deg | 0.06 deg | 0.09 deg | 0.07 deg | extracted core | core (wq_core.toml) |
+| Core alone, largest difference of the tank nodes' wiring capacitance | at most 3.5 fF | 0.79 fF | | | extracted core | core (wq_core.toml) |
+| Core alone, reverse-kick quadrature error | at most 4 deg | 0.06 deg | 0.10 deg | 0.07 deg | extracted core | core |
+| Core alone at trim +63 and -64, reverse kick against forward kick | at most 1 deg | 0.014, 0.031 deg | 0.041, 0.052 deg | 0.005, 0.019 deg | extracted core | core |
+| Core alone at trim +63 and -64, error after a reverse kick | at most 20 deg | 7.94, 8.13 deg | 6.21, 6.44 deg | 7.73, 7.92 deg | extracted core | core |
+| Trim DAC, least step against the mean step, 30 samples | at least 0.1 LSB | 0.354 | | | extracted core, schematic decoder | trimdac |
 | Trim DAC, least step, no mismatch | at least 0.1 LSB | | 0.952 (worst) | | extracted core, schematic decoder | trimdac |
-| Trim search residual, LO-only, worst of 30 (code 5, 0.44 V) | at most 0.5 deg | | | 0.129 deg | extracted core | trim |
-| I and Q amplitudes at the code the search set, worst of 30 | at most 5% | | | 2.1% | extracted core | trim |
+| Trim search residual, LO-only, worst of 30 (code 4, 0.52 V) | at most 0.5 deg | | | 0.149 deg | extracted core | trim |
+| I and Q amplitudes at the code the search set, worst of 30 | at most 5% | | | 1.6% | extracted core | trim |
 | Power-down vdda current at trim +63 and -64 | at most 3 uA (fast) | | | 1.52 uA | extracted core | pdown |
-| Phase noise at 1 MHz at trim +63 and -64 (stretch) | at most -112 dBc/Hz | -115.5 dBc/Hz | -117.4 dBc/Hz | -114.2 dBc/Hz | extracted core | pnoise |
-| Model against transistors at the qmc setting, I tank 1% up | at most 1.5 deg (fast) | | | 0.71 deg | model and extracted core | model |
-| Bank steps, largest error against the mean step | at most 0.5 LSB | 0.131 | 0.136 | 0.125 | extracted core, schematic bank | model |
-| Bias line settling | at most 20 ns | | 10.45 ns (worst) | | schematic | bias |
+| Phase noise at 1 MHz at trim +63 and -64 (stretch) | at most -112 dBc/Hz | -115.6 dBc/Hz | -117.5 dBc/Hz | -114.3 dBc/Hz | extracted core | pnoise |
+| Model against transistors at the qmc setting, I tank 1% up | at most 1.5 deg (fast) | | | 0.61 deg | model and extracted core | model |
+| Bank steps, largest error against the mean step | at most 0.5 LSB | 0.130 | 0.134 | 0.123 | extracted core, schematic bank | model |
+| Bias line settling | at most 20 ns | | 10.42 ns (worst) | | schematic | bias |
 | Buffer gain into the mixer load | at least 0.65 | | 0.731 (worst) | | schematic | buffer |
 | Monitor delay, 0.45 V to amp_ok | at most 8 ns | 6.30 ns (worst) | | | schematic | monitor |
 
-The wq_core configuration passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro has four planted faults, and the faults check passes in 473 s: coupling_not_inverted and trim_line_on_wrong_pair patch the core's schematic and layout script alike and are caught by core_reverse_start and trim_monotonic_nominal, bank_unit_on_wrong_code is caught by bank_steps, and capture_after_timeout by seqtb. The phase trim is described in doc/trim.rst and in the datasheet's section on it.
+The wq_core configuration passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro has four planted faults, and the faults check passes in 283 s: coupling_not_inverted and trim_line_on_wrong_pair patch the core's schematic and layout script alike and are caught by core_reverse_start and trim_monotonic_nominal, bank_unit_on_wrong_code is caught by bank_steps, and capture_after_timeout by seqtb. The phase trim is described in doc/trim.rst and in the datasheet's section on it.
 
 The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 12.8 ns, amp_ok comes 37.7 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 50 ps after amp_ok, ready comes at 63.0 ns and the LO has settled by then. At trim +63 and -64 the slow corner's ready comes at 87.1 and 87.9 ns (`make wake-trim`, extracted core with the drop shields).
 
@@ -117,22 +117,22 @@ Wall time of each bench in the clean-clone CI run named above, from its run fold
 
 | Bench | Runs | Longest run | CPU time, all runs | Starts, ends (s into the spec check) |
 |---|---|---|---|---|
-| trim | 30 | 188 s | 86 min | 1359, 2270 |
-| qmc | 90 | 60 s | 64 min | 0, 797 |
-| tune | 3 | 1106 s | 53 min | 0, 1106 |
-| wake | 3 | 1036 s | 50 min | 753, 1799 |
-| pnoise | 9 | 111 s | 15 min | 916, 1452 |
-| model | 3 | 221 s | 11 min | 797, 1340 |
-| trimdac | 33 | 10 s | 4.0 min | 1176, 1260 |
-| core | 3 | 79 s | 3.8 min | 1099, 1178 |
-| monitor | 3 | 46 s | 2.3 min | 1053, 1135 |
-| flow | 1 | 101 s | 1.7 min | 815, 916 |
-| bias | 3 | 10 s | 0.5 min | 1016, 1046 |
-| seqtb | 1 | 15 s | 0.3 min | 800, 815 |
-| pdown | 4 | 6 s | 0.3 min | 794, 1263 |
-| buffer | 3 | 4 s | 0.2 min | 1046, 1055 |
+| trim | 30 | 128 s | 53 min | 1081, 1652 |
+| qmc | 90 | 42 s | 49 min | 0, 604 |
+| tune | 3 | 888 s | 43 min | 0, 888 |
+| wake | 3 | 808 s | 39 min | 574, 1400 |
+| pnoise | 9 | 82 s | 11 min | 707, 1142 |
+| model | 3 | 190 s | 8.4 min | 603, 1077 |
+| trimdac | 33 | 6 s | 3.0 min | 931, 1003 |
+| core | 3 | 65 s | 2.9 min | 871, 951 |
+| monitor | 3 | 34 s | 1.7 min | 853, 887 |
+| flow | 1 | 92 s | 1.5 min | 614, 707 |
+| bias | 3 | 8 s | 0.4 min | 842, 853 |
+| pdown | 4 | 5 s | 0.3 min | 598, 1006 |
+| seqtb | 1 | 11 s | 0.2 min | 604, 614 |
+| buffer | 3 | 3 s | 0.1 min | 849, 854 |
 
-The whole `.ci/run` took 48 minutes (313 CPU-minutes): the build and the wq_core configuration about 2 minutes, the macro's spec check 38 minutes and its four planted faults 8 minutes. That is over the aim of 30 minutes. Every transient of the macro now runs about 1.8 times longer than before the trim (a qmc run 45 s against 23 to 26 s), since the extracted core grew from its earlier devices by the 56 trim units and footers and their wiring, and the trim search adds 86 CPU-minutes. The wake bench started at 753 s, after the qmc runs, and ended at 1799 s. The item is on the pending list.
+The whole `.ci/run` took 34 minutes (226 CPU-minutes): the build and the wq_core configuration about 1.5 minutes, the macro's spec check 28 minutes (214 CPU-minutes of runs) and its four planted faults 5 minutes. That is over the aim of 30 minutes, and the item is on the pending list. Against the run before the drop shields (48 minutes, 292 CPU-minutes of runs) the runs are shorter (a qmc run 42 s at most against 60 s; the cause has not been measured) and the trim search takes fewer fourth readings at its new setting (21 of 30 samples against 27). The trim still costs most of the time: a qmc run at the fast corner, timed outside CI beside copies of itself run at the same time, takes 25% less with the trim decoder's kit cells replaced by ideal sources and 16% less without the 56 trim devices. A larger start-up kick does not shorten the runs, because the quadrature phase settles with a time constant of about 4 ns after the amplitude has (a 100 mV kick still reads 0.04 degree off the 30 ns figure at 30 ns). The wake bench started at 574 s, after the qmc runs, and ended at 1400 s.
 
 ## Layout of the repository
 
