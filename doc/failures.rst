@@ -371,3 +371,15 @@ pieces alone, so no single node was found to blame. The macro's
 configuration now sets ``rshunt=1e12`` for every bench, about 1e-9 of the
 tank's own loss, and the 30 samples at the slow corner all run (1.29 degrees
 at worst).
+
+A trim decoder without the power-down gate
+------------------------------------------
+
+To cut the simulation time of every macro bench, the decoder's NOR3 gates
+were tried as NOR2 gates without ``pd``, on the reasoning that the bias
+block shunts nbias to vss in power-down and so turns every trim unit off
+whatever its footer. The pdown bench at the fast corner read 5.17 and 5.23
+uA at trim +63 and -64 against the limit of 3 (``signoff sim
+signoff/wader_quad.toml pdown --corner fast --at trim=63,-64``): a unit with
+its gate at 0 V and its footer on leaks far more at 125 C than one stacked
+on an off footer. The gate stays, and the decoder is as before (1.52 uA).

@@ -45,7 +45,9 @@ NOR gates) works in sign and magnitude:
 
 So code -1 is one Q unit and -64 is 64. The I pair's extra unit is tied off
 and stays as a matched dummy. Every line is held low while ``pd`` is high,
-so all units are off in power-down. A positive code raises the I pair's
+so all units are off in power-down. nbias is shunted to vss then too, but
+that alone is not enough: with their footers on, the units at full scale
+leak 3.7 uA at the fast corner (a trial, in the design failures). A positive code raises the I pair's
 current and moves the error negative.
 
 The carry from -1 to 0 is a single unit, and so is every other step near

@@ -1,8 +1,16 @@
 # Model bench: the block runs behind the model's parameters at this corner,
-# the model's own runs, and the model against the transistors
+# the model's own runs, and the model against the transistors.
+# With the argument "bank" it runs the bank's sweep alone and prints its step
+# error, so that the row on the bank's steps (and the planted fault that it
+# catches) need not wait for the whole model bench.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model common.tcl]
+
+set mode [expr {$argc > 0 ? [lindex $argv 0] : "model"}]
+if {$argc > 1 || $mode ni {model bank}} {
+    error "usage: bench.tcl ?model|bank?"
+}
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDDD PDK_ROOT} {
     if {![info exists env($name)]} {
@@ -62,6 +70,11 @@ set bank_dnl 0.0
 foreach code {0 1 2 3 4 5 6} {
     set step [expr {[lindex $tank_of(c$code) 0] - [lindex $tank_of(c[expr {$code + 1}]) 0]}]
     set bank_dnl [expr {max($bank_dnl, abs($step / $mean_step - 1.0))}]
+}
+if {$mode eq "bank"} {
+    figure c_lsb_ff [expr {$c_lsb * 1e15}]
+    figure bank_dnl_lsb $bank_dnl
+    exit 0
 }
 
 # Trim
