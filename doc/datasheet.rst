@@ -166,8 +166,8 @@ README.
      - extracted core, wake
    * - Amplitude departure and quadrature error from ready on
      - at most 10%, 4 deg
-     - 0.19%, 0.06 deg
-     - 0.21%, 0.10 deg
+     - 0.19%, 0.07 deg
+     - 0.23%, 0.10 deg
      - 0.17%, 0.07 deg
      - extracted core, wake
    * - Active power, vdda and vddd
@@ -185,7 +185,7 @@ README.
    * - Quadrature error with the I tank's capacitance 1% up, model against transistors
      - at most 1.5 deg
      - 0.55 deg
-     - 0.59 deg
+     - 0.59 deg (``make model-corners``)
      - 0.61 deg
      - model and extracted core, model
    * - Phase noise at 1 MHz, Leeson estimate from .noise
@@ -222,9 +222,11 @@ The open items are in signoff/pending.
 
 The model's figure is the difference between the quadrature errors of model
 and transistors with the imbalance (-8.56 against -9.12 deg at typical). The
-row is judged at typical only, and the bench runs at slow and fast too,
-because the row bank_steps holds the bank's step error at every corner (0.13
-LSB at worst, at most 0.5).
+row is judged at typical only; the bench runs at fast too, where the row
+model_agreement_qmc_fast holds the same comparison at the qmc setting. The
+slow figure is from ``make model-corners`` on the same core. The row bank_steps holds the bank's step error at every corner
+(0.13 LSB at worst, at most 0.5), from the bank bench, which runs the model
+bench's bank sweep alone.
 
 Phase trim
 ----------

@@ -216,10 +216,11 @@ name a run that is on the pending list and not yet built.
        core again (``make layout``). It is aimed at the core bench's row
        core_reverse_start, which runs in seconds. The second circuit fault,
        bank_unit_on_wrong_code, is in the bank, which stays schematic. It
-       moves the model bench's c_lsb_ff and bank_dnl_lsb.
+       moves the bank's c_lsb_ff and bank_dnl_lsb, which the bank bench
+       (the model bench's bank sweep alone) reads in seconds.
      - faults check of ``signoff/wader_quad.toml``: bank_unit_on_wrong_code
        is caught by the row bank_steps (2.0 LSB against at most 0.5 on a
-       patched copy at typical).
+       patched copy at every corner, bank bench).
    * - DR-18
      - Splitting the tune bench does not shorten the CI run, since the
        runs ahead of wake hold the slots.

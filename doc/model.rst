@@ -88,7 +88,7 @@ I tank's capacitance that its ac sweep measures) and compares the quadrature
 error. Figures of ``signoff sim signoff/wader_quad.toml model --corner
 typical,slow,fast`` (``make model-corners``), model against extracted core;
 the figures are the model bench of the clean-clone CI run named in the
-README, on the core with the drop shields:
+README, on the core with the drop shields (slow: ``make model-corners``):
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +110,13 @@ README, on the core with the drop shields:
      - -8.56 deg
 
 The difference, 0.55 deg, is the row model_agreement (at most 1.5 deg). The
-same bench reads 0.59 deg at slow and 0.61 deg at fast, where the row is not
-judged. The row bank_steps holds the bank's largest frequency step error
-against its mean step at every corner (0.13 LSB at typical, at most 0.5).
+same bench reads 0.61 deg at fast and 0.59 deg at slow, where the row is not
+judged. CI runs the model bench at typical and fast only, where its rows are
+judged, so the slow figures on this page are from ``make model-corners`` on
+the same core. The row bank_steps holds the bank's largest frequency step error
+against its mean step at every corner (0.13 LSB at typical, at most 0.5); it
+reads the bank bench (``tclsh model/bench.tcl bank``), which runs this
+bench's bank sweep alone, so that the fault that it catches runs in seconds.
 
 The bench fits the model a second time at the qmc setting (code 0, vtune
 0.2 V), where the qmc bench finds its worst sample, and compares the error
