@@ -228,44 +228,45 @@ time. Both corners meet 0.5 degree LO-only on every sample.
 Bisection
 ---------
 
-``make trim-bisect TRIM_SAMPLES=10`` runs the trim_bisect bench of the trim
+``make trim-bisect TRIM_JOBS=8`` runs the trim_bisect bench of the trim
 configuration at the top band end at typical (code 2, 0.48 V) and at fast
-(code 4, 0.52 V) on the first 10 of the 30 samples, with the extracted core
+(code 4, 0.52 V) on the 30 samples of the CI search, with the extracted core
 with the drop shields. Each sample takes seven readings: a bisection on the
 sign of the measured error over the codes -64 to 63, as a receiver without
-a line fit would run it. The other 20 samples have not been run, for the
-session's time; the pending list says so.
+a line fit would run it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, 10 samples
+   * - Figure, 30 samples
      - typical, top band end
      - fast, top band end
    * - Untrimmed error, worst
      - 1.66 deg
      - 1.52 deg
    * - Codes set
-     - -7 to +2
-     - -7 to +1
+     - -7 to +4
+     - -7 to +5
    * - Residual, LO-only, worst
-     - 0.081 deg
-     - 0.106 deg
+     - 0.109 deg
+     - 0.110 deg
    * - Step at the code set, largest
-     - 0.245 deg
-     - 0.231 deg
+     - 0.302 deg
+     - 0.249 deg
    * - I/Q amplitude difference, worst
-     - 0.8%
-     - 1.0%
+     - 1.2%
+     - 1.6%
    * - Readings a sample
      - 7
      - 7
 
 Bisection ends within half a step of zero on every sample and needs seven
 readings against three or four for the linear search, whose residual on the
-same samples is up to 0.15 degree at fast and 0.19 at typical. The step at the code set, read between
-the two codes around it, is up to 0.245 degree near code 0 at typical, over
-the budget of 0.2 as in the gain record; none of the 10 samples failed.
+same samples is up to 0.15 degree at fast and 0.19 at typical. No sample
+failed. The step at the code set, read between the two codes around it, is
+up to 0.30 degree (typical, sample 16, code 3), over the budget of 0.2: near
+code 0 the gain is already 0.22 degree a code, and the units' own mismatch
+adds to a carry such as 3 to 4. The step near zero is on the pending list.
 
 Wake-up at full-scale codes
 ---------------------------

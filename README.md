@@ -38,7 +38,7 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 The core is drawn (layout/wq_core.tcl, doc/layout.rst) and every bench simulates its extracted netlist, with parallel fingers merged and all of Magic's capacitance. The coils, banks, buffers, monitor, bias, trim decoder and interface cells stay schematic, and the tank wiring outside the core keeps an estimated 12 fF a node in the top level. So the "extracted core" figures below come from the extracted core inside an otherwise schematic macro, and the block rows come from the schematic. The model rows compare the Verilog-A model (doc/model.rst) with the extracted core, and the sequencer rows come from the RTL and its routed layout. The specification's limits are in signoff/wader_quad.limits.toml, and the datasheet is doc/datasheet.rst.
 
-All figures are from the clean-clone CI run of the commit that gave the bank's step row its own bench (ff6427f, `bash .ci/run`, 8 cores, 32 minutes); the commit after it changed only comments and documents. wq_core and the macro both end in SIGNOFF PASS. The run's 32 minutes are over the aim of 30 and on the pending list, with the trim's near-zero step, the stretch row on quadrature error (missed at the fast corner, 3.36 deg against 2) and the trim records not run in full. The drawn core's tank drops now run through their channels between vss shields (doc/layout.rst); before that the fast corner's worst sample read 5.22 deg and the row quadrature_mismatch was missed.
+All figures are from the clean-clone CI run of the commit that gave the bank's step row its own bench (ff6427f, `bash .ci/run`, 8 cores, 32 minutes); the commit after it changed only comments and documents. wq_core and the macro both end in SIGNOFF PASS. The run's 32 minutes are over the aim of 30 and on the pending list, with the trim's near-zero step and the stretch row on quadrature error (missed at the fast corner, 3.36 deg against 2). The drawn core's tank drops now run through their channels between vss shields (doc/layout.rst); before that the fast corner's worst sample read 5.22 deg and the row quadrature_mismatch was missed.
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
