@@ -1,10 +1,5 @@
 Wader-Quad core bench: both oscillators on their banks and coils, from both kicks
 .param kick=1 tq=102p trim=0
-* KLU: a qmc run at the fast corner, timed beside one on the default sparse solver,
-* ran about 10% faster and read the same quadrature error to 0.001 degree, though a
-* whole CI run on 8 busy cores took as much CPU as before; the .noise bench keeps the
-* default, since KLU breaks .noise
-.options klu
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

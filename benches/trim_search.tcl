@@ -58,8 +58,6 @@ set deck "Wader-Quad trim search, the qmc bench's circuit\n"
 append deck ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
 append deck ".include [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
 append deck ".param kick=1 tkick=0.5n tq=102p\n"
-# KLU, as in the qmc deck (the same error to 0.001 degree on a qmc run)
-append deck ".options klu\n"
 if {![info exists env(SIGNOFF_VT)]} {
     append deck ".param vt=0.6\n"
 }
@@ -74,7 +72,7 @@ set channel [open trim_search.sp w]
 puts -nonewline $channel $deck
 close $channel
 
-# ngspice session
+# ngspice process
 
 set log [open trim_search.log w]
 set ngspice [open "|stdbuf -oL ngspice -p 2>@1" r+]

@@ -1,10 +1,5 @@
 Wader-Quad tune bench
 .param code=0 vt=0.2 kick=1 tkick=0.5n tq=102p
-* KLU: a qmc run at the fast corner, timed beside one on the default sparse solver,
-* ran about 10% faster and read the same quadrature error to 0.001 degree, though a
-* whole CI run on 8 busy cores took as much CPU as before; the .noise bench keeps the
-* default, since KLU breaks .noise
-.options klu
 .include benches/harness.spice
 
 * buffers and bias on from the start

@@ -1,10 +1,5 @@
 Wader-Quad wake bench, whole macro with the sequencer
 .param code=3 vt=0.6 kick=1 tkick=1u tq=102p ten=2n tdclk=10n
-* KLU: a qmc run at the fast corner, timed beside one on the default sparse solver,
-* ran about 10% faster and read the same quadrature error to 0.001 degree, though a
-* whole CI run on 8 busy cores took as much CPU as before; the .noise bench keeps the
-* default, since KLU breaks .noise
-.options klu
 .include benches/harness.spice
 
 * bench-side cells on their own supply, so wake.power_mw holds the macro alone

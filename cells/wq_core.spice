@@ -41,7 +41,7 @@ xtrim_n sn nbias t0 t1 t2 t3 t4 t5 t6 vss wq_trim_set
 
 * Source capacitor: the pair's current leads its gate voltage, which sets the designed
 * sequence. A smaller one leads further and lowers the error from pair mismatch, but the
-* trim's gain falls as the cotangent of the lead, and below about 8 um it is lost at the
+* trim's gain falls as the cotangent of that phase angle, and below about 8 um it is lost at the
 * fast corner. At 10 um the trim's gain stays within 1.3 times over the corners.
 xcs sp sn cap_cmim w=10u l=10u
 

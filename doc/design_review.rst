@@ -260,13 +260,13 @@ name a run that is on the pending list and not yet built.
    * - DR-21
      - The coupling's quadrature part is small.
      - medium
-     - A larger source capacitor lowers the lead rather than raising it,
-       and the trim's gain falls as the cotangent of the lead, so the lead
-       was raised only as far as the trim allows: the capacitor went from
+     - A larger source capacitor lowers the coupling's phase angle rather
+       than raising it, and the trim's gain falls as the cotangent of that
+       angle, so the angle was raised only as far as the trim allows: the capacitor went from
        14 to 10 um (design failures). Three sizes were tried for the
        stretch row (10, 7 and 6 um); it stays missed at the fast corner's
        qmc setting and is on the pending list with its best figure.
-     - qmc at every corner, the model bench's lead, the core bench's
+     - qmc at every corner, the model bench's phase angle phi, the core bench's
        reverse kicks and the tune, wake and pnoise rows in CI.
    * - DR-22
      - Separate gate lines for the two coupling pairs add untrimmed

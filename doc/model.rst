@@ -294,7 +294,7 @@ The model takes the trim as a rise of each pair's coupling current over its
 code-0 value (``couple_rise_i``, ``couple_rise_q``). The model bench reads
 each code's tank currents from the trim DAC bench's sweep at the same corner
 (``trim_rises.txt``) and divides them by the pair's own coupling current, and
-the pair's m and lead follow the rise with slopes fitted from a replay at
+the pair's m and phase angle follow the rise with slopes fitted from a replay at
 code +63 (``couple_m_slope``, ``couple_phi_slope``). At code 3 and 0.6 V the
 model reads -7.66, -5.43 and -7.73 degrees at +63 at typical, slow and fast,
 against -7.94, -6.21 and -7.73 from the core bench (``make trim-curve``, the
@@ -313,7 +313,7 @@ every code beside the core bench's full-scale points and transistor runs at
 .. image:: model_residual.png
 
 The model follows the trim's compression towards full scale, since it takes
-each code's current from the sweep and moves m and the lead with it. Near
+each code's current from the sweep and moves m and the phase angle with it. Near
 code 0 it reads 15 to 25% less than the transistors' runs at ±8 and ±16
 (-1.19 against -1.43 degrees at +8 at typical), about as much as it falls
 short on tank imbalance, and at full scale it agrees within 0.3 degree at

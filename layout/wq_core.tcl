@@ -696,6 +696,8 @@ foreach segment $centroid xc $couple_slots {
         drop_shield [expr {$xc + $outward * $offset}] $y_c3 $far_couple $couple_shields
     }
 }
+# between the two middle drains
+drop_shield 0 $y_c3 $far_couple $couple_shields
 
 # ----------------------------------------------------------------------------
 # Cross pairs: 16 segments, common centroid, drains and gates down to the
@@ -709,8 +711,6 @@ set y_c4 [expr {$y_cross + $w_cross / 2.0 + 1.2}]
 tie [expr {$y_c4 - 0.35}] [expr {-$half}] $half
 set top_c4 [channel $y_c4 [list {vss 0} [list cs_i_up $half] {vss 0} [list cs_q_up $half] {vss 0}]]
 set far_c4 [expr {$top_c4 - 0.9}]
-# between the two middle drains
-drop_shield 0 $y_c3 $far_couple $couple_shields
 
 set n 0
 foreach segment $centroid xc [slots 16 3.33] {

@@ -17,8 +17,9 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDDD PDK_ROOT} 
         error "$name is not set; run this through the bench"
     }
 }
+# the bank's sweep runs on transistors alone and needs no model
 set osdi [file join $root build model wq_osc.osdi]
-if {![file exists $osdi]} {
+if {$mode eq "model" && ![file exists $osdi]} {
     error "$osdi is missing; make model"
 }
 cd $env(SIGNOFF_DIR)
@@ -33,7 +34,9 @@ puts $channel "set ng_nomodcheck"
 foreach library [lsort [glob [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]] {
     puts $channel "osdi $library"
 }
-puts $channel "osdi $osdi"
+if {$mode eq "model"} {
+    puts $channel "osdi $osdi"
+}
 close $channel
 
 # Bank

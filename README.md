@@ -133,7 +133,7 @@ Wall time of each bench in the clean-clone CI run named above, from its run fold
 | bank | 3 | 4 s | 0.2 min | 870, 876 |
 | buffer | 3 | 3 s | 0.1 min | 827, 833 |
 
-The whole `.ci/run` took 32 minutes (218 CPU-minutes): the build and the wq_core configuration about 1.5 minutes, the macro's spec check 28 minutes (215 CPU-minutes of runs, 7.6 of the 8 slots busy on average) and its four planted faults 2 minutes. That is over the aim of 30 minutes, and the item is on the pending list. The faults took 5 minutes while the bank's step row read the whole model bench; it now reads the bank bench, the model bench's bank sweep alone (4 s a corner). The model bench then runs at typical and fast only, where its rows are judged. Against the run before the drop shields (48 minutes, 292 CPU-minutes of runs) the runs are shorter (a qmc run 39 s at most against 60 s; the cause has not been measured) and the trim search takes fewer fourth readings at its new setting (21 of 30 samples against 27). KLU for the transient benches made a qmc run about 10% faster when timed beside one on the default solver, but the whole CI run took as much CPU as the run before it. The trim still costs most of the time: a qmc run at the fast corner, timed outside CI beside copies of itself run at the same time, takes 25% less with the trim decoder's kit cells replaced by ideal sources and 16% less without the 56 trim devices; the decoder's power-down gate cannot go (doc/failures.rst). A larger start-up kick does not shorten the runs, because the quadrature phase settles with a time constant of about 4 ns after the amplitude has (a 100 mV kick still reads 0.04 degree off the 30 ns figure at 30 ns). The wake bench started at 544 s, after the qmc runs, and ended at 1417 s.
+The whole `.ci/run` took 32 minutes (218 CPU-minutes): the build and the wq_core configuration about 1.5 minutes, the macro's spec check 28 minutes (215 CPU-minutes of runs, 7.6 of the 8 slots busy on average) and its four planted faults 2 minutes. That is over the aim of 30 minutes, and the item is on the pending list. The faults took 5 minutes while the bank's step row read the whole model bench; it now reads the bank bench, the model bench's bank sweep alone (4 s a corner). The model bench then runs at typical and fast only, where its rows are judged. Against the run before the drop shields (48 minutes, 292 CPU-minutes of runs) the runs are shorter (a qmc run 39 s at most against 60 s; the cause has not been measured) and the trim search takes fewer fourth readings at its new setting (21 of 30 samples against 27). KLU for the transient benches made a qmc run about 10% faster when timed beside one on the default solver, but a whole CI run with it took as much CPU as the run before it, so the decks are back on the default solver. The trim still costs most of the time: a qmc run at the fast corner, timed outside CI beside copies of itself run at the same time, takes 25% less with the trim decoder's kit cells replaced by ideal sources and 16% less without the 56 trim devices; the decoder's power-down gate cannot go (doc/failures.rst). A larger start-up kick does not shorten the runs, because the quadrature phase settles with a time constant of about 4 ns after the amplitude has (a 100 mV kick still reads 0.04 degree off the 30 ns figure at 30 ns). The wake bench started at 544 s, after the qmc runs, and ended at 1417 s.
 
 ## Layout of the repository
 
