@@ -166,8 +166,8 @@ README.
      - extracted core, wake
    * - Amplitude departure and quadrature error from ready on
      - at most 10%, 4 deg
-     - 0.19%, 0.07 deg
-     - 0.23%, 0.10 deg
+     - 0.19%, 0.06 deg
+     - 0.21%, 0.10 deg
      - 0.17%, 0.07 deg
      - extracted core, wake
    * - Active power, vdda and vddd

@@ -38,7 +38,7 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 The core is drawn (layout/wq_core.tcl, doc/layout.rst) and every bench simulates its extracted netlist, with parallel fingers merged and all of Magic's capacitance. The coils, banks, buffers, monitor, bias, trim decoder and interface cells stay schematic, and the tank wiring outside the core keeps an estimated 12 fF a node in the top level. So the "extracted core" figures below come from the extracted core inside an otherwise schematic macro, and the block rows come from the schematic. The model rows compare the Verilog-A model (doc/model.rst) with the extracted core, and the sequencer rows come from the RTL and its routed layout. The specification's limits are in signoff/wader_quad.limits.toml, and the datasheet is doc/datasheet.rst.
 
-All figures are from the clean-clone CI run of the commit that gave the bank's step row its own bench (ff6427f, `bash .ci/run`, 8 cores, 32 minutes); the commit after it changed only comments and documents. wq_core and the macro both end in SIGNOFF PASS. The run's 32 minutes are over the aim of 30 and on the pending list, with the trim's near-zero step and the stretch row on quadrature error (missed at the fast corner, 3.36 deg against 2). The drawn core's tank drops now run through their channels between vss shields (doc/layout.rst); before that the fast corner's worst sample read 5.22 deg and the row quadrature_mismatch was missed.
+All figures are from the clean-clone CI run of 76a94d3 (`bash .ci/run`, 8 cores, 36 minutes). wq_core and the macro both end in SIGNOFF PASS. The run's 36 minutes are over the aim of 30 and on the pending list, with the trim's near-zero step and the stretch row on quadrature error (missed at the fast corner, 3.36 deg against 2). The drawn core's tank drops now run through their channels between vss shields (doc/layout.rst); before that the fast corner's worst sample read 5.22 deg and the row quadrature_mismatch was missed.
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -48,8 +48,8 @@ All figures are from the clean-clone CI run of the commit that gave the bank's s
 | Quadrature error, worst of 30 mismatch samples (code 0, vtune 0.2 V) | at most 4 deg | 1.74 deg | 1.29 deg | 3.36 deg | extracted core | qmc |
 | Quadrature error, stretch | at most 2 deg | 1.74 deg | 1.29 deg | 3.36 deg, not met | extracted core | qmc |
 | Enable to ready, slowest refclk phase | at most 100 ns | 79.6 ns | 87.2 ns | 71.4 ns | extracted core | wake |
-| Amplitude departure from ready on | at most 10% | 0.19% | 0.23% | 0.17% | extracted core | wake |
-| Quadrature error from ready on | at most 4 deg | 0.07 deg | 0.10 deg | 0.07 deg | extracted core | wake |
+| Amplitude departure from ready on | at most 10% | 0.19% | 0.21% | 0.17% | extracted core | wake |
+| Quadrature error from ready on | at most 4 deg | 0.06 deg | 0.10 deg | 0.07 deg | extracted core | wake |
 | Final quadrature error, whole circuit | at most 4 deg | 0.04 deg | 0.08 deg | 0.05 deg | extracted core | wake |
 | Active power, vdda and vddd | at most 25 mW (typical) | 19.4 mW | | | extracted core | wake |
 | Power-down vdda current | at most 3 uA (fast) | | | 1.52 uA (1.53 uA with vddd at 1.08 V) | extracted core | pdown |
@@ -81,7 +81,7 @@ The project's own rows in the same run:
 | Buffer gain into the mixer load | at least 0.65 | | 0.731 (worst) | | schematic | buffer |
 | Monitor delay, 0.45 V to amp_ok | at most 8 ns | 6.30 ns (worst) | | | schematic | monitor |
 
-The wq_core configuration passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro has four planted faults, and the faults check passes in 113 s: coupling_not_inverted and trim_line_on_wrong_pair patch the core's schematic and layout script alike and are caught by core_reverse_start and trim_monotonic_nominal, bank_unit_on_wrong_code is caught by bank_steps, and capture_after_timeout by seqtb. The phase trim is described in doc/trim.rst and in the datasheet's section on it.
+The wq_core configuration passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro has four planted faults, and the faults check passes in 128 s: coupling_not_inverted and trim_line_on_wrong_pair patch the core's schematic and layout script alike and are caught by core_reverse_start and trim_monotonic_nominal, bank_unit_on_wrong_code is caught by bank_steps, and capture_after_timeout by seqtb. The phase trim is described in doc/trim.rst and in the datasheet's section on it.
 
 The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 12.8 ns, amp_ok comes 37.7 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 50 ps after amp_ok, ready comes at 63.0 ns and the LO has settled by then. At trim +63 and -64 the slow corner's ready comes at 87.1 and 87.9 ns (`make wake-trim`, extracted core with the drop shields).
 
@@ -117,23 +117,23 @@ Wall time of each bench in the clean-clone CI run named above, from its run fold
 
 | Bench | Runs | Longest run | CPU time, all runs | Starts, ends (s into the spec check) |
 |---|---|---|---|---|
-| trim | 30 | 136 s | 58 min | 1014, 1646 |
-| qmc | 90 | 39 s | 46 min | 0, 566 |
-| tune | 3 | 858 s | 42 min | 0, 858 |
-| wake | 3 | 859 s | 41 min | 544, 1417 |
-| pnoise | 9 | 90 s | 12 min | 671, 1088 |
-| model | 2 | 168 s | 5.3 min | 566, 1695 |
-| trimdac | 33 | 7 s | 3.1 min | 876, 935 |
-| core | 3 | 56 s | 2.7 min | 843, 923 |
-| monitor | 3 | 38 s | 1.9 min | 832, 870 |
-| flow | 1 | 94 s | 1.6 min | 577, 671 |
-| bias | 3 | 9 s | 0.4 min | 813, 832 |
-| pdown | 4 | 5 s | 0.3 min | 561, 939 |
-| seqtb | 1 | 11 s | 0.2 min | 566, 577 |
-| bank | 3 | 4 s | 0.2 min | 870, 876 |
-| buffer | 3 | 3 s | 0.1 min | 827, 833 |
+| trim | 30 | 169 s | 71 min | 1093, 1868 |
+| qmc | 90 | 40 s | 52 min | 0, 635 |
+| wake | 3 | 978 s | 47 min | 609, 1594 |
+| tune | 3 | 945 s | 46 min | 0, 945 |
+| pnoise | 9 | 93 s | 12 min | 726, 1169 |
+| model | 2 | 174 s | 5.8 min | 627, 1913 |
+| core | 3 | 66 s | 3.1 min | 918, 1006 |
+| trimdac | 33 | 6 s | 3.0 min | 949, 1015 |
+| monitor | 3 | 40 s | 1.9 min | 903, 944 |
+| flow | 1 | 82 s | 1.4 min | 645, 726 |
+| bias | 3 | 8 s | 0.4 min | 890, 903 |
+| pdown | 4 | 5 s | 0.3 min | 622, 1016 |
+| seqtb | 1 | 10 s | 0.2 min | 635, 645 |
+| buffer | 3 | 3 s | 0.1 min | 898, 904 |
+| bank | 3 | 3 s | 0.1 min | 944, 949 |
 
-The whole `.ci/run` took 32 minutes (218 CPU-minutes): the build and the wq_core configuration about 1.5 minutes, the macro's spec check 28 minutes (215 CPU-minutes of runs, 7.6 of the 8 slots busy on average) and its four planted faults 2 minutes. That is over the aim of 30 minutes, and the item is on the pending list. The faults took 5 minutes while the bank's step row read the whole model bench; it now reads the bank bench, the model bench's bank sweep alone (4 s a corner). The model bench then runs at typical and fast only, where its rows are judged. Against the run before the drop shields (48 minutes, 292 CPU-minutes of runs) the runs are shorter (a qmc run 39 s at most against 60 s; the cause has not been measured) and the trim search takes fewer fourth readings at its new setting (21 of 30 samples against 27). KLU for the transient benches made a qmc run about 10% faster when timed beside one on the default solver, but a whole CI run with it took as much CPU as the run before it, so the decks are back on the default solver. The trim still costs most of the time: a qmc run at the fast corner, timed outside CI beside copies of itself run at the same time, takes 25% less with the trim decoder's kit cells replaced by ideal sources and 16% less without the 56 trim devices; the decoder's power-down gate cannot go (doc/failures.rst). A larger start-up kick does not shorten the runs, because the quadrature phase settles with a time constant of about 4 ns after the amplitude has (a 100 mV kick still reads 0.04 degree off the 30 ns figure at 30 ns). The wake bench started at 544 s, after the qmc runs, and ended at 1417 s.
+The whole `.ci/run` took 36 minutes: the build and the wq_core configuration about 1.5 minutes, the macro's spec check 32 minutes (244 CPU-minutes of runs) and its four planted faults 2 minutes. That is over the aim of 30 minutes, and the item is on the pending list. Three clean-clone runs of the same circuits on this machine took 214 to 244 CPU-minutes of runs (the trim bench alone 53 to 71), so a change worth less than about 15% cannot be read off one CI run. The faults took 5 minutes while the bank's step row read the whole model bench; it now reads the bank bench, the model bench's bank sweep alone (3 s a corner), and the model bench runs at typical and fast only, where its rows are judged. KLU for the transient benches made a qmc run about 10% faster when timed beside one on the default solver; a CI run with it took 215 CPU-minutes, within that spread, and the decks are back on the default solver. The trim costs much of the time: a qmc run at the fast corner, timed outside CI beside copies of itself run at the same time, takes 25% less with the trim decoder's kit cells replaced by ideal sources and 16% less without the 56 trim devices; the decoder's power-down gate cannot go (doc/failures.rst). A larger start-up kick does not shorten the runs, because the quadrature phase settles with a time constant of about 4 ns after the amplitude has (a 100 mV kick still reads 0.04 degree off the 30 ns figure at 30 ns). The wake bench started at 609 s, after the qmc runs, and ended at 1594 s.
 
 ## Layout of the repository
 
