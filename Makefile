@@ -77,7 +77,7 @@ MODEL_RUNS    = $(MODEL_ALL)/spec/model/$(1)
 CORE_RUNS     = $(RECORDS)/core_corners/spec/core/$(1)
 MODEL_CORNERS := typical slow fast
 # corner:code:vtune, each corner's best code at both band ends (tune bench)
-SENSITIVITY_SETTINGS ?= typical:2:0.48 typical:2:0.85 slow:0:0.48 slow:0:0.85 fast:4:0.52 fast:4:0.88
+SENSITIVITY_SETTINGS ?= typical:2:0.53 typical:2:0.87 slow:0:0.52 slow:0:0.87 fast:5:0.41 fast:5:0.80
 
 .PHONY: model-imbalance model-corners tuning-curves sensitivity model-residual trim-curve wake-plot
 .PHONY: $(MODEL_CORNERS:%=sensitivity-%)
@@ -144,11 +144,19 @@ unit:
 	$(TCLSH) tests/all.tcl
 	$(PYTHON_EXE) tests/rule_margins_test.py build/rule_cases
 
-# The core's own configuration first, then the whole macro; both always run.
+# The drawn blocks' own configurations run beside the whole macro, each into its
+# own log, which is printed after the macro's verdict. Every one always runs.
+BLOCK_CONFIGS = wq_core $(BLOCKS)
 signoff: rtl layout model
-	status=0; \
-	$(SIGNOFF) run signoff/wq_core.toml < /dev/null || status=1; \
+	mkdir -p build/logs
+	status=0; pids=""; \
+	for name in $(BLOCK_CONFIGS); do \
+		$(SIGNOFF) run signoff/$$name.toml < /dev/null > build/logs/$$name.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
 	$(SIGNOFF) run $(CONFIG) < /dev/null || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $(BLOCK_CONFIGS); do echo; echo "== signoff/$$name.toml"; cat build/logs/$$name.log; done; \
 	exit $$status
 
 # ---------------------------------------------------------------------------
@@ -205,8 +213,8 @@ export MAGIC_TOML
 all: layout
 layout: $(LAYOUT_PEX)
 
-$(LAYOUT_GDS): layout/wq_core.tcl layout/extblock.py
-	rm -rf $(LAYOUT_BUILD)
+$(LAYOUT_GDS): layout/wq_core.tcl layout/wq_common.tcl layout/extblock.py
+	rm -rf $(LAYOUT_BUILD)/magic $(LAYOUT_BUILD)/wq_core.* $(LAYOUT_BUILD)/wq_core_pex.spice
 	mkdir -p $(LAYOUT_BUILD)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/wq_core.tcl \
 		< /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1
@@ -218,6 +226,31 @@ $(LAYOUT_PEX): $(LAYOUT_GDS) cells/wq_core.spice layout/merge_fingers.py
 	$(SIGNOFF) extract $(LAYOUT_BUILD)/magic.toml wq_core --to $(LAYOUT_BUILD)/magic < /dev/null
 	$(PYTHON) layout/merge_fingers.py $(LAYOUT_BUILD)/magic/wq_core.spice $@
 
+# The other drawn blocks, one script each beside the shared procedures, built
+# and extracted the same way into build/layout/BLOCK.gds and BLOCK_pex.spice.
+# EXTBlock goes over the rppd bodies of the blocks that have them.
+BLOCKS       := wq_bank wq_bias wq_buffer wq_monitor
+RPPD_BLOCKS  := wq_bank wq_monitor
+BLOCK_GDS    := $(BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
+BLOCK_PEX    := $(BLOCKS:%=$(LAYOUT_BUILD)/%_pex.spice)
+
+.PHONY: blocks
+layout: $(BLOCK_PEX)
+blocks: $(BLOCK_PEX)
+
+$(BLOCK_GDS): $(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/wq_common.tcl layout/extblock.py
+	rm -rf $(LAYOUT_BUILD)/magic_$* $(LAYOUT_BUILD)/$*.* $(LAYOUT_BUILD)/$*_pex.spice
+	mkdir -p $(LAYOUT_BUILD)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl \
+		< /dev/null > $(LAYOUT_BUILD)/$*.log 2>&1
+	grep -q "^$* bbox" $(LAYOUT_BUILD)/$*.log
+	$(if $(filter $*,$(RPPD_BLOCKS)),$(PYTHON_EXE) layout/extblock.py $@)
+
+$(BLOCK_PEX): $(LAYOUT_BUILD)/%_pex.spice: $(LAYOUT_BUILD)/%.gds cells/%.spice layout/merge_fingers.py
+	printf '%s\n' "$$MAGIC_TOML" | sed 's/wq_core/$*/g' > $(LAYOUT_BUILD)/magic_$*.toml
+	$(SIGNOFF) extract $(LAYOUT_BUILD)/magic_$*.toml $* --to $(LAYOUT_BUILD)/magic_$* < /dev/null
+	$(PYTHON) layout/merge_fingers.py $(LAYOUT_BUILD)/magic_$*/$*.spice $@
+
 clean-layout:
 	rm -rf $(LAYOUT_BUILD)
 
@@ -226,6 +259,12 @@ clean-layout:
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) wq_core \
 		$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout.png 900
+
+# the drawn blocks beside the core, one copy of each cell
+.PHONY: blocks-png
+blocks-png: $(LAYOUT_GDS) $(BLOCK_GDS)
+	$(PYTHON_EXE) layout/plot_blocks.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+		doc/blocks.png 1200 $(foreach cell,wq_core $(BLOCKS),$(LAYOUT_BUILD)/$(cell).gds:$(cell))
 
 # ---------------------------------------------------------------------------
 # Worst tuning setting of the mismatch bench: 30 samples a setting
@@ -263,7 +302,7 @@ TRIM_JOBS      ?= 3
 TRIM_SAMPLES   ?= 30
 TRIM_CELLS     := ["wq_coil", "wq_core", "wq_bank", "wq_bias", "wq_buffer", "wq_monitor"]
 # corner:code:vtune of the band end where each corner's bisection runs
-TRIM_BISECT_SETTINGS ?= typical:2:0.48 fast:4:0.52
+TRIM_BISECT_SETTINGS ?= typical:2:0.53 fast:5:0.41
 # corner:code of the drift record; vtune is solved for the band ends
 TRIM_DRIFT_SETTING   ?= typical:2
 TRIM_DRIFT_SAMPLES   ?= 10
@@ -356,11 +395,11 @@ export TRIM_TABLE_AWK
 
 # corner:code:vtune of both band ends at each corner's best code (tune bench on
 # the extracted core: about 2.484 and 2.400 GHz)
-TRIM_GAIN_SETTINGS ?= typical:2:0.48 typical:2:0.85 slow:0:0.48 slow:0:0.85 fast:4:0.52 fast:4:0.88
+TRIM_GAIN_SETTINGS ?= typical:2:0.53 typical:2:0.87 slow:0:0.52 slow:0:0.87 fast:5:0.41 fast:5:0.80
 TRIM_GAIN_FIGURES  := f_untrimmed_mhz qerr_untrimmed_signed_deg qerr_top_signed_deg qerr_bottom_signed_deg \
 	step_top_deg step_bottom_deg step_near_top_deg step_near_bottom_deg amp_diff_top_pct amp_diff_bottom_pct
 # the CI search's setting at typical, the top band end
-TRIM_TYPICAL_SETTING ?= typical:2:0.48
+TRIM_TYPICAL_SETTING ?= typical:2:0.53
 TRIM_SEARCH_FIGURES  := f_untrimmed_mhz qerr_untrimmed_signed_deg trim_gain_deg trim_code \
 	residual_signed_deg residual_deg amp_diff_pct refinements transients
 
@@ -418,7 +457,7 @@ trim-gain: trim-config
 trim-keep: trim-config
 	out=$(TRIM_BUILD)/keep-typical; \
 	$(SIGNOFF) sim $(TRIM_CONFIG) trim_keep --corner typical $(SIM_NETLIST) --samples 3 \
-		--at code=2 --at vt=0.48 -j 3 --out $$out < /dev/null | tee $$out.log
+		--at code=2 --at vt=0.53 -j 3 --out $$out < /dev/null | tee $$out.log
 
 # The CI search at typical, which CI leaves out for its time
 trim-typical: trim-config

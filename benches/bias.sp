@@ -93,8 +93,10 @@ xtfoot_in trim_in_ft en 0 0 sg13_lv_nmos w=24.7u l=0.13u ng=65
 xtfoot_qp trim_qp_ft en 0 0 sg13_lv_nmos w=24.7u l=0.13u ng=65
 xtfoot_qn trim_qn_ft en 0 0 sg13_lv_nmos w=24.7u l=0.13u ng=65
 
-* monitor gates on nmon
-xmon1 0 nmon 0 0 sg13_lv_nmos w=1u l=1u ng=1
+* Monitor gates on nmon. The first unit's drain is read, since the monitor line's
+* diode sits inside the block, where the extracted netlist keeps no device names.
+vmon_drain mon_drain 0 0.3
+xmon1 mon_drain nmon 0 0 sg13_lv_nmos w=1u l=1u ng=1
 xmon2 0 nmon 0 0 sg13_lv_nmos w=1u l=1u ng=1
 xmon3 0 nmon 0 0 sg13_lv_nmos w=1u l=1u ng=1
 xmon4 0 nmon 0 0 sg13_lv_nmos w=1u l=1u ng=1
@@ -109,7 +111,7 @@ xmon12 0 nmon 0 0 sg13_lv_nmos w=1u l=1u ng=1
 
 .control
 set num_threads=1
-save v(vddd) v(nbias) v(bias_en) i(vdda) i(vtail_drain) i(vbuf_drain) i(vtrim_drain) @n.xdut.xmondiode.nsg13_lv_nmos[ids]
+save v(vddd) v(nbias) v(bias_en) i(vdda) i(vtail_drain) i(vbuf_drain) i(vtrim_drain) i(vmon_drain)
 tran 20p 450n 0 50p
 
 * Averages are integrals over masked windows. meas is avoided because it prints every
@@ -146,10 +148,9 @@ let nbias_settle_ns = (t_in - t_en)*1e9
 let nbias_overshoot_mv = floor((nbias_peak - nbias_final)*1e4 + 0.5)/10
 
 * unit currents, settled
-* The monitor diode is read inside the kit device, which exists only in the schematic netlist.
 let tail_sum = integ(i(vtail_drain)*on_window)
 let buf_sum = integ(i(vbuf_drain)*on_window)
-let mon_sum = integ(@n.xdut.xmondiode.nsg13_lv_nmos[ids]*on_window)
+let mon_sum = integ(i(vmon_drain)*on_window)
 let trim_sum = integ(i(vtrim_drain)*on_window)
 let tail_unit_ua = abs(tail_sum[last]/on_span[last])/24*1e6
 let buf_unit_ua = abs(buf_sum[last]/on_span[last])/16*1e6

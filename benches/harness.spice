@@ -18,31 +18,23 @@ cref ibias 0 0.5p
 vvt vtsrc 0 {vt}
 rvt vtsrc vtune 1k
 
-* static code through kit cells on vddd
-vcode0 c0src 0 {vddd*(code - 2*floor(code/2))}
-vcode1 c1src 0 {vddd*(floor(code/2) - 2*floor(code/4))}
-vcode2 c2src 0 {vddd*floor(code/4)}
-xdc0 code0 c0src vddd 0 sg13g2_buf_1
-xdc1 code1 c1src vddd 0 sg13g2_buf_1
-xdc2 code2 c2src vddd 0 sg13g2_buf_1
+* Static code and trim words as ideal levels on vddd. They stand for register outputs
+* that hold still through a run, and a kit buffer on each bit added 44 transistors to
+* every transient.
+vcode0 code0 0 {vddd*(code - 2*floor(code/2))}
+vcode1 code1 0 {vddd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vddd*floor(code/4)}
 
-* static trim code, two's complement from -64 to 63, through kit cells on vddd
+* trim from -64 to 63, two's complement
 .param trim=0
 .param trimw={trim + 128*(trim<0)}
-vtrim0 t0src 0 {vddd*(trimw - 2*floor(trimw/2))}
-vtrim1 t1src 0 {vddd*(floor(trimw/2) - 2*floor(trimw/4))}
-vtrim2 t2src 0 {vddd*(floor(trimw/4) - 2*floor(trimw/8))}
-vtrim3 t3src 0 {vddd*(floor(trimw/8) - 2*floor(trimw/16))}
-vtrim4 t4src 0 {vddd*(floor(trimw/16) - 2*floor(trimw/32))}
-vtrim5 t5src 0 {vddd*(floor(trimw/32) - 2*floor(trimw/64))}
-vtrim6 t6src 0 {vddd*floor(trimw/64)}
-xdt0 trim0 t0src vddd 0 sg13g2_buf_1
-xdt1 trim1 t1src vddd 0 sg13g2_buf_1
-xdt2 trim2 t2src vddd 0 sg13g2_buf_1
-xdt3 trim3 t3src vddd 0 sg13g2_buf_1
-xdt4 trim4 t4src vddd 0 sg13g2_buf_1
-xdt5 trim5 t5src vddd 0 sg13g2_buf_1
-xdt6 trim6 t6src vddd 0 sg13g2_buf_1
+vtrim0 trim0 0 {vddd*(trimw - 2*floor(trimw/2))}
+vtrim1 trim1 0 {vddd*(floor(trimw/2) - 2*floor(trimw/4))}
+vtrim2 trim2 0 {vddd*(floor(trimw/4) - 2*floor(trimw/8))}
+vtrim3 trim3 0 {vddd*(floor(trimw/8) - 2*floor(trimw/16))}
+vtrim4 trim4 0 {vddd*(floor(trimw/16) - 2*floor(trimw/32))}
+vtrim5 trim5 0 {vddd*(floor(trimw/32) - 2*floor(trimw/64))}
+vtrim6 trim6 0 {vddd*floor(trimw/64)}
 
 * amp_ok into a kit cell
 xok okout amp_ok vddd 0 sg13g2_buf_1
@@ -58,5 +50,6 @@ xload_qn lo_qn 0 wq_mixer_load
 
 * About 1 mV on the I tank at tkick. In reverse (kick < 0) Q is kicked first and I a
 * quarter period later, the wrong way round.
-ikick_i xdut.in xdut.ip pulse(0 17u {tkick + (kick<0)*tq} 20p 20p 100p 1)
-ikick_q xdut.qn xdut.qp pulse(0 {17u*(kick<0)} {tkick} 20p 20p 100p 1)
+.param kick_current=17u
+ikick_i xdut.in xdut.ip pulse(0 {kick_current} {tkick + (kick<0)*tq} 20p 20p 100p 1)
+ikick_q xdut.qn xdut.qp pulse(0 {kick_current*(kick<0)} {tkick} 20p 20p 100p 1)

@@ -5,7 +5,7 @@ Wader-Quad power-down bench
 * held in power-down, then woken at 300 ns with the buffers still off
 ven ensrc 0 pwl(0 0 300n 0 300.1n {vddd})
 xen bias_en ensrc vddd 0 sg13g2_buf_1
-xtie_buf buf_en vddd 0 sg13g2_tielo
+vbuf_en buf_en 0 0
 
 .control
 tran 50p 340n 0 1n

@@ -5,8 +5,8 @@ Wader-Quad quadrature bench with mismatch
 .include benches/harness.spice
 
 * buffers and bias on from the start
-xtie_bias bias_en vddd 0 sg13g2_tiehi
-xtie_buf buf_en vddd 0 sg13g2_tiehi
+vbias_en bias_en 0 {vddd}
+vbuf_en buf_en 0 {vddd}
 
 .control
 set num_threads=1

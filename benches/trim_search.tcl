@@ -64,8 +64,8 @@ if {![info exists env(SIGNOFF_VT)]} {
 append deck [string map [list @root@ $root] {.include @root@/benches/harness.spice
 
 * buffers and bias on from the start
-xtie_bias bias_en vddd 0 sg13g2_tiehi
-xtie_buf buf_en vddd 0 sg13g2_tiehi
+vbias_en bias_en 0 {vddd}
+vbuf_en buf_en 0 {vddd}
 .end
 }]
 set channel [open trim_search.sp w]

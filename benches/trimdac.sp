@@ -36,7 +36,7 @@ xdt3 trim3 t3src vddd 0 sg13g2_buf_1
 xdt4 trim4 t4src vddd 0 sg13g2_buf_1
 xdt5 trim5 t5src vddd 0 sg13g2_buf_1
 xdt6 trim6 t6src vddd 0 sg13g2_buf_1
-xdec trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 ti0 ti1 ti2 ti3 ti4 ti5 ti6
+xdec trim0 trim1 trim2 trim3 trim4 trim5 trim6 vddd ti0 ti1 ti2 ti3 ti4 ti5 ti6
 + tq0 tq1 tq2 tq3 tq4 tq5 tq6 vddd 0 wq_trim_decoder
 
 .control

@@ -3,16 +3,19 @@ Wader-Quad tune bench
 .include benches/harness.spice
 
 * buffers and bias on from the start
-xtie_bias bias_en vddd 0 sg13g2_tiehi
-xtie_buf buf_en vddd 0 sg13g2_tiehi
+vbias_en bias_en 0 {vddd}
+vbuf_en buf_en 0 {vddd}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* frequency only
-set tstop = 30e-9
+* Frequency only, from a kick of about 30 mV, which settles the amplitude by 14 ns.
+* Against the 1 mV kick and 30 ns, the frequency moved by 0.14 MHz at most (codes 1
+* and 6, both vtune ends, fast corner).
+set tstop = 22e-9
+alterparam kick_current=510u
 foreach c 1 2 3 4 5 6
   foreach v 0.2 1.0
     alterparam code=$c
@@ -28,6 +31,7 @@ end
 
 * band ends: frequency, amplitude and start-up from both kicks
 set tstop = 40e-9
+alterparam kick_current=17u
 foreach c 0 7
   foreach v 0.2 1.0
     foreach k 1 -1

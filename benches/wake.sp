@@ -47,10 +47,13 @@ set t_enable = $&tenable
 destroy all
 
 * Pass 2, kick at t_half: when amp_ok crosses the flop's threshold, and the clock cell's
-* delay. amp_ok comes by 40 ns at the slow corner, so the pass stops at 55 ns.
+* delay. The pass halts once amp_ok is past 0.9 V, above half of vddd at every corner,
+* and runs to 55 ns at most (amp_ok comes by 40 ns at the slow corner).
 alterparam tkick=$t_half
 reset
+stop when v(amp_ok) > 0.9
 tran 5p 55n 0 5p
+delete all
 let vhalf = mean(v(vddd))/2
 meas tran tok when v(amp_ok)=$&vhalf rise=1
 meas tran dclk trig v(clksrc) val=$&vhalf rise=1 targ v(refclk) val=$&vhalf rise=1
@@ -85,10 +88,12 @@ set lead_s = $&lead
 set missed_s = $&missed
 destroy all
 
-* pass 4, reverse kick: when amp_ok comes
+* pass 4, reverse kick: when amp_ok comes, halting as in pass 2
 alterparam kick=-1
 reset
+stop when v(amp_ok) > 0.9
 tran 5p 55n 0 5p
+delete all
 let vhalf = mean(v(vddd))/2
 meas tran tokr when v(amp_ok)=$&vhalf rise=1
 let edge = tokr + $edge_gap - $d_clk - 50e-12

@@ -3,8 +3,8 @@
 * Phase trim decoder: trim[6:0] in two's complement. A positive code switches its magnitude
 * onto the I pair's units. A negative code switches its ones' complement onto the Q pair's
 * units and adds the Q pair's extra unit, so code -1 is one Q unit and -64 is 64. Every line
-* is low in power-down (pd high), and the I pair's extra unit stays off as a matched dummy.
-.subckt wq_trim_decoder trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd ti0 ti1 ti2 ti3 ti4 ti5 ti6
+* is low in power-down (en low), and the I pair's extra unit stays off as a matched dummy.
+.subckt wq_trim_decoder trim0 trim1 trim2 trim3 trim4 trim5 trim6 en ti0 ti1 ti2 ti3 ti4 ti5 ti6
 + tq0 tq1 tq2 tq3 tq4 tq5 tq6 vddd vss
 xinv0 trim0_b trim0 vddd vss sg13g2_inv_1
 xinv1 trim1_b trim1 vddd vss sg13g2_inv_1
@@ -13,20 +13,26 @@ xinv3 trim3_b trim3 vddd vss sg13g2_inv_1
 xinv4 trim4_b trim4 vddd vss sg13g2_inv_1
 xinv5 trim5_b trim5 vddd vss sg13g2_inv_1
 xinv6 trim6_b trim6 vddd vss sg13g2_inv_1
-xi0 ti0 trim0_b trim6 pd vddd vss sg13g2_nor3_1
-xi1 ti1 trim1_b trim6 pd vddd vss sg13g2_nor3_1
-xi2 ti2 trim2_b trim6 pd vddd vss sg13g2_nor3_1
-xi3 ti3 trim3_b trim6 pd vddd vss sg13g2_nor3_1
-xi4 ti4 trim4_b trim6 pd vddd vss sg13g2_nor3_1
-xi5 ti5 trim5_b trim6 pd vddd vss sg13g2_nor3_1
+
+* side gates, high to hold a pair's lines off
+xoff_i off_i trim6_b en vddd vss sg13g2_nand2_1
+xoff_q off_q trim6 en vddd vss sg13g2_nand2_1
+
+xi0 ti0 trim0_b off_i vddd vss sg13g2_nor2_1
+xi1 ti1 trim1_b off_i vddd vss sg13g2_nor2_1
+xi2 ti2 trim2_b off_i vddd vss sg13g2_nor2_1
+xi3 ti3 trim3_b off_i vddd vss sg13g2_nor2_1
+xi4 ti4 trim4_b off_i vddd vss sg13g2_nor2_1
+xi5 ti5 trim5_b off_i vddd vss sg13g2_nor2_1
 xtie_i6 ti6 vddd vss sg13g2_tielo
-xq0 tq0 trim0 trim6_b pd vddd vss sg13g2_nor3_1
-xq1 tq1 trim1 trim6_b pd vddd vss sg13g2_nor3_1
-xq2 tq2 trim2 trim6_b pd vddd vss sg13g2_nor3_1
-xq3 tq3 trim3 trim6_b pd vddd vss sg13g2_nor3_1
-xq4 tq4 trim4 trim6_b pd vddd vss sg13g2_nor3_1
-xq5 tq5 trim5 trim6_b pd vddd vss sg13g2_nor3_1
-xq6 tq6 trim6_b pd vddd vss sg13g2_nor2_1
+
+xq0 tq0 trim0 off_q vddd vss sg13g2_nor2_1
+xq1 tq1 trim1 off_q vddd vss sg13g2_nor2_1
+xq2 tq2 trim2 off_q vddd vss sg13g2_nor2_1
+xq3 tq3 trim3 off_q vddd vss sg13g2_nor2_1
+xq4 tq4 trim4 off_q vddd vss sg13g2_nor2_1
+xq5 tq5 trim5 off_q vddd vss sg13g2_nor2_1
+xq6 tq6 off_q vddd vss sg13g2_inv_1
 .ends wq_trim_decoder
 
 * The sequencer joins at bias_en, buf_en and amp_ok.
@@ -50,7 +56,7 @@ xinv_c1i code1_i code1_b vddd vss sg13g2_inv_1
 xinv_c2i code2_i code2_b vddd vss sg13g2_inv_1
 
 * phase trim decoder, vddd
-xtrim_dec trim0 trim1 trim2 trim3 trim4 trim5 trim6 pd ti0 ti1 ti2 ti3 ti4 ti5 ti6
+xtrim_dec trim0 trim1 trim2 trim3 trim4 trim5 trim6 en ti0 ti1 ti2 ti3 ti4 ti5 ti6
 + tq0 tq1 tq2 tq3 tq4 tq5 tq6 vddd vss wq_trim_decoder
 
 * amplitude flag out, vddd

@@ -13,9 +13,10 @@ xr_y y code_b vss rppd w=0.5u l=38u
 .ends wq_bank_unit
 
 .subckt wq_bank p n code0 code1 code2 code0_b code1_b code2_b vss
-* Fixed part, across the tank so it needs a quarter of the area to ground. Its size
-* puts the band on code 1 at slow and code 6 at fast, so both ends keep a spare code.
-xfix p n cap_cmim w=26.4u l=26.4u
+* Fixed part, across the tank so it needs a quarter of the area to ground. It is
+* 56 fF short of the 26.4 um that set the band, which the drawn banks, buffers and
+* monitor now add to each tank in wiring.
+xfix p n cap_cmim w=25.68u l=25.68u
 
 * code 0, one unit
 xb0 p n code0 code0_b vss wq_bank_unit

@@ -9,7 +9,7 @@ xref4 ref3 nbias vss vss sg13_lv_nmos w=1u l=1u ng=1
 xref_load pg pg vdda vdda sg13_lv_pmos w=1u l=1u ng=2 $ two 0.5u/1u units, 1.2 uA a unit
 
 * gate bias of the rectifiers
-xlow_src bias_low pg vdda vdda sg13_lv_pmos w=2u l=1u ng=4 $ 4.8 uA, charges the coupling caps in about 10 ns at power-up
+xlow_src bias_low pg vdda vdda sg13_lv_pmos w=2u l=1u ng=4 $ 4.8 uA, charges the 29 fF coupling caps in about 20 ns once the mirror is up
 xlow_diode bias_low bias_low base vss sg13_lv_nmos w=2u l=0.13u ng=4 $ four rectifier units at the rectifier current density
 
 * gate bias of the replicas
@@ -24,8 +24,8 @@ xbase base vss vss rppd w=0.5u l=4.03u b=4 $ 12k, keeps hold at 0.15 to 0.25 V, 
 
 * I detector
 * Bottom plates (MINUS) face the tank, so their substrate capacitance lands on the tank and not on the gates.
-xc_ip gate_ip ip cap_cmim w=3.16u l=3.16u $ 15 fF, enough gain at the gate with little charge to bias at power-up
-xc_in gate_in in cap_cmim w=3.16u l=3.16u
+xc_ip gate_ip ip cap_cmim w=4.4u l=4.4u $ 29 fF. The drawn gate wiring, about 4 fF, cut the gate swing by a sixth at 15 fF; 29 fF restores it.
+xc_in gate_in in cap_cmim w=4.4u l=4.4u
 xr_ip gate_ip bias_low vss rppd w=0.5u l=18.87u b=1 $ 20k, over 4x the reactance of the coupling cap at 2.44 GHz
 xr_in gate_in bias_low vss rppd w=0.5u l=18.87u b=1
 xrect_ip vdda gate_ip hold_i vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ short channel for the least off current with vdda on the drain
@@ -40,8 +40,8 @@ xload_i sense_i pg vdda vdda sg13_lv_pmos w=1u l=1u ng=2 $ 2.4 uA, half the tail
 
 * Q dummy
 * Copy of the I detector with its output left open, so the Q tank sees exactly the same load.
-xc_qp gate_qp qp cap_cmim w=3.16u l=3.16u
-xc_qn gate_qn qn cap_cmim w=3.16u l=3.16u
+xc_qp gate_qp qp cap_cmim w=4.4u l=4.4u
+xc_qn gate_qn qn cap_cmim w=4.4u l=4.4u
 xr_qp gate_qp bias_low vss rppd w=0.5u l=18.87u b=1
 xr_qn gate_qn bias_low vss rppd w=0.5u l=18.87u b=1
 xrect_qp vdda gate_qp hold_q vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -56,19 +56,18 @@ xload_q sense_q pg vdda vdda sg13_lv_pmos w=1u l=1u ng=2
 
 * second stage
 xcs decide sense_i vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 $ trips well above the cascode level at 1.08 V
-xsink1 decide nbias sink1 vss sg13_lv_nmos w=1u l=1u ng=1 $ bias diode unit, four in series give 2.4 uA
+xsink1 decide nbias sink1 vss sg13_lv_nmos w=1u l=1u ng=1 $ bias diode unit, three in series give about 3.3 uA to pull decide down against its wiring
 xsink2 sink1 nbias sink2 vss sg13_lv_nmos w=1u l=1u ng=1
-xsink3 sink2 nbias sink3 vss sg13_lv_nmos w=1u l=1u ng=1
-xsink4 sink3 nbias sink_foot vss sg13_lv_nmos w=1u l=1u ng=1
+xsink3 sink2 nbias sink_foot vss sg13_lv_nmos w=1u l=1u ng=1
 xsink_en sink_foot settle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ decide cannot fall before the timer is done
 xgood_n good decide vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, for leakage
-xgood_p good decide vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1 $ long, for leakage
+xgood_p good decide vdda vdda sg13_lv_pmos w=0.3u l=0.3u ng=1 $ drives the hysteresis switch and about 10 fF of drawn wire, on less gate area than 0.15u/1u
 xbad_n bad good vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xbad_p bad good vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1
 
 * bias valid timer
 xsettle_src settle pg vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 $ one unit, 1.2 uA
-xsettle_cap settle vss cap_cmim w=3.16u l=3.16u $ 15 fF, crosses about 6 ns after the mirror settles
+xsettle_cap settle vss cap_cmim w=2u l=2u $ 6 fF; the drawn settle wiring adds about 9 fF, making up the 15 fF the timer was sized with
 xsettle_n settle_n settle vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsettle_p settle_n settle vdda vdda sg13_lv_pmos w=0.15u l=1u ng=1
 

@@ -238,7 +238,7 @@ pair's current and moves the quadrature error negative. The input is static,
 and a new code takes effect within the LO's settling time (a few
 nanoseconds). doc/trim.rst describes the circuit and its sizing.
 
-.. list-table:: Reach and step at each corner's best code, no mismatch (``make trim-gain``, extracted core)
+.. list-table:: Reach and step at each corner's best code, no mismatch (``make trim-gain``, extracted core and blocks)
    :header-rows: 1
 
    * - Corner
@@ -246,17 +246,17 @@ nanoseconds). doc/trim.rst describes the circuit and its sizing.
      - Reach at +63 and -64, bottom of band (2.400 GHz)
      - Step near code 0, top and bottom
    * - typical (code 2)
-     - -9.7, +9.7 deg
-     - -5.5, +5.5 deg
-     - 0.22, 0.13 deg
+     - -10.2, +10.4 deg
+     - -5.4, +5.6 deg
+     - 0.23, 0.13 deg
    * - slow (code 0)
-     - -8.9, +9.0 deg
-     - -6.2, +6.3 deg
-     - 0.18, 0.13 deg
-   * - fast (code 4)
-     - -8.1, +8.1 deg
-     - -3.8, +3.8 deg
-     - 0.21, 0.11 deg
+     - -10.0, +10.2 deg
+     - -6.2, +6.4 deg
+     - 0.21, 0.13 deg
+   * - fast (code 5)
+     - -8.3, +8.5 deg
+     - -4.4, +4.6 deg
+     - 0.22, 0.12 deg
 
 Calibration
 ~~~~~~~~~~~
@@ -282,24 +282,24 @@ search ends where the LO's error and the receiver's cancel. The range keeps
 1 degree for that share. The residuals below are the LO's alone (LO-only):
 the bench reads the error at the mixer loads, with no receiver in the loop.
 
-.. list-table:: The search at a band end, 30 mismatch samples, extracted core, LO-only
+.. list-table:: The search at a band end, 30 mismatch samples, extracted core and blocks, LO-only
    :header-rows: 1
 
    * - Figure
-     - typical, top band end (code 2, 0.48 V)
-     - fast, top band end (code 4, 0.52 V)
+     - typical, top band end (code 2, 0.53 V)
+     - fast, top band end (code 5, 0.41 V)
    * - Untrimmed error, worst
-     - 1.66 deg
-     - 1.52 deg
+     - 1.75 deg
+     - FAST_UNTRIMMED deg
    * - Codes set
-     - -7 to +4
-     - -7 to +5
+     - -7 to +7
+     - FAST_CODES
    * - Residual after the search, worst
      - 0.19 deg
-     - 0.15 deg
+     - FAST_RESIDUAL deg
    * - I/Q amplitude difference at the code set, worst
-     - 1.1%
-     - 1.6%
+     - 1.7%
+     - FAST_AMP%
 
 The fast column is the row ``trim_residual`` of the CI run named in the
 README, and the typical column is ``make trim-typical``.
@@ -356,9 +356,14 @@ Varactor C-V
 One node's varactor against its gate-to-well voltage at the three corners,
 with the range that vtune covers. Made by ``make cv`` (schematic).
 
-Drawn core
-~~~~~~~~~~
+Drawn core and blocks
+~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: layout.png
 
-The drawn core, 228 by 175.75 um. Made by ``make layout-png``.
+The drawn core, 228 by 244.25 um. Made by ``make layout-png``.
+
+.. image:: blocks.png
+
+The core beside one bank, the bias, one buffer and the monitor, at one
+scale. Made by ``make blocks-png``.

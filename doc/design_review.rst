@@ -342,3 +342,18 @@ name a run that is on the pending list and not yet built.
        -40 and 125 C with vtune solved for the same frequency; the
        datasheet says when to calibrate again.
      - ``make trim-drift`` (doc/trim.rst).
+   * - DR-29
+     - Blocks drawn after the core spend the tanks' 3.5 fF I-to-Q budget
+       again, since the banks, the buffers and the monitor load the tanks
+       too.
+     - low
+     - The same bank and buffer cells sit on both tanks, and each is drawn
+       with its p and n sides alike; the monitor's Q dummy is the mirror
+       of its I detector. Each such block prints its tank ports'
+       extracted capacitance in its own configuration, and the macro adds
+       the four tank nodes up over the core and every drawn block.
+     - ``bank_tank_cap_spread_ff``, ``buffer_tank_cap_spread_ff`` and
+       ``monitor_tank_cap_spread_ff`` in signoff/wq_bank.toml,
+       wq_buffer.toml and wq_monitor.toml; the macro's row
+       ``tank_symmetry_all`` (at most 3.5 fF); ``make trim-gain`` for the
+       trim's range on the drawn blocks (doc/trim.rst).

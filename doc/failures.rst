@@ -382,4 +382,100 @@ whatever its footer. The pdown bench at the fast corner read 5.17 and 5.23
 uA at trim +63 and -64 against the limit of 3 (``signoff sim
 signoff/wader_quad.toml pdown --corner fast --at trim=63,-64``): a unit with
 its gate at 0 V and its footer on leaks far more at 125 C than one stacked
-on an off footer. The gate stays, and the decoder is as before (1.52 uA).
+on an off footer. The gate stays. The decoder was later rebuilt with the
+same gating in fewer transistors (two NAND2 side gates on ``en`` and NOR2
+outputs, 76 transistors against 94), and the pdown bench reads 1.52 uA at
+both full-scale codes as before.
+
+Gear at a 7 ps step reads the quadrature error low
+--------------------------------------------------
+
+While the qmc bench's run time was being cut, one run (fast corner, sample
+1 of the mismatch draw of commit 713cb8d, 30 ns) was repeated with tighter
+and other integration settings, each in its own ngspice process:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method, step, reltol
+     - Quadrature error (deg)
+     - Frequency (MHz)
+     - CPU time (s)
+   * - gear, 7 ps, 1e-4 (the benches)
+     - 3.360
+     - 2663.9
+     - 25
+   * - gear, 5 ps, 1e-4
+     - 3.478
+     - 2667.6
+     - 32
+   * - trap, 7 ps, 1e-4
+     - 3.541
+     - 2670.7
+     - 26
+   * - trap, 4 ps, 1e-4
+     - 3.530
+     - 2672.7
+     - 38
+   * - gear, 2 ps, 1e-5 (reference)
+     - 3.525
+     - 2672.7
+     - 75
+
+Gear's numerical damping slows the simulated oscillator and takes about 5%
+off the quadrature error at a 7 ps step, so the qmc and trim figures read
+low by that much and the frequencies by about 9 MHz (about 5 MHz at the tune
+bench's 5 ps). The locked rows keep their margins with that allowance (the
+worst qmc sample needs to read below about 3.8 degrees for a true 4), and the
+coverage margin is over 20 MHz. Trap at 4 ps agrees with the reference for
+about half its time, but the benches went to gear because trap stopped with
+"timestep too small" on the kit's devices, so the change waits for a run of
+every bench on trap. It stays on the pending list. A larger ``trtol`` (14)
+cut the run by 16% and moved the error by 0.02 degree, and is not used.
+
+Monitor slowed by its own wiring
+--------------------------------
+
+Drawn and extracted, the amplitude monitor took 15.0 ns from a tank
+amplitude of 0.45 V to amp_ok at typical against the row's 8 ns (``signoff
+sim signoff/wq_monitor.toml monitor --corner typical --samples 0``), where
+the schematic reads 6.3 ns. Its second stage and timer run on 1.2 to 2.4 uA
+into minimum devices, and the first layout put them across the block from
+the I detector: the extraction gave 14.5 fF on good, 13.0 fF on the timer's
+settle node (beside its 15 fF capacitor), 9.1 fF on sense_i and 8.8 fF on
+bad. The threshold rose from 467 to 552 mV and the bias-valid timer from 8.5
+to 13.3 ns.
+
+The second stage's front was moved into the bay between the I detector's
+gate resistors, right above the cascode, with the Q load in the mirrored
+place, and the nets between the stages were shortened (good 10.0 fF, settle
+8.7, sense_i 3.7, bad 3.6). Four sizes changed in the schematic and the
+layout together, each for the wiring that it now drives: the coupling
+capacitors from 15 to 29 fF, since about 4 fF of gate wiring had cut the
+gate swing by a sixth, the timer capacitor from 15 to 6 fF, since its wire
+carries about 9 fF, the decide sink from four series units (2.4 uA) to
+three (about 3.3 uA), and the good inverter's PMOS from 0.15/1 um to
+0.3/0.3 um. The extracted monitor now reads 7.20, 6.77 and 7.26 ns at
+typical, slow and fast, with the threshold at 471 mV at typical, and the
+stale and early checks hold. The larger coupling capacitors take about 20
+ns to charge at power-up, so the monitor's own wake-up with a full tank
+(wake_ns) is 40.5 ns at the slow corner against 25.8 on the first
+schematic; the macro's wake bench carries it into the ready figure.
+
+Band lowered by the drawn blocks' wiring
+----------------------------------------
+
+With the bank, bias, buffers and monitor drawn and extracted, the qmc
+setting at the fast corner (code 0, 0.2 V, no mismatch) ran at 2610.6 MHz
+against 2663.4 MHz with those blocks on the schematic (``signoff sim
+signoff/wader_quad.toml qmc --corner fast --samples 0``), 4.1% more tank
+capacitance, or about 56 fF across the tank. Most of it is the bank's: about
+51 fF of wiring on each tank node, with the TopMetal1 rails over the unit
+capacitors and the fixed capacitor's plates. The fixed capacitor was cut
+from 26.4 to 25.68 um a side, 56 fF at typical, in the schematic and the
+layout script alike, and the same setting reads 2658.9 MHz. The extraction
+also shrank the bank's step (an off unit's floating plates now carry their
+own wiring), from 43.5 to 39.7 fF at typical, so the higher codes moved up
+instead: code 4 at 0.52 V at the fast corner reads 2493.1 MHz against
+2485.3 MHz before. The band-end settings of the trim records were solved
+again on the drawn blocks (doc/trim.rst).

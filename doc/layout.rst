@@ -1,5 +1,5 @@
-Drawn core
-==========
+Drawn core and blocks
+=====================
 
 The core (``wq_core``: both oscillators, the coupling pairs and their source
 capacitors, the tails and footers, and the varactors with their coupling
@@ -7,8 +7,10 @@ capacitors and vtune resistors) is drawn by ``layout/wq_core.tcl``. The
 script runs in Magic with the kit's rcfile, places the kit's own generators
 (``sg13_lv_nmos``, ``sg13_lv_pmos``, ``cap_cmim``, ``rppd``) and draws the
 wires between them. ``make layout`` writes ``build/layout/wq_core.gds`` and
-the netlist that every bench simulates. The coils, banks, buffers, monitor
-and bias stay schematic.
+the netlist that every bench simulates. The banks, the buffers, the monitor
+and the bias are drawn the same way, each by its own script (see Other
+blocks below), and only the coils and the trim decoder's kit cells stay
+schematic.
 
 .. image:: layout.png
    :width: 100%
@@ -285,3 +287,172 @@ Planted faults
 connects the Q coupling pair to the I tank without the inversion, in the
 schematic and the layout script alike, and the core bench's row
 ``core_reverse_start`` catches it on the re-extracted core.
+
+Other blocks
+============
+
+The banks, the bias, the buffers and the monitor are drawn by
+``layout/wq_bank.tcl``, ``wq_bias.tcl``, ``wq_buffer.tcl`` and
+``wq_monitor.tcl``. The geometry procedures that more than one script uses
+(rectangles, vias, the kit transistor with its strapped buses, drops, tie
+strips, channel slots) sit in ``layout/wq_common.tcl``, which the core's
+script sources too. ``make layout`` builds each block into ``build/layout``
+and extracts it as it does the core, and every bench of the macro simulates
+the five extracted netlists. The same bank cell sits on both tanks and the
+same buffer cell on both LO pairs, so each is drawn once. The wiring between
+the blocks (core to banks, coils, buffers and monitor) is not drawn yet, and
+its estimate of 12 fF a tank node stays in the top level.
+
+.. image:: blocks.png
+   :width: 100%
+
+From left to right: the core, a bank, the bias, a buffer and the monitor,
+at one scale. Made by ``make blocks-png`` (``layout/plot_blocks.py``).
+
+Each block has its own configuration (signoff/wq_bank.toml and the others)
+that runs DRC, LVS and extraction, one row on the block alone, and the rule
+margins. A block on the tanks also prints its tank ports' wiring
+capacitance, and the macro's tune bench adds each tank node up over the core
+and every drawn block (row ``tank_symmetry_all``, at most 3.5 fF).
+
+Bank
+----
+
+The bank is 168.0 by 47.7 um. Its seven units are one unit cell placed
+seven times in a row at a 14 um pitch, in the code order 2 1 2 0 2 1 2 from
+left to right, so the three codes share one centroid. A unit is its own
+image under a half turn, with the p capacitor above its switch and the n
+capacitor below, and p and n run the length of the row as TopMetal1 rails
+straight over the units' top plates, so every unit meets the tank the same
+way and the steps stay even. The fixed capacitor sits at the left end with
+its top plate on the p rail and a tab from its bottom plate down to n. A
+bare Metal5 plate on p at the right end stands in for that bottom plate on
+n, and its width was set on the extracted netlist so that p and n carry the
+same wiring capacitance. The tank ports leave on TopMetal1 at the left edge,
+which faces the core, and the code lines on Metal4 at the right edge.
+
+Extracted, the bank loads each tank node with about 51 fF of wiring, and an
+off unit's floating plates now see their own wiring to ground, so a unit
+switches less capacitance: the step is 39.7 fF at typical against 43.5 fF on
+the schematic. The fixed capacitor went from 26.4 to 25.68 um a side to give
+back the band that the wiring of the drawn blocks took (see the design
+failures).
+
+Bias
+----
+
+The bias block is 36.0 by 36.1 um. The 0.13 um footers and switches form
+the bottom row, the NMOS diodes and the reference and sink pair the next,
+and the PMOS mirror sits in an n-well tied to vdda at the top. The reference
+and sink devices are single 5 um fingers with the same orientation and one
+gate pad, between two dummies. The PMOS mirror is one interdigitated row (D
+B A B M B A B D at a 3 um pitch: A the diode, B the buffer line's output, M
+the monitor line's, D dummies), centred on its own axis with one gate line.
+The dummies have gate, source and drain on their rail, so LVS drops them;
+they stay in the extracted netlist.
+
+Buffer
+------
+
+The buffer is 80.0 by 58.65 um, with the p side at x < 0 and the n side its
+mirror image. From the bottom up: the vdda channel, the followers, the sp and
+sn channel between vss shields, one row of tail units, the bias and footer
+channel, the footers and the two 25.8 um output capacitors. The tail units
+of both sides share the row in the order P N N P N P P N, so both sides'
+centroids lie on the centre line. The tank inputs come in on 2 um
+TopMetal1 at the bottom edge, which faces the core, and the outputs leave on
+Metal5 at the top.
+
+Monitor
+-------
+
+The monitor is 76.4 by 71.66 um. Its coupling capacitors sit along the
+bottom edge, which faces the core, in the order in, hold, ip and qp, hold,
+qn, with the tank ports on Metal5 stubs at that edge. The Q dummy detector
+is drawn by the same procedure as the I detector and placed as its mirror
+image about the centre line, so the detector band (the capacitors, the
+detector row and their trunks) is the same on every layer when flipped,
+which a layer-by-layer comparison in KLayout confirmed. Above it lie a row
+of resistors, a PMOS row in an n-well tied to vdda, and an NMOS row for the
+mirror, the timer and the output. The front of the second stage (the I
+load, the common-source stage, the first inverter and the top sink unit)
+sits in the bay between the I detector's gate resistors right above the
+cascode, so sense_i and decide stay a few um long, and the Q load sits in
+the mirrored place of the Q bay. The bent resistors of the schematic are
+drawn as straight rppd segments in series, because a bent rppd from the
+generator extracted with both ends on one node and broke the kit's rules;
+LVS adds the segments up. amp_ok leaves at the top edge.
+
+The first layout put the second stage and the timer across the block from
+the I detector and missed the monitor's delay row by almost a factor of two
+(see the design failures). Besides the placement, four sizes changed in the
+schematic and the layout together: the coupling capacitors went from 15 to
+29 fF to give back the gate swing that about 4 fF of drawn gate wiring
+took, the timer capacitor from 15 to 6 fF since its wire now carries about
+9 fF, the decide sink from four series units to three, and the good
+inverter's PMOS to 0.3/0.3 um to drive its wire.
+
+Tank ports and rule margins
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Tank ports (fF)
+     - Largest difference (fF)
+     - LU.b
+     - Metal1 wide
+     - Metal2-5 wide
+     - Width and run over 10 um
+   * - bank
+     - 168.0 x 47.7
+     - p 51.42, n 51.44
+     - 0.017
+     - 17.25
+     - 2.00
+     - 0.36
+     - 2.00
+   * - bias
+     - 36.0 x 36.1
+     - none
+     -
+     - 16.85
+     - 2.00
+     - 0.46
+     - no such line
+   * - buffer
+     - 80.0 x 58.65
+     - inp 8.47, inn 8.46
+     - 0.012
+     - 18.10
+     - 2.00
+     - 0.46
+     - 1.40
+   * - monitor
+     - 76.4 x 71.66
+     - ip, qp 1.519; in, qn 1.520
+     - 0.0003
+     - 17.70
+     - 2.00
+     - 0.26
+     - no such line
+
+The margins are in um, from each configuration's rules bench, and the tank
+port figures from its block bench (``signoff run signoff/wq_bank.toml`` and
+the others, in the clean-clone CI run named in the README). The same bank
+and buffer cells sit on both tanks, so their port differences reach the I
+and Q tanks alike; over the whole macro the four tank nodes are TOTAL_SPREAD
+fF apart (row ``tank_symmetry_all``, tune bench).
+
+Planted layout fault
+--------------------
+
+``buffer_tail_order`` types one letter of the buffer's tail order wrong (P N
+N P N P N N), so the n side gets five tail units and the p side three. The
+schematic is left as it is, and LVS of the drawn buffer catches it
+(signoff/wq_buffer.toml). ``bank_unit_on_wrong_code`` now patches the bank's
+unit table in its layout script as well as its schematic, so the copy's
+bank is drawn and extracted again and the row ``bank_steps`` catches it on
+the extracted bank.

@@ -34,8 +34,8 @@ Parameters
 
 The model bench (``tclsh model/bench.tcl``, bench ``model`` of
 signoff/wader_quad.toml) fits every parameter at its own corner from block
-runs that it makes just before the model runs, on the extracted core with the
-schematic coils and banks. Nothing is kept between runs.
+runs that it makes just before the model runs, on the extracted core and
+banks with the schematic coils. Nothing is kept between runs.
 
 .. list-table::
    :header-rows: 1
@@ -45,28 +45,28 @@ schematic coils and banks. Nothing is kept between runs.
      - Typical, I / Q
    * - tank resonance and Q, pairs off
      - ac current into one tank, where the impedance turns real and the phase slope there
-     - 2.5020 / 2.5021 GHz, Q 9.39 / 9.39
+     - 2.5120 / 2.5121 GHz, Q 9.47 / 9.47
    * - tank capacitance ``C``, loss ``G``
      - the tank's ac sweep read at the free-running frequency (slope of the susceptance), and the free run's own core current, which the outside carries back
-     - 1.631 / 1.631 pF, 2.786 / 2.786 mS
+     - 1.619 / 1.619 pF, 2.752 / 2.752 mS
    * - bank step ``c_lsb``
      - ac at every code at 0.6 V
-     - 43.5 fF
+     - 39.7 fF
    * - varactor cubic ``cv1..cv3``
      - free runs at code 3 with vtune at 0.2, 0.4, 0.8 and 1.0 V, as a capacitance against 0.6 V
      - fit within 1.5 fF
    * - active conductance ``ga``
      - ac of the core alone on port sources, pairs on against off
-     - 4.74 / 4.75 mS (excess gain 1.70)
+     - 4.74 / 4.75 mS (excess gain 1.72)
    * - current limit ``imax``
      - the core's own in-phase current in the free run, solved against the tanh
      - 2.07 / 2.08 mA
    * - coupling ``m`` and ``phi``
      - the core's ports replay the free run's tank waveform, both tanks and one at a time; the difference is the coupling pair's drain-current fundamental
-     - 0.569 / 0.561, 30.4 / 29.7 deg
+     - 0.571 / 0.563, 30.2 / 29.5 deg
    * - swing capacitance slope ``cs`` at ``a_ref``
      - the same replays with the swing scaled by 0.95 and 1.05
-     - 49 / 48 fF/V at the free run's amplitude
+     - 50 / 50 fF/V at the free run's amplitude
 
 The coupling is taken from the drain-current fundamental while the pair is
 driven by the real waveform, not from a small-signal transconductance, because
@@ -86,9 +86,8 @@ The bench checks the model's free-running state against the transistors before
 the imbalance, then adds a MIM of 4.6 by 4.6 um to each I node (a rise of the
 I tank's capacitance that its ac sweep measures) and compares the quadrature
 error. Figures of ``signoff sim signoff/wader_quad.toml model --corner
-typical,slow,fast`` (``make model-corners``), model against extracted core;
-the figures are the model bench of the clean-clone CI run named in the
-README, on the core with the drop shields (slow: ``make model-corners``):
+typical,slow,fast`` (``make model-corners``), model against the extracted core
+and banks, with every block drawn:
 
 .. list-table::
    :header-rows: 1
@@ -97,30 +96,30 @@ README, on the core with the drop shields (slow: ``make model-corners``):
      - Transistors
      - Model
    * - frequency
-     - 2434.57 MHz
-     - 2434.57 MHz
+     - 2443.85 MHz
+     - 2443.85 MHz
    * - I amplitude, fundamental at the tank
-     - 930.9 mV
-     - 930.9 mV
+     - 943.5 mV
+     - 943.5 mV
    * - quadrature error, free running
-     - +0.055 deg
-     - +0.055 deg
-   * - quadrature error, I tank +1.02%
-     - -9.12 deg
-     - -8.56 deg
+     - +0.053 deg
+     - +0.052 deg
+   * - quadrature error, I tank +1.03%
+     - -9.45 deg
+     - -8.88 deg
 
-The difference, 0.55 deg, is the row model_agreement (at most 1.5 deg). The
-same bench reads 0.61 deg at fast and 0.59 deg at slow, where the row is not
+The difference, 0.57 deg, is the row model_agreement (at most 1.5 deg). The
+same bench reads 0.63 deg at fast and 0.64 deg at slow, where the row is not
 judged. CI runs the model bench at typical and fast only, where its rows are
 judged, so the slow figures on this page are from ``make model-corners`` on
 the same core. The row bank_steps holds the bank's largest frequency step error
-against its mean step at every corner (0.13 LSB at typical, at most 0.5); it
+against its mean step at every corner (0.12 LSB at typical, at most 0.5); it
 reads the bank bench (``tclsh model/bench.tcl bank``), which runs this
 bench's bank sweep alone, so that the fault that it catches runs in seconds.
 
 The bench fits the model a second time at the qmc setting (code 0, vtune
 0.2 V), where the qmc bench finds its worst sample, and compares the error
-with the I tank 1.12 to 1.18% up there. The row model_agreement_qmc_fast
+with the I tank 1.11 to 1.18% up there. The row model_agreement_qmc_fast
 holds that difference at the fast corner within 1.5 degrees.
 
 .. list-table::
@@ -131,19 +130,19 @@ holds that difference at the fast corner within 1.5 degrees.
      - slow
      - fast
    * - transistors, model
-     - -11.48, -10.60 deg
-     - -9.86, -9.02 deg
-     - -17.16, -16.55 deg
+     - -11.96, -11.02 deg
+     - -10.27, -9.34 deg
+     - -18.24, -17.73 deg
    * - difference
-     - 0.88 deg
-     - 0.84 deg
-     - 0.61 deg
+     - 0.94 deg
+     - 0.93 deg
+     - 0.50 deg
 
 Two effects had to be in the model before it agreed (doc/failures.rst). The
 tank's loss and capacitance must be read at the operating frequency, because
 the coil's series loss gives a parallel loss that moves 6% between the tank's
 own peak and the oscillation. And the core's capacitance rises with its swing
-(49 fF/V at typical, code 3 and 0.6 V), so the larger amplitude of the detuned tank adds about a
+(50 fF/V at typical, code 3 and 0.6 V), so the larger amplitude of the detuned tank adds about a
 third to the imposed imbalance. The model holds that slope at the operating
 amplitude, quadratic in the amplitude. The remaining gap is most likely the
 amplitude law of the self current: the scaled replays show the core's
@@ -166,22 +165,23 @@ or moved to Q. Model and transistor points are in ``doc/model_imbalance.png``.
      - Transistors
      - Model
    * - I +1.03%
-     - -10.07 deg
-     - -8.91 deg (interpolated)
+     - -9.45 deg
+     - -8.87 deg (interpolated)
    * - Q +1.03%
-     - +9.39 deg
-     - +8.23 deg (interpolated)
+     - +9.56 deg
+     - +8.97 deg (interpolated)
    * - I +2.94%
-     - -25.41 deg
-     - -23.81 deg (interpolated)
+     - -24.59 deg
+     - -24.37 deg (interpolated)
    * - Q +2.94%
-     - +24.96 deg
-     - +23.23 deg (interpolated)
+     - +24.71 deg
+     - +24.41 deg (interpolated)
 
-The model runs a little short of the transistors, by about 12% at 1% and 6% at
-3%. The error is close to linear, about 8.7 degrees for each percent of
-capacitance difference, so an untrimmed error of 4 degrees allows about 0.45%
-of capacitance mismatch between the tanks.
+The model runs a little short of the transistors, by about 6% at 1% and 1% at
+3% (``make model-imbalance``, every block drawn). The error is close to linear,
+about 8.5 degrees for each percent of capacitance difference, so an untrimmed
+error of 4 degrees allows about 0.45% of capacitance mismatch between the
+tanks.
 
 Sensitivity over the settings
 -----------------------------
@@ -190,7 +190,7 @@ Sensitivity over the settings
 band ends (about 2.484 and 2.400 GHz) and puts the transistors' error for 1%
 of I-tank rise beside the model's, the model without its swing capacitance
 (``cs`` at 0) and the first-order law. The fits and runs are on the extracted
-core from the model bench's own folders (``make model-corners``).
+core and blocks, from the model bench's own folders (``make model-corners``).
 
 .. list-table:: Quadrature error for each percent of I-tank rise (deg)
    :header-rows: 1
@@ -203,89 +203,89 @@ core from the model bench's own folders (``make model-corners``).
      - Swing slope (fF/V)
      - I, Q amplitude change
    * - typical, code 3, 0.6 V
-     - 2435
-     - -8.97
-     - -8.43
-     - -6.33
-     - 49
-     - +4.6%, -6.6%
-   * - typical, code 2, 0.48 V (top)
-     - 2490
-     - -9.59
-     - -9.09
-     - -6.43
-     - 51
-     - +5.0%, -7.3%
-   * - typical, code 2, 0.85 V (bottom)
-     - 2404
-     - -7.41
-     - -6.78
-     - -6.30
-     - 15
-     - +3.6%, -5.2%
-   * - typical, qmc setting
-     - 2594
-     - -10.04
-     - -9.28
-     - -6.58
-     - 42
-     - +5.5%, -8.0%
-   * - slow, code 0, 0.48 V (top)
-     - 2490
-     - -9.26
-     - -8.68
-     - -6.65
-     - 41
-     - +5.4%, -8.1%
-   * - slow, code 0, 0.85 V (bottom)
-     - 2406
-     - -7.68
-     - -6.97
+     - 2444
+     - -9.22
+     - -8.67
+     - -6.38
+     - 50
+     - +4.7%, -6.8%
+   * - typical, code 2, 0.53 V (top)
+     - 2489
+     - -9.95
+     - -9.41
      - -6.46
-     - 15
+     - 54
+     - +5.2%, -7.5%
+   * - typical, code 2, 0.87 V (bottom)
+     - 2405
+     - -7.40
+     - -6.75
+     - -6.35
+     - 12
+     - +3.5%, -5.2%
+   * - typical, qmc setting
+     - 2596
+     - -10.44
+     - -9.63
+     - -6.64
+     - 44
+     - +5.7%, -8.3%
+   * - slow, code 0, 0.52 V (top)
+     - 2490
+     - -9.83
+     - -9.22
+     - -6.70
+     - 47
+     - +5.6%, -8.5%
+   * - slow, code 0, 0.87 V (bottom)
+     - 2405
+     - -7.66
+     - -6.93
+     - -6.52
+     - 12
      - +4.1%, -6.2%
-   * - fast, code 4, 0.52 V (top)
+   * - fast, code 5, 0.41 V (top)
      - 2490
      - -8.94
-     - -8.38
-     - -6.05
+     - -8.37
+     - -6.07
      - 49
      - +4.4%, -6.1%
-   * - fast, code 4, 0.88 V (bottom)
-     - 2404
-     - -6.76
-     - -6.16
+   * - fast, code 5, 0.80 V (bottom)
+     - 2406
+     - -7.07
+     - -6.48
      - -5.97
-     - 7
-     - +3.0%, -4.3%
+     - 16
+     - +3.2%, -4.5%
    * - fast, qmc setting
-     - 2670
-     - -15.28
-     - -14.75
-     - -6.23
-     - 77
-     - +7.9%, -11.9%
+     - 2666
+     - -16.26
+     - -15.83
+     - -6.30
+     - 79
+     - +8.3%, -12.6%
 
-Without its swing capacitance the model reads 6.0 to 6.7 degrees a percent
+Without its swing capacitance the model reads 6.0 to 6.8 degrees a percent
 at every setting, so the spread between settings comes from the swing. A
 rise of the I tank detunes it, its amplitude rises and Q's falls, and where
 the varactor sits near its C-V floor (low vtune) its capacitance follows the
 swing steeply. The amplitude difference then adds capacitance to the tank
 that is already larger, and the error grows. At the fast corner's qmc setting
-(code 0, 0.2 V, above the band) the swing slope is 77 fF/V and the
-amplitudes split by +8 and -12%, so the error for a given imbalance is 1.7
+(code 0, 0.2 V, above the band) the swing slope is 79 fF/V and the
+amplitudes split by +8 and -13%, so the error for a given imbalance is 1.8
 times that at the corner's best code at the top of the band. That is why the
 fast corner's top of range reads worse than its band code. The attribution
 record (``attribution.txt``: the qmc fit with one group of parameters at a
 time taken from another setting) agrees: taking the swing slope from the band
-code brings the fast qmc fit from -14.8 to -9.0 to -9.3 degrees a percent,
-while the tank Q moves it by 1.8 to 2.8 and the coupling by 1.0 to 1.6.
+code brings the fast qmc fit from -15.8 to -9.3 to -9.5 degrees a percent,
+while the tank Q moves it by 2.1 to 3.4 and the coupling by 1.1 to 1.7.
 
-The record is from ``make sensitivity`` on the extracted core with the drop
-shields (doc/layout.rst), at each corner's best code and the band-end
-settings of doc/trim.rst. The same record on the core before the drop
-shields, at the earlier settings, read -15.8 degrees a percent at the fast
-corner's qmc setting and -8.85 at its band code's top.
+The record is from ``make sensitivity`` with the core and the other blocks
+drawn and extracted, at each corner's best code and the band-end settings of
+doc/trim.rst. The same record with only the core drawn (commit 713cb8d, where
+the fast corner's best code was 4) read -15.28 degrees a percent at the fast
+corner's qmc setting and -8.94 at its band code's top.
 
 Trim in the model
 -----------------
@@ -296,9 +296,9 @@ each code's tank currents from the trim DAC bench's sweep at the same corner
 (``trim_rises.txt``) and divides them by the pair's own coupling current, and
 the pair's m and phase angle follow the rise with slopes fitted from a replay at
 code +63 (``couple_m_slope``, ``couple_phi_slope``). At code 3 and 0.6 V the
-model reads -7.66, -5.43 and -7.73 degrees at +63 at typical, slow and fast,
-against -7.94, -6.21 and -7.73 from the core bench (``make trim-curve``, the
-extracted core with the drop shields). The first-order law with the same
+model reads -8.11, -5.71 and -8.11 degrees at +63 at typical, slow and fast,
+against -8.31, -6.52 and -8.01 from the core bench (``make trim-curve``, every
+block drawn). The first-order law with the same
 rise reads -25 to -31 degrees, so the law is far off at full scale.
 
 ``make model-residual`` runs the search (untrimmed, full scale, the computed
@@ -314,17 +314,17 @@ every code beside the core bench's full-scale points and transistor runs at
 
 The model follows the trim's compression towards full scale, since it takes
 each code's current from the sweep and moves m and the phase angle with it. Near
-code 0 it reads 15 to 25% less than the transistors' runs at ±8 and ±16
-(-1.19 against -1.43 degrees at +8 at typical), about as much as it falls
-short on tank imbalance, and at full scale it agrees within 0.3 degree at
+code 0 it reads 13 to 23% less than the transistors' runs at ±8 and ±16
+(-1.26 against -1.50 degrees at +8 at typical), a little more than it falls
+short on tank imbalance, and at full scale it agrees within 0.2 degree at
 typical and fast and 0.8 at slow. In the model the search leaves at most 0.20
 degree at code 3 and 0.6 V at every corner for any untrimmed error that the
-trim can reach (up to 8.9 degrees at the fast corner); a larger rise ends at
+trim can reach (up to 9.0 degrees at the fast corner); a larger rise ends at
 a full-scale code, outside the reach. At the qmc setting it leaves 0.28
-degree at worst at the fast corner, over untrimmed errors of up to 22
+degree at worst at the fast corner, over untrimmed errors of up to 23
 degrees. The records are from ``make model-residual``
 and ``make trim-curve`` (``PYTHON=`` a Python with matplotlib) on the model
-bench runs of ``make model-corners``, extracted core.
+bench runs of ``make model-corners``, every block drawn.
 
 Tuning curves
 -------------

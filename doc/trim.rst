@@ -67,9 +67,9 @@ full-scale codes at each corner's best code at both band ends) showed that
 the gain spreads by 2.5 times between the top of the band at typical and the
 bottom at fast, against the 1.3 that six bits can absorb. The unit was cut to
 0.38 um for the step and a 32-unit weight was added for the range. The
-figures below are from ``make trim-gain`` on the extracted core of this
-design (seven bits). The step is the full-scale reach over the full-scale
-code, and the step near zero is read at codes +8 and -8.
+figures below are from ``make trim-gain`` with the core and every other block
+drawn and extracted (seven bits). The step is the full-scale reach over the
+full-scale code, and the step near zero is read at codes +8 and -8.
 
 .. list-table::
    :header-rows: 1
@@ -80,71 +80,68 @@ code, and the step near zero is read at codes +8 and -8.
      - Step, full scale (deg)
      - Step near zero (deg)
      - I/Q amplitude at +63, -64
-   * - typical, top (code 2, 0.48 V)
-     - 2488
-     - -9.62, +9.79
-     - 0.153, 0.152
-     - 0.221, 0.221
-     - 20.0%, 16.4%
-   * - typical, bottom (code 2, 0.85 V)
+   * - typical, top (code 2, 0.53 V)
+     - 2484
+     - -10.21, +10.38
+     - 0.163, 0.162
+     - 0.231, 0.231
+     - 20.4%, 16.6%
+   * - typical, bottom (code 2, 0.87 V)
      - 2400
-     - -5.40, +5.57
-     - 0.087, 0.086
+     - -5.44, +5.62
+     - 0.088, 0.087
      - 0.126, 0.125
-     - 15.6%, 13.4%
-   * - slow, top (code 0, 0.48 V)
+     - 15.4%, 13.2%
+   * - slow, top (code 0, 0.52 V)
      - 2486
-     - -8.83, +9.06
-     - 0.142, 0.140
-     - 0.178, 0.174
-     - 14.1%, 12.0%
-   * - slow, bottom (code 0, 0.85 V)
-     - 2401
-     - -6.12, +6.34
-     - 0.099, 0.098
-     - 0.127, 0.126
-     - 12.2%, 10.6%
-   * - fast, top (code 4, 0.52 V)
-     - 2485
-     - -8.03, +8.20
-     - 0.128, 0.127
-     - 0.214, 0.213
-     - 21.1%, 17.3%
-   * - fast, bottom (code 4, 0.88 V)
+     - -9.97, +10.20
+     - 0.159, 0.159
+     - 0.207, 0.207
+     - 14.8%, 12.6%
+   * - slow, bottom (code 0, 0.87 V)
      - 2399
-     - -3.74, +3.87
-     - 0.061, 0.059
-     - 0.109, 0.108
-     - 16.1%, 13.7%
+     - -6.18, +6.42
+     - 0.100, 0.099
+     - 0.127, 0.126
+     - 11.8%, 10.4%
+   * - fast, top (code 5, 0.41 V)
+     - 2485
+     - -8.31, +8.50
+     - 0.133, 0.132
+     - 0.222, 0.222
+     - 21.4%, 17.4%
+   * - fast, bottom (code 5, 0.80 V)
+     - 2400
+     - -4.42, +4.57
+     - 0.072, 0.070
+     - 0.126, 0.125
+     - 16.8%, 14.3%
 
-The settings are each corner's best code from the tune bench on the
-extracted core with the drop shields (doc/layout.rst), with vtune read off a
-vtune sweep of the qmc bench without mismatch for about 2.484 and 2.400 GHz
-(``signoff sim signoff/wader_quad.toml qmc --corner CORNER --samples 0 --at
-code=N --at vt=0.25,0.35,...,0.95``). The drop shields lowered the band by
-about 0.75%, so the fast corner's best code is now 4 where it was 5, and the
-earlier settings (code 5 at 0.44 and 0.82 V at fast, 0.53 and 0.9 V at
-typical, 0.5 and 0.87 V at slow) no longer sat on the band ends.
+The settings are each corner's best code from the tune bench on the drawn
+blocks, with vtune read off a vtune sweep of the qmc bench without mismatch
+for about 2.484 and 2.400 GHz (``signoff sim signoff/wader_quad.toml qmc
+--corner CORNER --samples 0 --at code=N --at vt=0.3,0.4,...,1.0``). The
+drawn blocks' wiring shrank the bank's step, so the fast corner's best code
+is 5 again where it was 4 with only the core drawn, and the earlier settings
+(code 4 at 0.52 and 0.88 V at fast, 0.48 and 0.85 V at typical and slow)
+moved off the band ends.
 
 The range budget asks for 1.5 times the worst untrimmed sample over the
 band's settings plus 1 degree for the receiver's own mismatch. The least
-reach is 3.79 degrees, at the fast corner's bottom band end. The worst of 30
-samples is 1.66 degrees at the typical corner's top band end (asks for 3.49)
-and 1.52 degrees at the fast corner's (asks for 3.28), so the budget holds
-with 0.3 degree to spare. Before the drop shields the drawn core added about
-half a degree of systematic error at the top of the band, and the typical
-corner's worst sample read 2.17 degrees, which the reach did not cover. At
-the slow corner the reach is 6.2 degrees at least, against 1.29 degrees for
-the worst qmc sample (code 0, 0.2 V, above the band). The step budget of 0.2
-degree holds on the full-scale step (0.153 at most). Near code 0 the gain is
-up to 1.45 times higher (0.221 degree a code at the top of the band at
-typical), because the trim's pull compresses as one pair's amplitude grows.
-That step is 10% over the budget, and its half, which is what the search can
-leave, is 0.11 degree. A smaller unit would meet the step near zero but lose
-reach at the bottom of the band at fast, which now keeps 0.3 degree over its
-budget, so at seven bits the two budgets leave little room between them. An
-eighth bit, or a larger unit for the upper weights only, would be the next
-step; the step near zero is on the pending list.
+reach is 4.42 degrees, at the fast corner's bottom band end. The worst of 30
+samples is 1.75 degrees at the typical corner's top band end (asks for 3.63)
+and FAST_UNTRIMMED degrees at the fast corner's (asks for FAST_ASK), so the
+budget holds with FAST_SPARE degree to spare. At the slow corner the reach is
+6.2 degrees at least, against SLOW_QMC degrees for the worst qmc sample (code 0,
+0.2 V, above the band). The step budget of 0.2 degree holds on the
+full-scale step (0.163 at most). Near code 0 the gain is up to 1.42 times
+higher (0.231 degree a code at the top of the band at typical), because the
+trim's pull compresses as one pair's amplitude grows. That step is 15% over
+the budget, and its half, which is what the search can leave, is 0.12
+degree. A smaller unit would meet the step near zero but cost reach at the
+bottom of the band, so at seven bits the two budgets leave little room
+between them. An eighth bit, or a larger unit for the upper weights only,
+would be the next step; the step near zero is on the pending list.
 
 The amplitudes at full scale are 10 to 21% apart, but the codes that the
 search needs stay within -7 to +5 at the fast corner's top band end, where
@@ -190,11 +187,11 @@ overshoots a large error, and 6 of 30 samples at the fast corner ended
 above 0.5 degree (1.07 at worst).
 
 The row ``trim_residual`` holds the search at the fast corner's top band end
-(code 4, vtune 0.52 V, 2484 to 2487 MHz over the samples) over 30 mismatch
+(code 5, vtune 0.41 V, FAST_FREQ MHz over the samples) over 30 mismatch
 samples, and ``trim_amplitude`` holds the I and Q amplitudes there. The
-fast column is from ``signoff sim signoff/wader_quad.toml trim --corner fast
---samples 30 --at code=4 --at vt=0.52`` on the extracted core with the drop
-shields, the same runs as the CI bench's.
+fast column is the CI bench's, in the clean-clone CI run named in the README
+(``signoff sim signoff/wader_quad.toml trim --corner fast --samples 30 --at
+code=5 --at vt=0.41`` runs the same), with every block drawn.
 
 .. list-table::
    :header-rows: 1
@@ -203,27 +200,29 @@ shields, the same runs as the CI bench's.
      - fast, top band end
      - typical, top band end
    * - Untrimmed error, worst
-     - 1.52 deg
-     - 1.66 deg
+     - FAST_UNTRIMMED deg
+     - 1.75 deg
    * - Full-scale step, least and most
-     - 0.122, 0.135 deg
-     - 0.142, 0.161 deg
+     - FAST_STEP deg
+     - 0.158, 0.173 deg
    * - Codes set
-     - -7 to +5
-     - -7 to +4
+     - FAST_CODES
+     - -7 to +7
    * - Samples that took the fourth reading
+     - FAST_REFINED
      - 21
-     - 16
    * - Residual, LO-only, worst (at most 0.5)
-     - 0.149 deg
+     - FAST_RESIDUAL deg
      - 0.193 deg
    * - I/Q amplitude difference at the code set, worst (at most 5%)
-     - 1.6%
-     - 1.1%
+     - FAST_AMP%
+     - 1.7%
 
 The typical column is ``make trim-typical`` (the same bench at code 2 and
-0.48 V, 2487 to 2490 MHz over the samples), which CI leaves out for its
-time. Both corners meet 0.5 degree LO-only on every sample.
+0.53 V, 2482 to 2485 MHz over the samples), which CI leaves out for its
+time. Both corners meet 0.5 degree LO-only on every sample. The drawn blocks
+and the leaner trim decoder changed every sample's mismatch draw, so these
+samples are not the ones of the records made with only the core drawn.
 
 Bisection
 ---------

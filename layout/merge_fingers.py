@@ -70,7 +70,7 @@ def main(source_path, target_path):
                 merged["extra"][name] = text
 
     with open(target_path, "w") as target:
-        target.write(f"* wq_core, extracted by Magic through signoff extract, {sum(g['ng'] for g in groups.values())}"
+        target.write(f"* {header[0].split()[1]}, extracted by Magic through signoff extract, {sum(g['ng'] for g in groups.values())}"
                      f" fingers merged into {len(groups)} devices by layout/merge_fingers.py\n")
         target.write(header[0] + "\n")
         for number, key in enumerate(order):

@@ -1,132 +1,12 @@
 # Wader-Quad core layout: magic -dnull -noconsole -rcfile <kit magicrc> layout/wq_core.tcl
 
+source layout/wq_common.tcl
+
 set build build/layout
 file mkdir $build
 cd $build
 load wq_core -silent
 snap internal
-
-# geometry helpers, in um
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Vias are painted after all wires, because painting a metal over a contact
-# would erase its cut.
-set vias {}
-proc via {from to x y} {
-    global vias
-    for {set level $from} {$level < $to} {incr level} {
-        lappend vias $level $x $y
-    }
-}
-
-proc paint_vias {} {
-    global vias
-    foreach {level x y} $vias {
-        if {$level == 5} {
-            square metal5 $x $y 0.5
-            square metal6 $x $y 0.9
-        } else {
-            square metal$level $x $y 0.2
-            square metal[expr {$level + 1}] $x $y 0.2
-        }
-    }
-    foreach {level x y} $vias {
-        square via$level $x $y [expr {$level == 5 ? 0.4 : 0.13}]
-    }
-}
-
-proc vline {layer x y1 y2 {width 0.3}} {
-    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
-}
-
-proc hline {layer y x1 x2 {width 0.5}} {
-    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
-}
-
-# one kit device centred at (xc, yc)
-proc place {cell name xc yc args} {
-    box [format %.3fum $xc] [format %.3fum $yc] [format %.3fum $xc] [format %.3fum $yc]
-    magic::gencell sg13g2::$cell $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move [format %.3fum [expr {$xc - ($x1 + $x2) / 2.0}]] [format %.3fum [expr {$yc - ($y1 + $y2) / 2.0}]]
-    select clear
-}
-
-# One kit transistor centred at (xc, yc), with its source and drain columns
-# strapped on Metal2 to a bus above ("up") or below ("down"), and its gate
-# brought out on the outer side to a Metal3 pad. Returns the bus and gate
-# points as {up_x up_y down_x down_y gate_x gate_y}.
-proc mos {name kind w l nf xc yc even odd gate_side outer {gate_x ""}} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$kind $name w $w l $l nf $nf guard 0 conn_gates 1 \
-        viasrc 100 viadrn 100 viagate 0
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$xc - ($x1 + $x2) / 2.0}]
-    set dy [expr {$yc - ($y1 + $y2) / 2.0}]
-    move [format %.3fum $dx] [format %.3fum $dy]
-    select clear
-
-    set pitch [expr {$l + 0.38}]
-    set first [expr {$xc - $nf * $pitch / 2.0}]
-    set last [expr {$xc + $nf * $pitch / 2.0}]
-    set up [expr {$yc + $w / 2.0 + 0.85}]
-    set down [expr {$yc - $w / 2.0 - 0.85}]
-
-    # columns 0, 2, ... take "even", the others "odd"
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$first + $k * $pitch}]
-        set side [expr {$k % 2 ? $odd : $even}]
-        if {$side eq "up"} {
-            rect metal2 [expr {$x - 0.1}] $yc [expr {$x + 0.1}] $up
-        } else {
-            rect metal2 [expr {$x - 0.1}] $yc [expr {$x + 0.1}] $down
-        }
-    }
-    foreach bus [list $up $down] {
-        if {$bus == $up && "up" ni [list $even $odd]} continue
-        if {$bus == $down && "down" ni [list $even $odd]} continue
-        hline metal2 $bus [expr {$first - 0.1}] [expr {$last + 0.1}] 0.5
-    }
-
-    # gate out on the outer side, from the strap nearer the gate's channel
-    set strap [expr {$gate_side eq "up" ? $yc + $w / 2.0 + 0.22 : $yc - $w / 2.0 - 0.22}]
-    if {$outer < 0} {
-        set gx [expr {$gate_x eq "" ? $first - 0.8 : $gate_x}]
-        rect metal1 $gx [expr {$strap - 0.08}] $first [expr {$strap + 0.08}]
-    } else {
-        set gx [expr {$gate_x eq "" ? $last + 0.8 : $gate_x}]
-        rect metal1 $last [expr {$strap - 0.08}] $gx [expr {$strap + 0.08}]
-    }
-    via 1 3 $gx $strap
-    return [list $xc $up $xc $down $gx $strap]
-}
-
-# A Metal3 drop from a point to a trunk, with the vias up to the trunk's metal
-proc drop {x y trunk_y {metal 4}} {
-    vline metal3 $x $y $trunk_y
-    via 2 3 $x $y
-    via 3 $metal $x $trunk_y
-}
-
-# substrate tie strip, its Metal1 run out to the vss spines
-proc tie {y x1 x2} {
-    global spine
-    rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect psc [expr {$x1 + 0.2}] [expr {$y - 0.1}] [expr {$x2 - 0.2}] [expr {$y + 0.1}]
-    hline metal1 $y [expr {-$spine}] $spine 0.3
-    via 1 3 [expr {-$spine}] $y
-    via 1 3 $spine $y
-}
 
 # ----------------------------------------------------------------------------
 # Floorplan
@@ -166,32 +46,12 @@ proc to_trunk {x y key} {
     drop $x $y $trunk($key) $trunk_metal($key)
 }
 
-# A drop that runs on past its trunk to the shield at far, so that every drop
-# into a channel crosses all of its trunks and runs beside its neighbours for
-# the same length, whichever trunk it ends on. Without it a drop to the
-# nearest trunk is short and one to the farthest is long, and the I and Q
-# nets of a channel see different capacitance (doc/layout.rst).
-proc through {x y key far} {
-    global trunk
-    to_trunk $x $y $key
-    vline metal3 $x $trunk($key) $far
-}
-
 # Metal3 link between a net's lower and upper trunk
 proc connect {x lower upper} {
     global trunk trunk_metal
     vline metal3 $x $trunk($lower) $trunk($upper)
     via 3 $trunk_metal($lower) $x $trunk($lower)
     via 3 $trunk_metal($upper) $x $trunk($upper)
-}
-
-# slots of a row, centred on x = 0
-proc slots {count width} {
-    set xs {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend xs [expr {($k - ($count - 1) / 2.0) * $width}]
-    }
-    return $xs
 }
 
 # ----------------------------------------------------------------------------

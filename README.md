@@ -36,7 +36,7 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 ## Results
 
-The core is drawn (layout/wq_core.tcl, doc/layout.rst) and every bench simulates its extracted netlist, with parallel fingers merged and all of Magic's capacitance. The coils, banks, buffers, monitor, bias, trim decoder and interface cells stay schematic, and the tank wiring outside the core keeps an estimated 12 fF a node in the top level. So the "extracted core" figures below come from the extracted core inside an otherwise schematic macro, and the block rows come from the schematic. The model rows compare the Verilog-A model (doc/model.rst) with the extracted core, and the sequencer rows come from the RTL and its routed layout. The specification's limits are in signoff/wader_quad.limits.toml, and the datasheet is doc/datasheet.rst.
+The core, the banks, the bias, the buffers and the monitor are drawn (layout/, doc/layout.rst), and every bench simulates their extracted netlists, with parallel fingers merged and all of Magic's capacitance. The coils, the trim decoder and the interface cells stay schematic, and the wiring between the blocks keeps an estimated 12 fF a tank node in the top level. So the "extracted" figures below come from the extracted core and blocks inside a schematic top level. The model rows compare the Verilog-A model (doc/model.rst) with the extracted core, and the sequencer rows come from the RTL and its routed layout. The specification's limits are in signoff/wader_quad.limits.toml, and the datasheet is doc/datasheet.rst.
 
 All figures are from the clean-clone CI run of 76a94d3 (`bash .ci/run`, 8 cores, 36 minutes). wq_core and the macro both end in SIGNOFF PASS. The run's 36 minutes are over the aim of 30 and on the pending list, with the trim's near-zero step and the stretch row on quadrature error (missed at the fast corner, 3.36 deg against 2). The drawn core's tank drops now run through their channels between vss shields (doc/layout.rst); before that the fast corner's worst sample read 5.22 deg and the row quadrature_mismatch was missed.
 
@@ -146,8 +146,8 @@ The whole `.ci/run` took 36 minutes: the build and the wq_core configuration abo
 | benches/ | ngspice decks, their shared harness and the Tcl post scripts |
 | meas/ | the Tcl measurement package (`wqmeas`) |
 | tests/ | tcltest cases, the Icarus reset testbench, test inputs in tests/cases/ (seqtb's case table in tests/cases/seqtb/), planted faults in tests/faults/ |
-| layout/ | the Magic script that draws the core, the GDS and netlist fix-ups after it, the rule-margin script and the layout plot |
-| signoff/ | the macro's configuration, the drawn core's own configuration (wq_core.toml), the copied locked limits and the pending list |
+| layout/ | the Magic scripts that draw the core and the other blocks, their shared procedures, the GDS and netlist fix-ups after them, the rule-margin script and the layout plots |
+| signoff/ | the macro's configuration, each drawn block's own configuration (wq_core.toml, wq_bank.toml, wq_bias.toml, wq_buffer.toml, wq_monitor.toml), the copied locked limits and the pending list |
 | doc/ | datasheet, design review table, failure notes, notes on the phase trim, the model, phase noise, the varactor C-V, the drawn core, the qmc setting, corners and re-enable |
 
 A deck that writes a record for a post script also writes the stop time it planned for it, as one number in NAME.stop beside NAME.txt. The post scripts end their windows at that time, and `wqmeas` refuses a record that ends before it or runs past it, so a transient that stops short fails its post rather than being measured on what it reached.
