@@ -3,14 +3,19 @@
 
 * bias mirror
 xref1 pg nbias ref1 vss sg13_lv_nmos w=1u l=1u ng=1 $ same unit as the bias diode
-xref2 ref1 nbias ref2 vss sg13_lv_nmos w=1u l=1u ng=1 $ four in series give 2.4 uA, and only 5 nA off at 125 C
-xref3 ref2 nbias ref3 vss sg13_lv_nmos w=1u l=1u ng=1
-xref4 ref3 nbias vss vss sg13_lv_nmos w=1u l=1u ng=1
-xref_load pg pg vdda vdda sg13_lv_pmos w=1u l=1u ng=2 $ two 0.5u/1u units, 1.2 uA a unit
+xref2 ref1 nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 $ two in series give 4.8 uA and settle pg twice as fast as four
+xref_load pg pg vdda vdda sg13_lv_pmos w=2u l=1u ng=4 $ four 0.5u/1u units, 1.2 uA a unit
 
 * gate bias of the rectifiers
-xlow_src bias_low pg vdda vdda sg13_lv_pmos w=2u l=1u ng=4 $ 4.8 uA, charges the 29 fF coupling caps in about 20 ns once the mirror is up
+xlow_src bias_low pg vdda vdda sg13_lv_pmos w=2u l=1u ng=4 $ 4.8 uA, holds bias_low once the boost below has charged it
 xlow_diode bias_low bias_low base vss sg13_lv_nmos w=2u l=0.13u ng=4 $ four rectifier units at the rectifier current density
+
+* start-up boost of bias_low
+* The coupling caps and their wiring put about 200 fF on bias_low, which 4.8 uA alone takes some 25 ns to lift.
+* While settle is low, a short-channel source adds about 6 uA through a switch on settle. The switch turns
+* off as settle rises, about when the timer trips.
+xlow_boost low_boost pg vdda vdda sg13_lv_pmos w=2u l=0.5u ng=2 $ small gate, so pg keeps its speed
+xlow_boost_sw bias_low settle low_boost vdda sg13_lv_pmos w=1u l=0.13u ng=1
 
 * gate bias of the replicas
 * bias_high sits about 0.15 V above bias_low, 0.12 V while the comparator is high. The detector trips once the

@@ -459,8 +459,19 @@ three (about 3.3 uA), and the good inverter's PMOS from 0.15/1 um to
 typical, slow and fast, with the threshold at 471 mV at typical, and the
 stale and early checks hold. The larger coupling capacitors take about 20
 ns to charge at power-up, so the monitor's own wake-up with a full tank
-(wake_ns) is 40.5 ns at the slow corner against 25.8 on the first
-schematic; the macro's wake bench carries it into the ready figure.
+(wake_ns) was 40.5 ns at the slow corner against 25.8 on the first
+schematic. In the macro at slow, amp_ok then came 55.8 ns after enable
+against 37.7 before, which would have put ready past 100 ns: the monitor
+waited on its own bias chain (the monitor line, pg behind a reference stack
+of 2.4 uA, the timer and bias_low charging the four coupling capacitors).
+The reference stack went from four series units to two (4.8 uA, the mirror
+load doubled so each unit still carries 1.2 uA), and a start-up source of
+about 6 uA on bias_low, switched off by the timer's node as it trips, charges
+the coupling capacitors. amp_ok now comes 39.9 ns after enable at slow and
+ready at 90.0 ns (``signoff sim signoff/wader_quad.toml wake --corner slow
+--samples 0``), and the monitor's own wake-up reads 24.3, 27.0 and 22.2 ns.
+The boost path and the shorter stack add about 35 nA of power-down current
+at fast (1.56 uA of 3).
 
 Band lowered by the drawn blocks' wiring
 ----------------------------------------

@@ -390,7 +390,9 @@ schematic and the layout together: the coupling capacitors went from 15 to
 29 fF to give back the gate swing that about 4 fF of drawn gate wiring
 took, the timer capacitor from 15 to 6 fF since its wire now carries about
 9 fF, the decide sink from four series units to three, and the good
-inverter's PMOS to 0.3/0.3 um to drive its wire.
+inverter's PMOS to 0.3/0.3 um to drive its wire. Its wake-up in the macro
+then took a shorter reference stack and a start-up source on bias_low (see
+the design failures).
 
 Tank ports and rule margins
 ---------------------------

@@ -25,10 +25,13 @@ code 0 and 1.0 V, then the five typical settings, then the five fast
 settings); the target's default list is their union.
 
 These runs were made on the drawn core before the phase trim and the drop
-shields (doc/layout.rst), and the search has not been run again since. The
-drop shields removed most of the drawn core's systematic error at code 0 and
-0.2 V at the fast corner (-0.60 to -0.13 degree without mismatch), which is
-the CI bench's setting.
+shields (doc/layout.rst), with the other blocks on the schematic, and the
+search has not been run again since, neither after the drop shields nor with
+the other blocks drawn. The drop shields removed most of the drawn core's
+systematic error at code 0 and 0.2 V at the fast corner (-0.60 to -0.13
+degree without mismatch), which is the CI bench's setting. The drawn blocks
+and the new trim decoder changed every sample's mismatch draw, so the
+figures below belong to the earlier draw.
 
 Results
 -------

@@ -3,7 +3,8 @@
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
+
+from plot_layout import draw
 
 properties, png, width = sys.argv[1], sys.argv[2], int(sys.argv[3])
 blocks = [argument.split(":") for argument in sys.argv[4:]]
@@ -30,15 +31,4 @@ for path, name in blocks:
 path = blocks[0][0].rsplit("/", 1)[0] + "/wq_blocks.gds"
 combined.write(path)
 
-view = lay.LayoutView()
-view.load_layout(path, True)
-view.load_layer_props(properties)
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.max_hier()
-box = view.active_cellview().cell.dbbox()
-height = round(width * box.height() / box.width())
-view.resize(width, height)
-view.zoom_box(box.enlarged(2.0, 2.0))
-view.save_image(png, width, height)
+draw(path, properties, png, width, texts=False)

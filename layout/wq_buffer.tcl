@@ -8,34 +8,6 @@ cd $build
 load wq_buffer -silent
 snap internal
 
-# Trunks of a channel from its bottom edge, each {key extent}; returns the
-# channel's top edge. vss entries are shields tied to the spines.
-proc channel {bottom trunks {metal 4} {pitch 1.2} {width 0.5}} {
-    global trunk trunk_metal spine
-    set y [expr {$bottom + 0.9}]
-    foreach item $trunks {
-        lassign $item key extent
-        if {$key eq "vss"} {
-            set extent [expr {$spine + 0.5}]
-            via 3 $metal [expr {-$spine}] $y
-            via 3 $metal $spine $y
-        } else {
-            set trunk($key) $y
-            set trunk_metal($key) $metal
-        }
-        hline metal$metal $y [expr {-$extent}] $extent $width
-        set y [expr {$y + $pitch}]
-    }
-    return [expr {$y - $pitch + 0.9}]
-}
-
-proc to_trunk {x y key} {
-    global trunk trunk_metal
-    vline metal3 $x $y $trunk($key)
-    via 2 3 $x $y
-    via 3 $trunk_metal($key) $x $trunk($key)
-}
-
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------

@@ -143,3 +143,32 @@ proc slots {count width} {
     }
     return $xs
 }
+
+# Trunks of a channel from its bottom edge, each {key extent} on the given
+# metal; returns the channel's top edge. A channel shared by two rows gives
+# each row its own set of trunks, lower for the row below and upper for the
+# row above, so that drops from the two sides never meet.
+proc channel {bottom trunks {metal 4} {pitch 1.2} {width 0.5}} {
+    global trunk trunk_metal spine
+    set y [expr {$bottom + 0.9}]
+    foreach item $trunks {
+        lassign $item key extent
+        if {$key eq "vss"} {
+            # shields run out to the vss spines
+            set extent [expr {$spine + 0.5}]
+            via 3 $metal [expr {-$spine}] $y
+            via 3 $metal $spine $y
+        } else {
+            set trunk($key) $y
+            set trunk_metal($key) $metal
+        }
+        hline metal$metal $y [expr {-$extent}] $extent $width
+        set y [expr {$y + $pitch}]
+    }
+    return [expr {$y - $pitch + 0.9}]
+}
+
+proc to_trunk {x y key} {
+    global trunk trunk_metal
+    drop $x $y $trunk($key) $trunk_metal($key)
+}

@@ -419,7 +419,7 @@ set y_tie4_up [expr {$y_row4 + 2.05}]
 strip tie $y_tie4
 strip tie $y_tie4_up
 set y_top [channel c5 [expr {$y_tie4_up + 0.35}] {
-    {ref1 ref2 ref3 sink2 sink_foot}
+    {ref1 sink2 sink_foot}
 }]
 
 # ----------------------------------------------------------------------------
@@ -668,9 +668,7 @@ foreach spec $timer4 c $centres {
 }
 set ref4 {
     {ref1 sg13_lv_nmos 1 1 1 {pg ref1} {{pg b} {ref1 t}} {nbias b d l}}
-    {ref2 sg13_lv_nmos 1 1 1 {ref1 ref2} {{ref1 t} {ref2 t}} {nbias b d l}}
-    {ref3 sg13_lv_nmos 1 1 1 {ref2 ref3} {{ref2 t} {ref3 t}} {nbias b d l}}
-    {ref4 sg13_lv_nmos 1 1 1 {ref3 vss} {{ref3 t} {vss b}} {nbias b d l}}
+    {ref2 sg13_lv_nmos 1 1 1 {ref1 vss} {{ref1 t} {vss b}} {nbias b d l}}
 }
 lassign [pack $ref4 [expr {$timer4_end + 1.5}] 0.7] centres
 foreach spec $ref4 c $centres {
@@ -684,8 +682,8 @@ foreach spec [concat $stage4 $timer4 $ref4] {
 
 # ----------------------------------------------------------------------------
 # PMOS row in one n-well: second inverter and output pair right of the
-# climb, timer source and inverter over the timer, then the bias sources
-# and the mirror diode
+# climb, timer source and inverter over the timer, then the bias sources,
+# the mirror diode and the bias_low boost
 # ----------------------------------------------------------------------------
 
 row c3 c4 vdda $y_ntap $y_ntap_up
@@ -710,8 +708,10 @@ set timer3 {
     {settle_src sg13_lv_pmos 0.5 1 1 {vdda settle} {{vdda b} {settle t}} {pg t u l}}
     {settle_p sg13_lv_pmos 0.15 1 1 {vdda settle_n} {{vdda b} {settle_n t}} {settle t u l}}
     {low_src sg13_lv_pmos 0.5 1 4 {vdda bias_low vdda bias_low vdda} {{vdda t} {bias_low b}} {pg t u r}}
-    {ref_load sg13_lv_pmos 0.5 1 2 {vdda pg vdda} {{vdda b} {pg t}} {pg t u r}}
+    {ref_load sg13_lv_pmos 0.5 1 4 {vdda pg vdda pg vdda} {{vdda b} {pg t}} {pg t u r}}
     {high_src sg13_lv_pmos 0.5 1 4 {vdda bias_high vdda bias_high vdda} {{vdda t} {bias_high b}} {pg t u r}}
+    {low_boost sg13_lv_pmos 1 0.5 2 {low_boost vdda low_boost} {{vdda b} {low_boost t -}} {pg b u l}}
+    {low_boost_sw sg13_lv_pmos 1 0.13 1 {low_boost bias_low} {{low_boost t -} {bias_low b}} {settle b u r}}
 }
 # settle_src's drain drop lands on pd_settle's, and the timer link rises in it
 set settle_drop [expr {$x4(pd_settle) - 0.255}]
@@ -719,7 +719,11 @@ set left [lindex [reach [lindex $timer3 0]] 0]
 lassign [pack $timer3 [expr {$settle_drop - 0.69 - $left}] 0.7] centres
 foreach spec $timer3 c $centres {
     fet $spec $c $y_row3
+    set x3([lindex $spec 0]) $c
 }
+
+# boost source and switch share low_boost on Metal2
+hline metal2 [expr {$y_row3 + 0.5 + 0.85}] [expr {$x3(low_boost) + 0.88}] [expr {$x3(low_boost_sw) - 0.255}] 0.5
 
 # ----------------------------------------------------------------------------
 # Timer MIM between the detectors, above channel g
