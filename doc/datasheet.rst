@@ -119,11 +119,11 @@ run once outside CI and are recorded in the corners note.
 Results
 -------
 
-Each figure is marked with what made it: the extracted core (the drawn core's
-netlist from Magic, inside an otherwise schematic macro), the schematic, the
-Verilog-A model, or the RTL. Transistor and model figures are from
-``signoff run signoff/wader_quad.toml`` in the clean-clone CI run named in the
-README.
+Each figure is marked with what made it: the extracted core and blocks (the
+drawn core, banks, bias, buffers and monitor from Magic, inside a schematic
+top level with the coils), the schematic, the Verilog-A model, or the RTL.
+Transistor and model figures are from ``signoff run signoff/wader_quad.toml``
+in the clean-clone CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -136,64 +136,64 @@ README.
      - From
    * - Coverage, best single code's margin
      - at least 0 MHz
-     - 33.6 MHz (code 2)
-     - 28.5 MHz (code 0)
-     - 23.6 MHz (code 4)
-     - extracted core, tune
+     - 30.8 MHz (code 2)
+     - 33.1 MHz (code 0)
+     - 23.5 MHz (code 5)
+     - extracted, tune
    * - LO amplitude at the mixer gate, least
      - at least 300 mV
-     - 602 mV
-     - 503 mV
-     - 637 mV
-     - extracted core, tune
+     - 600 mV
+     - 502 mV
+     - 632 mV
+     - extracted, tune
    * - Start-up to 10%, either kick
      - 
-     - 16.3 ns
+     - 16.2 ns
+     - 17.7 ns
      - 17.8 ns
-     - 18.4 ns
-     - extracted core, tune
+     - extracted, tune
    * - Quadrature error, worst of 30 mismatch samples
      - at most 4 deg
-     - 1.74 deg
-     - 1.29 deg
-     - 3.36 deg
-     - extracted core, qmc
+     - 1.89 deg
+     - 1.49 deg
+     - 3.19 deg
+     - extracted, qmc
    * - Enable to ready, slowest refclk phase
      - at most 100 ns
-     - 79.6 ns
-     - 87.2 ns
-     - 71.4 ns
-     - extracted core, wake
+     - 81.8 ns
+     - 90.0 ns
+     - 72.9 ns
+     - extracted, wake
    * - Amplitude departure and quadrature error from ready on
      - at most 10%, 4 deg
-     - 0.19%, 0.06 deg
-     - 0.21%, 0.10 deg
-     - 0.17%, 0.07 deg
-     - extracted core, wake
+     - 0.21%, 0.06 deg
+     - 0.20%, 0.10 deg
+     - 0.16%, 0.07 deg
+     - extracted, wake
    * - Active power, vdda and vddd
      - at most 25 mW at typical
      - 19.4 mW
      - 
      - 
-     - extracted core, wake
+     - extracted, wake
    * - Power-down vdda current
      - at most 3 uA at fast
      - 
      - 
-     - 1.52 uA
-     - extracted core, pdown
+     - 1.56 uA
+     - extracted, pdown
    * - Quadrature error with the I tank's capacitance 1% up, model against transistors
      - at most 1.5 deg
-     - 0.55 deg
-     - 0.59 deg (``make model-corners``)
-     - 0.61 deg
-     - model and extracted core, model
+     - 0.57 deg
+     - 0.64 deg (``make model-corners``)
+     - 0.63 deg
+     - model and extracted, model
    * - Phase noise at 1 MHz, Leeson estimate from .noise
      - at most -112 dBc/Hz (stretch)
-     - -115.7 dBc/Hz
-     - -117.5 dBc/Hz
+     - -115.6 dBc/Hz
+     - -117.4 dBc/Hz
      - -114.4 dBc/Hz
-     - extracted core, pnoise (estimate)
+     - extracted, pnoise (estimate)
    * - Sequencer bench, failed checks of 540
      - 0
      - 0
@@ -216,17 +216,19 @@ README.
 Every row of the specification is met and the macro ends in SIGNOFF PASS;
 only the stretch goal of 2 degrees for the untrimmed quadrature error is
 missed, at the fast corner's qmc setting (code 0, vtune 0.2 V, 2.66 GHz,
-above the band), 3.36 degrees at its worst sample. Inside the band the
-calibrated trim takes the error to 0.15 degree at worst at the fast corner.
-The open items are in signoff/pending.
+above the band), 3.19 degrees at its worst sample. Inside the band the
+calibrated trim takes the error to 0.18 degree at worst at the fast corner.
+The transient benches read the quadrature error about 5% low (design
+failures, gear at a 7 ps step). The open items are in signoff/pending.
 
 The model's figure is the difference between the quadrature errors of model
-and transistors with the imbalance (-8.56 against -9.12 deg at typical). The
+and transistors with the imbalance (-8.88 against -9.45 deg at typical). The
 row is judged at typical only; the bench runs at fast too, where the row
 model_agreement_qmc_fast holds the same comparison at the qmc setting. The
-slow figure is from ``make model-corners`` on the same core. The row bank_steps holds the bank's step error at every corner
-(0.13 LSB at worst, at most 0.5), from the bank bench, which runs the model
-bench's bank sweep alone.
+slow figure is from ``make model-corners`` on the same netlists. The row
+bank_steps holds the bank's step error at every corner (0.13 LSB at worst,
+at most 0.5), from the bank bench, which runs the model bench's bank sweep
+alone.
 
 Phase trim
 ----------
@@ -290,16 +292,16 @@ the bench reads the error at the mixer loads, with no receiver in the loop.
      - fast, top band end (code 5, 0.41 V)
    * - Untrimmed error, worst
      - 1.75 deg
-     - FAST_UNTRIMMED deg
+     - 1.68 deg
    * - Codes set
      - -7 to +7
-     - FAST_CODES
+     - -7 to +8
    * - Residual after the search, worst
      - 0.19 deg
-     - FAST_RESIDUAL deg
+     - 0.177 deg
    * - I/Q amplitude difference at the code set, worst
      - 1.7%
-     - FAST_AMP%
+     - 2.7%
 
 The fast column is the row ``trim_residual`` of the CI run named in the
 README, and the typical column is ``make trim-typical``.
@@ -309,9 +311,9 @@ When to calibrate again
 
 A code found at one setting drifts when the PLL moves vtune. In the drift
 record (``make trim-drift``, typical, 10 samples, searched at 2484 MHz,
-extracted core) the error moved by up to 0.38 degree at the other end of the
-band, and by up to 0.20 degree at -40 C and 0.27 degree at 125 C at the same
-frequency, each sample with its own sign across the band. Calibrate again
+extracted core and blocks) the error moved by up to 0.34 degree at the other
+end of the band, and by up to 0.14 degree at -40 C and 0.20 degree at 125 C
+at the same frequency, each sample with its own sign across the band. Calibrate again
 after a channel change of more than 40 MHz and after a temperature change of
 more than 60 C. If the drift is about linear in frequency and temperature,
 that keeps the LO-only error within 0.4 degree for every sample of the

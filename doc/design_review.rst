@@ -215,12 +215,14 @@ name a run that is on the pending list and not yet built.
        script alike, and the fault's build draws and extracts the copy's
        core again (``make layout``). It is aimed at the core bench's row
        core_reverse_start, which runs in seconds. The second circuit fault,
-       bank_unit_on_wrong_code, is in the bank, which stays schematic. It
-       moves the bank's c_lsb_ff and bank_dnl_lsb, which the bank bench
-       (the model bench's bank sweep alone) reads in seconds.
+       bank_unit_on_wrong_code, patches the bank's schematic and its layout
+       script alike now that the bank is drawn, and its build draws and
+       extracts the copy's bank again. It moves the bank's c_lsb_ff and
+       bank_dnl_lsb, which the bank bench (the model bench's bank sweep
+       alone) reads in seconds.
      - faults check of ``signoff/wader_quad.toml``: bank_unit_on_wrong_code
        is caught by the row bank_steps (2.0 LSB against at most 0.5 on a
-       patched copy at every corner, bank bench).
+       patched and redrawn copy at every corner, bank bench).
    * - DR-18
      - Splitting the tune bench does not shorten the CI run, since the
        runs ahead of wake hold the slots.
@@ -229,11 +231,16 @@ name a run that is on the pending list and not yet built.
        which takes a run from about 43 s to 23 s of CPU. The wake bench's
        passes 2 and 4 stop at 55 ns, the planted coupling fault is caught
        by the core bench instead of the wake bench, and the drawn core's
-       merged netlist made the tune bench faster (468 s a corner).
+       merged netlist made the tune bench faster (468 s a corner). With the
+       trim and the other blocks drawn, the benches drive the static words
+       as ideal levels, the trim decoder is leaner, the tune bench's
+       frequency-only runs start from a larger kick and the wake bench's
+       amp_ok passes halt once it has risen.
      - The clean-clone ``.ci/run`` took 15 minutes with the drawn core,
        and 18 minutes once the model, seqtb, flow and phase-noise benches
-       and two more planted faults joined it; each bench's wall and CPU
-       time is in the README.
+       and two more planted faults joined it; with the trim it took 36
+       minutes, and with every block drawn and the cuts above 29 minutes.
+       Each bench's wall and CPU time is in the README.
    * - DR-19
      - Post scripts take their window from the record's own last point,
        so a transient that stops short is measured on what it reached.
@@ -288,11 +295,11 @@ name a run that is on the pending list and not yet built.
        codes at every corner and both band ends. The gain spreads 2.5
        times, so the trim has seven bits of a 0.38 um unit. The
        full-scale step meets 0.2 degree, but near code 0 the gain is up to
-       1.45 times higher and that step is 0.22 degree, on the pending
-       list. The least reach (3.79 degrees, fast, bottom of the band)
-       covers 1.5 times the worst of 30 samples plus 1 degree at the top of
-       the band at typical (1.66 degrees, asks 3.49) and at fast (1.52,
-       asks 3.28) (doc/trim.rst).
+       1.42 times higher and that step is 0.23 degree, on the pending
+       list. With every block drawn the least reach (4.42 degrees, fast,
+       bottom of the band) covers 1.5 times the worst of 30 samples plus 1
+       degree at the top of the band at typical (1.75 degrees, asks 3.63)
+       and at fast (1.68, asks 3.52) (doc/trim.rst).
      - ``make trim-gain``; the row ``trim_amplitude`` at the codes the
        search sets (at most 5%); ``core_reverse_trim_top`` and
        ``core_reverse_trim_bottom`` at both full-scale codes.

@@ -215,7 +215,7 @@ difference between them. The architecture budgets that difference at about
    * - capacitance ip to in, qp to qn
      - 6.12, 6.05 fF
    * - quadrature error, typical, slow, fast
-     - 0.06, 0.09, 0.07 degrees (forward kick)
+     - 0.05, 0.09, 0.07 degrees (forward kick, with the drawn banks)
 
 The figures come from ``signoff run signoff/wq_core.toml`` (core bench, the
 extracted core with its banks and coils, no mismatch), run on the commit that
@@ -231,10 +231,12 @@ counts 1.8 times as much as at the band code (``make sensitivity``), and there
 the drawn core's systematic error was -0.60 degree without mismatch before
 the drop shields, against 0.02 on the schematic, with 5.22 degrees for the
 worst of the 30 samples. With the drops run through their channels and
-shielded from each other it is -0.13 degree, and the worst sample reads 3.36
+shielded from each other it is -0.13 degree, and the worst sample read 3.36
 degrees (``signoff sim signoff/wader_quad.toml qmc --corner fast --samples
-0`` and ``--samples 30``, extracted core; the design failures tell how the
-cause was found). Two earlier trials show how sensitive the error is. Making
+0`` and ``--samples 30``, extracted core, other blocks on the schematic; the
+design failures tell how the cause was found). With every block drawn it is
+-0.16 degree without mismatch and 3.19 degrees for the worst sample of the
+new draw (the CI run named in the README). Two earlier trials show how sensitive the error is. Making
 the four TopMetal1 runs equally long took the tanks from 2.0 to 1.1 fF apart
 and the error at typical from 0.53 to 0.37 degrees. A vss shield between the
 ip and qp capacitor blocks, which face each other across the centre line,
@@ -445,7 +447,7 @@ The margins are in um, from each configuration's rules bench, and the tank
 port figures from its block bench (``signoff run signoff/wq_bank.toml`` and
 the others, in the clean-clone CI run named in the README). The same bank
 and buffer cells sit on both tanks, so their port differences reach the I
-and Q tanks alike; over the whole macro the four tank nodes are TOTAL_SPREAD
+and Q tanks alike; over the whole macro the four tank nodes are 0.79
 fF apart (row ``tank_symmetry_all``, tune bench).
 
 Planted layout fault

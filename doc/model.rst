@@ -337,11 +337,12 @@ README.
 
 .. image:: tuning.png
 
-At code 3, where the varactor curve is fitted, the model lies within 2.5 MHz
+At code 3, where the varactor curve is fitted, the model lies within 3.5 MHz
 of the tune bench's band ends at every corner. The other codes take the
 bank's small-signal step, and the largest gap is 11 MHz (0.5%) at code 7 and
 1.0 V at slow, where the transistors lie below the model. The mean gap over
-all codes and both ends is 3 MHz at typical, 5 MHz at slow and 2 MHz at fast
-(the extracted core with the drop shields). Part of the offset is the circuit: the tune bench
-simulates the whole macro with its buffers and monitor, while the model bench
-takes the core bench's circuit with its wire estimate.
+all codes and both ends is 3 MHz at typical, 5 MHz at slow and 3 MHz at fast
+(every block drawn, the CI run of e5ac8f2). Part of the offset is the
+circuit: the tune bench simulates the whole macro with its buffers and
+monitor, while the model bench takes the core bench's circuit with its wire
+estimate.

@@ -69,10 +69,10 @@ Results
 -------
 
 The runs below are the pnoise bench of the clean-clone CI run named in the
-README (``signoff run signoff/wader_quad.toml``), on the extracted core with
-the trim at code 0. Coils and banks are schematic.
+README (``signoff run signoff/wader_quad.toml``), on the extracted core and blocks
+with the trim at code 0. The coils are schematic.
 
-.. list-table:: Phase-noise estimate at code 3 and vtune = 0.6 V, extracted core
+.. list-table:: Phase-noise estimate at code 3 and vtune = 0.6 V, extracted core and blocks
    :header-rows: 1
 
    * - Figure
@@ -80,40 +80,40 @@ the trim at code 0. Coils and banks are schematic.
      - slow
      - fast
    * - ``f0_ghz``
-     - 2.435
-     - 2.364
-     - 2.504
+     - 2.444
+     - 2.376
+     - 2.510
    * - Tank amplitude, I, peak differential (``tank_amp_v``)
-     - 0.926 V
-     - 0.832 V
-     - 0.968 V
+     - 0.939 V
+     - 0.845 V
+     - 0.979 V
    * - Coil Q at f0 (``q_loaded``)
-     - 9.91
-     - 9.62
-     - 10.19
+     - 9.94
+     - 9.67
+     - 10.21
    * - Carrier power, both tanks (``carrier_mw``)
-     - 2.22 mW
-     - 1.90 mW
-     - 2.29 mW
+     - 2.26 mW
+     - 1.94 mW
+     - 2.33 mW
    * - Noise factor, cycle-weighted (``noise_factor``)
-     - 3.34
-     - 3.11
-     - 3.37
-   * - Noise factor at the DC operating point (``noise_factor_op``)
-     - 3.57
+     - 3.35
+     - 3.12
      - 3.38
-     - 3.60
+   * - Noise factor at the DC operating point (``noise_factor_op``)
+     - 3.58
+     - 3.40
+     - 3.61
    * - Tuning gain (``kvco_mhz_per_v``)
-     - 206 MHz/V
-     - 176 MHz/V
-     - 231 MHz/V
+     - 208 MHz/V
+     - 180 MHz/V
+     - 232 MHz/V
    * - Noise at each varactor gate, 1 MHz (``gate_ip_nv``)
      - 16.4 nV/√Hz
      - 14.6 nV/√Hz
      - 18.5 nV/√Hz
    * - Pull of the I and Q pairs' current (``pull_i_mhz_per_ma``)
-     - 10.1, 10.2 MHz/mA
-     - 9.6, 9.7 MHz/mA
+     - 10.2, 10.3 MHz/mA
+     - 9.8, 9.8 MHz/mA
      - 10.2, 10.3 MHz/mA
    * - Noise current of a coupling source (``source_ip_pa``)
      - 71.9 pA/√Hz
@@ -121,31 +121,31 @@ the trim at code 0. Coils and banks are schematic.
      - 73.2 pA/√Hz
    * - Tank share, Leeson (``pn_tank_dbc``)
      - -127.3 dBc/Hz
-     - -128.0 dBc/Hz
-     - -126.1 dBc/Hz
+     - -128.1 dBc/Hz
+     - -126.2 dBc/Hz
    * - FM share from the gates (``pn_fm_dbc``)
-     - -118.5 dBc/Hz
-     - -120.8 dBc/Hz
+     - -118.4 dBc/Hz
+     - -120.7 dBc/Hz
      - -116.4 dBc/Hz
    * - FM share from the coupling current (``pn_coupling_dbc``)
-     - -119.7 dBc/Hz
-     - -121.1 dBc/Hz
-     - -119.5 dBc/Hz
+     - -119.6 dBc/Hz
+     - -120.9 dBc/Hz
+     - -119.4 dBc/Hz
    * - rppd share of the estimate (``rppd_noise_pct``)
      - 53%
      - 47%
-     - 63%
+     - 62%
    * - **Phase noise at 1 MHz** (``pn_1mhz_dbc``, at most -112)
-     - **-115.7 dBc/Hz**
-     - **-117.5 dBc/Hz**
+     - **-115.6 dBc/Hz**
+     - **-117.4 dBc/Hz**
      - **-114.4 dBc/Hz**
 
 The row is met at every corner, with the least margin (2.4 dB) at the fast
 corner. The varactor bias resistors still set most of the estimate, but the
-coupling current's FM now comes within 0.3 to 3.1 dB of the gates' share and
+coupling current's FM now comes within 0.2 to 3.0 dB of the gates' share and
 costs 1.5 to 2.5 dB of the estimate. At the full-scale trim codes the
-estimate moves by 0.2 dB at most (row ``phase_noise_trim``: -115.6, -117.5
-and -114.3 dBc/Hz at worst of the two codes), since the coupling sources'
+estimate moves by 0.2 dB at most (row ``phase_noise_trim``: -115.5, -117.4
+and -114.2 dBc/Hz at worst of the two codes), since the coupling sources'
 noise rises with the units that are on while the other pair's falls.
 
 The rppd check

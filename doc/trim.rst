@@ -130,9 +130,9 @@ The range budget asks for 1.5 times the worst untrimmed sample over the
 band's settings plus 1 degree for the receiver's own mismatch. The least
 reach is 4.42 degrees, at the fast corner's bottom band end. The worst of 30
 samples is 1.75 degrees at the typical corner's top band end (asks for 3.63)
-and FAST_UNTRIMMED degrees at the fast corner's (asks for FAST_ASK), so the
-budget holds with FAST_SPARE degree to spare. At the slow corner the reach is
-6.2 degrees at least, against SLOW_QMC degrees for the worst qmc sample (code 0,
+and 1.68 degrees at the fast corner's (asks for 3.52), so the
+budget holds with 0.8 degree to spare. At the slow corner the reach is
+6.2 degrees at least, against 1.49 degrees for the worst qmc sample (code 0,
 0.2 V, above the band). The step budget of 0.2 degree holds on the
 full-scale step (0.163 at most). Near code 0 the gain is up to 1.42 times
 higher (0.231 degree a code at the top of the band at typical), because the
@@ -144,8 +144,8 @@ between them. An eighth bit, or a larger unit for the upper weights only,
 would be the next step; the step near zero is on the pending list.
 
 The amplitudes at full scale are 10 to 21% apart, but the codes that the
-search needs stay within -7 to +5 at the fast corner's top band end, where
-the worst sample's amplitudes are 1.6% apart (row ``trim_amplitude``, at
+search needs stay within -7 to +8 at the fast corner's top band end, where
+the worst sample's amplitudes are 2.7% apart (row ``trim_amplitude``, at
 most 5%).
 
 Trim DAC
@@ -187,7 +187,7 @@ overshoots a large error, and 6 of 30 samples at the fast corner ended
 above 0.5 degree (1.07 at worst).
 
 The row ``trim_residual`` holds the search at the fast corner's top band end
-(code 5, vtune 0.41 V, FAST_FREQ MHz over the samples) over 30 mismatch
+(code 5, vtune 0.41 V, 2484 to 2486 MHz over the samples) over 30 mismatch
 samples, and ``trim_amplitude`` holds the I and Q amplitudes there. The
 fast column is the CI bench's, in the clean-clone CI run named in the README
 (``signoff sim signoff/wader_quad.toml trim --corner fast --samples 30 --at
@@ -200,22 +200,22 @@ code=5 --at vt=0.41`` runs the same), with every block drawn.
      - fast, top band end
      - typical, top band end
    * - Untrimmed error, worst
-     - FAST_UNTRIMMED deg
+     - 1.68 deg
      - 1.75 deg
    * - Full-scale step, least and most
-     - FAST_STEP deg
+     - 0.128, 0.140 deg
      - 0.158, 0.173 deg
    * - Codes set
-     - FAST_CODES
+     - -7 to +8
      - -7 to +7
    * - Samples that took the fourth reading
-     - FAST_REFINED
+     - 22
      - 21
    * - Residual, LO-only, worst (at most 0.5)
-     - FAST_RESIDUAL deg
+     - 0.177 deg
      - 0.193 deg
    * - I/Q amplitude difference at the code set, worst (at most 5%)
-     - FAST_AMP%
+     - 2.7%
      - 1.7%
 
 The typical column is ``make trim-typical`` (the same bench at code 2 and
@@ -228,44 +228,43 @@ Bisection
 ---------
 
 ``make trim-bisect TRIM_JOBS=8`` runs the trim_bisect bench of the trim
-configuration at the top band end at typical (code 2, 0.48 V) and at fast
-(code 4, 0.52 V) on the 30 samples of the CI search, with the extracted core
-with the drop shields. Each sample takes seven readings: a bisection on the
-sign of the measured error over the codes -64 to 63, as a receiver without
-a line fit would run it.
+configuration at the top band end at typical (code 2, 0.53 V) and at fast
+(code 5, 0.41 V) on 30 mismatch samples. Each sample takes seven readings: a
+bisection on the sign of the measured error over the codes -64 to 63, as a
+receiver without a line fit would run it.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure, 30 samples
      - typical, top band end
-     - fast, top band end
    * - Untrimmed error, worst
-     - 1.66 deg
-     - 1.52 deg
+     - 1.74 deg
    * - Codes set
-     - -7 to +4
-     - -7 to +5
+     - -7 to +7
    * - Residual, LO-only, worst
-     - 0.109 deg
-     - 0.110 deg
+     - 0.115 deg
    * - Step at the code set, largest
-     - 0.302 deg
-     - 0.249 deg
+     - 0.276 deg
    * - I/Q amplitude difference, worst
-     - 1.2%
-     - 1.6%
+     - 1.8%
    * - Readings a sample
      - 7
-     - 7
+
+The typical column is from ``make trim-bisect`` on commit 4358c91, with
+every block drawn (the monitor's later change to its bias start-up leaves
+its tank load as it was). The fast setting was not run again on the drawn
+blocks, because its run was stopped to leave the machine to the CI run;
+with only the core drawn it read a residual of 0.110 degree at worst and
+steps of up to 0.249 degree (code 4, 0.52 V, the earlier draw).
 
 Bisection ends within half a step of zero on every sample and needs seven
 readings against three or four for the linear search, whose residual on the
-same samples is up to 0.15 degree at fast and 0.19 at typical. No sample
-failed. The step at the code set, read between the two codes around it, is
-up to 0.30 degree (typical, sample 16, code 3), over the budget of 0.2: near
-code 0 the gain is already 0.22 degree a code, and the units' own mismatch
-adds to a carry such as 3 to 4. The step near zero is on the pending list.
+same samples is up to 0.19 degree at typical. No sample failed. The step at
+the code set, read between the two codes around it, is up to 0.28 degree
+(sample 5, code -2), over the budget of 0.2: near code 0 the gain is already
+0.23 degree a code, and the units' own mismatch adds to a carry. The step
+near zero is on the pending list.
 
 Wake-up at full-scale codes
 ---------------------------
@@ -281,11 +280,11 @@ Drift after calibration
 -----------------------
 
 ``make trim-drift`` searches at the top of the band at typical (code 2, vtune
-solved for 2484 MHz, 0.49 to 0.51 V) on 10 mismatch samples, then keeps the
+solved for 2484 MHz, 0.52 to 0.53 V) on 10 mismatch samples, then keeps the
 code and reads the error again with vtune solved for the same code at the
-other band end (2400 MHz, 0.85 V), and for 2484 MHz at -40 C and at 125 C,
+other band end (2400 MHz, 0.87 V), and for 2484 MHz at -40 C and at 125 C,
 as the PLL would move it. The figures are the change from the residual where
-the search ran, on the extracted core with the drop shields.
+the search ran, from commit 4358c91 with every block drawn.
 
 .. list-table::
    :header-rows: 1
@@ -294,27 +293,27 @@ the search ran, on the extracted core with the drop shields.
      - Range
      - Worst
    * - Untrimmed error at 2484 MHz
-     - -1.65 to +0.48 deg
-     - 1.65 deg
+     - -0.63 to +0.31 deg
+     - 0.63 deg
    * - Residual where the search ran
-     - -0.05 to +0.18 deg
+     - -0.17 to +0.18 deg
      - 0.18 deg
    * - Change at 2400 MHz
-     - -0.38 to +0.20 deg
-     - 0.38 deg
-   * - Change at -40 C (vtune 0.56 to 0.57 V)
-     - -0.20 to +0.08 deg
+     - -0.34 to +0.22 deg
+     - 0.34 deg
+   * - Change at -40 C (vtune 0.59 to 0.60 V)
+     - -0.14 to +0.06 deg
+     - 0.14 deg
+   * - Change at 125 C (vtune 0.42 to 0.43 V)
+     - -0.09 to +0.20 deg
      - 0.20 deg
-   * - Change at 125 C (vtune 0.36 to 0.38 V)
-     - -0.06 to +0.27 deg
-     - 0.27 deg
 
 The drift follows each sample's own mismatch, with either sign across the
-band and mostly one sign over temperature, so a code found at one end of the
-band can leave up to about 0.55 degree at the other. The datasheet asks for a
-new calibration after a channel change of more than 40 MHz or a temperature
+band and over temperature, so a code found at one end of the band can leave
+up to about 0.5 degree at the other. The datasheet asks for a new
+calibration after a channel change of more than 40 MHz or a temperature
 change of more than 60 C. If the drift is about linear in frequency and
 temperature, that keeps the LO-only error within 0.4 degree for every sample
-of this record. The record before the drop shields (same command, the
-earlier settings) read changes of up to 0.52 degree across the band and 0.36
-degree at 125 C.
+of this record. The record with only the core drawn (the earlier draw and
+settings) read changes of up to 0.38 degree across the band and 0.27 degree
+at 125 C.

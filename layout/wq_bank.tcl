@@ -181,9 +181,4 @@ foreach code {0 1 2} {
     }
 }
 
-paint_vias
-select top cell
-puts "wq_bank bbox [box values]"
-save wq_bank
-gds write wq_bank.gds
-quit -noprompt
+finish wq_bank

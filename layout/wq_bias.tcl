@@ -219,17 +219,6 @@ hline metal1 [expr {$bottom3 - 0.22}] [expr {-$reach}] $reach 0.16
 foreach x [list [expr {-$spine}] $spine] {
     vline metal3 $x 0.0 [expr {$top2 + 1.35}] 2.0
 }
-box [format %.3fum [expr {-$spine - 1}]] 0um [format %.3fum [expr {-$spine + 1}]] 2um
-label vss center metal3
-foreach net {en pd nbias vdda boost nbuf nmon} {
-    box [format %.3fum [expr {-$half}]] [format %.3fum [expr {$trunk($net) - 0.25}]] \
-        [format %.3fum [expr {-$half + 1}]] [format %.3fum [expr {$trunk($net) + 0.25}]]
-    label $net center metal4
-}
+edge_ports {en pd nbias vdda boost nbuf nmon}
 
-paint_vias
-select top cell
-puts "wq_bias bbox [box values]"
-save wq_bias
-gds write wq_bias.gds
-quit -noprompt
+finish wq_bias

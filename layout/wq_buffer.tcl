@@ -130,17 +130,6 @@ foreach name {cout_p cout_n} side {-1 1} net {sp sn} output {outp outn} {
 foreach x [list [expr {-$spine}] $spine] {
     vline metal3 $x 0.0 [expr {$y_strap + 0.5}] 2.0
 }
-box [format %.3fum [expr {-$spine - 1}]] 0um [format %.3fum [expr {-$spine + 1}]] 2um
-label vss center metal3
-foreach net {vdda nbuf en} {
-    box [format %.3fum [expr {-$half}]] [format %.3fum [expr {$trunk($net) - 0.25}]] \
-        [format %.3fum [expr {-$half + 1}]] [format %.3fum [expr {$trunk($net) + 0.25}]]
-    label $net center metal4
-}
+edge_ports {vdda nbuf en}
 
-paint_vias
-select top cell
-puts "wq_buffer bbox [box values]"
-save wq_buffer
-gds write wq_buffer.gds
-quit -noprompt
+finish wq_buffer

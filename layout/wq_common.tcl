@@ -172,3 +172,25 @@ proc to_trunk {x y key} {
     global trunk trunk_metal
     drop $x $y $trunk($key) $trunk_metal($key)
 }
+
+# vss on the left spine, and each listed trunk on Metal4 at the left edge
+proc edge_ports {nets} {
+    global spine half trunk
+    box [format %.3fum [expr {-$spine - 1}]] 0um [format %.3fum [expr {-$spine + 1}]] 2um
+    label vss center metal3
+    foreach net $nets {
+        box [format %.3fum [expr {-$half}]] [format %.3fum [expr {$trunk($net) - 0.25}]] \
+            [format %.3fum [expr {-$half + 1}]] [format %.3fum [expr {$trunk($net) + 0.25}]]
+        label $net center metal4
+    }
+}
+
+# vias last, then the cell and its GDS into the build folder
+proc finish {cell} {
+    paint_vias
+    select top cell
+    puts "$cell bbox [box values]"
+    save $cell
+    gds write $cell.gds
+    quit -noprompt
+}

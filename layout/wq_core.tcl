@@ -707,9 +707,4 @@ foreach {net y} $ports {
     label $net center metal4
 }
 
-paint_vias
-select top cell
-puts "wq_core bbox [box values]"
-save wq_core
-gds write wq_core.gds
-quit -noprompt
+finish wq_core

@@ -810,9 +810,4 @@ box [format %.3fum [expr {$amp_ok_x - 0.15}]] [format %.3fum [expr {$y_top - 1.0
 label amp_ok center metal3
 
 check_metal3
-paint_vias
-select top cell
-puts "wq_monitor bbox [box values]"
-save wq_monitor
-gds write wq_monitor.gds
-quit -noprompt
+finish wq_monitor

@@ -38,52 +38,53 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 The core, the banks, the bias, the buffers and the monitor are drawn (layout/, doc/layout.rst), and every bench simulates their extracted netlists, with parallel fingers merged and all of Magic's capacitance. The coils, the trim decoder and the interface cells stay schematic, and the wiring between the blocks keeps an estimated 12 fF a tank node in the top level. So the "extracted" figures below come from the extracted core and blocks inside a schematic top level. The model rows compare the Verilog-A model (doc/model.rst) with the extracted core, and the sequencer rows come from the RTL and its routed layout. The specification's limits are in signoff/wader_quad.limits.toml, and the datasheet is doc/datasheet.rst.
 
-All figures are from the clean-clone CI run of 76a94d3 (`bash .ci/run`, 8 cores, 36 minutes). wq_core and the macro both end in SIGNOFF PASS. The run's 36 minutes are over the aim of 30 and on the pending list, with the trim's near-zero step and the stretch row on quadrature error (missed at the fast corner, 3.36 deg against 2). The drawn core's tank drops now run through their channels between vss shields (doc/layout.rst); before that the fast corner's worst sample read 5.22 deg and the row quadrature_mismatch was missed.
+All figures are from the clean-clone CI run of e5ac8f2 (`bash .ci/run`, 8 cores, 29 minutes). The macro and the five drawn blocks' configurations all end in SIGNOFF PASS. Still open on the pending list: the trim's near-zero step, the stretch row on quadrature error (missed at the fast corner, 3.19 deg against 2) and the benches' integration accuracy.
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Coverage, best single code's margin | at least 0 MHz | 33.6 (code 2) | 28.5 (code 0) | 23.6 (code 4) | extracted core | tune |
-| LO amplitude at the mixer gate, least | at least 300 mV | 602 mV | 503 mV | 637 mV | extracted core | tune |
-| Start-up to 10% from either kick, designed sequence | at most 100 ns | 16.3 ns | 17.8 ns | 18.4 ns | extracted core | tune |
-| Quadrature error, worst of 30 mismatch samples (code 0, vtune 0.2 V) | at most 4 deg | 1.74 deg | 1.29 deg | 3.36 deg | extracted core | qmc |
-| Quadrature error, stretch | at most 2 deg | 1.74 deg | 1.29 deg | 3.36 deg, not met | extracted core | qmc |
-| Enable to ready, slowest refclk phase | at most 100 ns | 79.6 ns | 87.2 ns | 71.4 ns | extracted core | wake |
-| Amplitude departure from ready on | at most 10% | 0.19% | 0.21% | 0.17% | extracted core | wake |
-| Quadrature error from ready on | at most 4 deg | 0.06 deg | 0.10 deg | 0.07 deg | extracted core | wake |
-| Final quadrature error, whole circuit | at most 4 deg | 0.04 deg | 0.08 deg | 0.05 deg | extracted core | wake |
-| Active power, vdda and vddd | at most 25 mW (typical) | 19.4 mW | | | extracted core | wake |
-| Power-down vdda current | at most 3 uA (fast) | | | 1.52 uA (1.53 uA with vddd at 1.08 V) | extracted core | pdown |
-| Model against transistors, quadrature error with the I tank 1% up | at most 1.5 deg (typical) | 0.55 deg | | | model and extracted core | model |
+| Coverage, best single code's margin | at least 0 MHz | 30.8 (code 2) | 33.1 (code 0) | 23.5 (code 5) | extracted | tune |
+| LO amplitude at the mixer gate, least | at least 300 mV | 600 mV | 502 mV | 632 mV | extracted | tune |
+| Start-up to 10% from either kick, designed sequence | at most 100 ns | 16.2 ns | 17.7 ns | 17.8 ns | extracted | tune |
+| Quadrature error, worst of 30 mismatch samples (code 0, vtune 0.2 V) | at most 4 deg | 1.89 deg | 1.49 deg | 3.19 deg | extracted | qmc |
+| Quadrature error, stretch | at most 2 deg | 1.89 deg | 1.49 deg | 3.19 deg, not met | extracted | qmc |
+| Enable to ready, slowest refclk phase | at most 100 ns | 81.8 ns | 90.0 ns | 72.9 ns | extracted | wake |
+| Amplitude departure from ready on | at most 10% | 0.21% | 0.20% | 0.16% | extracted | wake |
+| Quadrature error from ready on | at most 4 deg | 0.06 deg | 0.10 deg | 0.07 deg | extracted | wake |
+| Final quadrature error, whole circuit | at most 4 deg | 0.04 deg | 0.08 deg | 0.06 deg | extracted | wake |
+| Active power, vdda and vddd | at most 25 mW (typical) | 19.4 mW | | | extracted | wake |
+| Power-down vdda current | at most 3 uA (fast) | | | 1.56 uA (1.56 uA with vddd at 1.08 V) | extracted | pdown |
+| Model against transistors, quadrature error with the I tank 1% up | at most 1.5 deg (typical) | 0.57 deg | | | model and extracted | model |
 | Sequencer bench, failed checks | 0 | 0 | | | RTL in d_cosim, Verilog-A model | seqtb |
 | Sequencer reset test, unknown outputs | 0 | 0 | | | RTL in Icarus | seqtb |
 | Routed sequencer: routing DRC and antenna violations | 0 | 0 | | | routed layout, slow and fast Liberty | flow |
 | Routed sequencer: worst setup and hold slack, 5% derate | at least 0 ns | 4.13 ns, 0.113 ns | | | routed layout, slow and fast Liberty | flow |
-| Phase noise at 1 MHz, Leeson estimate from .noise, coupling FM included | at most -112 dBc/Hz (stretch) | -115.7 dBc/Hz | -117.5 dBc/Hz | -114.4 dBc/Hz | extracted core | pnoise |
+| Phase noise at 1 MHz, Leeson estimate from .noise, coupling FM included | at most -112 dBc/Hz (stretch) | -115.6 dBc/Hz | -117.4 dBc/Hz | -114.4 dBc/Hz | extracted | pnoise |
 
-The project's own rows in the same run:
+"Extracted" is the extracted core and blocks in the schematic top level. The project's own rows in the same run:
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Core alone, systematic quadrature error | at most 1 deg | 0.06 deg | 0.09 deg | 0.07 deg | extracted core | core (wq_core.toml) |
+| Core alone, systematic quadrature error | at most 1 deg | 0.05 deg | 0.09 deg | 0.07 deg | extracted core and banks | core (wq_core.toml) |
 | Core alone, largest difference of the tank nodes' wiring capacitance | at most 3.5 fF | 0.79 fF | | | extracted core | core (wq_core.toml) |
-| Core alone, reverse-kick quadrature error | at most 4 deg | 0.06 deg | 0.10 deg | 0.07 deg | extracted core | core |
-| Core alone at trim +63 and -64, reverse kick against forward kick | at most 1 deg | 0.014, 0.031 deg | 0.041, 0.052 deg | 0.005, 0.019 deg | extracted core | core |
-| Core alone at trim +63 and -64, error after a reverse kick | at most 20 deg | 7.94, 8.13 deg | 6.21, 6.44 deg | 7.73, 7.92 deg | extracted core | core |
+| Tank nodes over the core and every drawn block, largest difference | at most 3.5 fF | 0.79 fF | | | extracted | tune |
+| Core alone, reverse-kick quadrature error | at most 4 deg | 0.06 deg | 0.10 deg | 0.07 deg | extracted | core |
+| Core alone at trim +63 and -64, reverse kick against forward kick | at most 1 deg | 0.016, 0.028 deg | 0.042, 0.056 deg | 0.004, 0.019 deg | extracted | core |
+| Core alone at trim +63 and -64, error after a reverse kick | at most 20 deg | 8.31, 8.50 deg | 6.52, 6.76 deg | 8.01, 8.20 deg | extracted | core |
 | Trim DAC, least step against the mean step, 30 samples | at least 0.1 LSB | 0.354 | | | extracted core, schematic decoder | trimdac |
 | Trim DAC, least step, no mismatch | at least 0.1 LSB | | 0.952 (worst) | | extracted core, schematic decoder | trimdac |
-| Trim search residual, LO-only, worst of 30 (code 4, 0.52 V) | at most 0.5 deg | | | 0.149 deg | extracted core | trim |
-| I and Q amplitudes at the code the search set, worst of 30 | at most 5% | | | 1.6% | extracted core | trim |
-| Power-down vdda current at trim +63 and -64 | at most 3 uA (fast) | | | 1.52 uA | extracted core | pdown |
-| Phase noise at 1 MHz at trim +63 and -64 (stretch) | at most -112 dBc/Hz | -115.6 dBc/Hz | -117.5 dBc/Hz | -114.3 dBc/Hz | extracted core | pnoise |
-| Model against transistors at the qmc setting, I tank 1% up | at most 1.5 deg (fast) | | | 0.61 deg | model and extracted core | model |
-| Bank steps, largest error against the mean step | at most 0.5 LSB | 0.130 | 0.134 | 0.123 | extracted core, schematic bank | bank |
-| Bias line settling | at most 20 ns | | 10.42 ns (worst) | | schematic | bias |
-| Buffer gain into the mixer load | at least 0.65 | | 0.731 (worst) | | schematic | buffer |
-| Monitor delay, 0.45 V to amp_ok | at most 8 ns | 6.30 ns (worst) | | | schematic | monitor |
+| Trim search residual, LO-only, worst of 30 (code 5, 0.41 V) | at most 0.5 deg | | | 0.177 deg | extracted | trim |
+| I and Q amplitudes at the code the search set, worst of 30 | at most 5% | | | 2.7% | extracted | trim |
+| Power-down vdda current at trim +63 and -64 | at most 3 uA (fast) | | | 1.56 uA | extracted | pdown |
+| Phase noise at 1 MHz at trim +63 and -64 (stretch) | at most -112 dBc/Hz | -115.5 dBc/Hz | -117.4 dBc/Hz | -114.2 dBc/Hz | extracted | pnoise |
+| Model against transistors at the qmc setting, I tank 1% up | at most 1.5 deg (fast) | | | 0.50 deg | model and extracted | model |
+| Bank steps, largest error against the mean step | at most 0.5 LSB | 0.121 | 0.126 | 0.114 | extracted | bank (also wq_bank.toml) |
+| Bias line settling | at most 20 ns | 9.42 ns | 10.81 ns | 5.23 ns | extracted bias | bias (wq_bias.toml) |
+| Buffer gain into the mixer load | at least 0.65 | 0.751 | 0.717 | 0.738 | extracted buffer | buffer (wq_buffer.toml) |
+| Monitor delay, 0.45 V to amp_ok | at most 8 ns | 7.20 ns | 6.73 ns | 7.23 ns | extracted monitor | monitor (wq_monitor.toml) |
 
-The wq_core configuration passes DRC with the kit's KLayout deck, LVS and its extraction check, and its planted layout fault (tail_unit_on_wrong_net) is caught by LVS. The macro has four planted faults, and the faults check passes in 128 s: coupling_not_inverted and trim_line_on_wrong_pair patch the core's schematic and layout script alike and are caught by core_reverse_start and trim_monotonic_nominal, bank_unit_on_wrong_code is caught by bank_steps, and capture_after_timeout by seqtb. The phase trim is described in doc/trim.rst and in the datasheet's section on it.
+The macro's configuration runs the block benches too, with the same figures to rounding (bias settling 9.63, 10.97 and 6.07 ns there, since its bias bench drives the enable through the macro's kit cells). Each drawn block's configuration passes DRC with the kit's KLayout deck, LVS and its extraction check, and holds the rule margins (doc/layout.rst). The planted layout faults tail_unit_on_wrong_net (core) and buffer_tail_order (buffer) are caught by LVS. The macro has four planted faults, and the faults check passes in 124 s: coupling_not_inverted and trim_line_on_wrong_pair patch the core's schematic and layout script alike and are caught by core_reverse_start and trim_monotonic_nominal, bank_unit_on_wrong_code patches the bank's schematic and layout script and is caught by bank_steps, and capture_after_timeout by seqtb. The phase trim is described in doc/trim.rst and in the datasheet's section on it.
 
-The wake bench also prints the times behind the ready figure. At the slow corner the bias line settles in 12.8 ns, amp_ok comes 37.7 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. From a reverse-sequence kick with an edge 50 ps after amp_ok, ready comes at 63.0 ns and the LO has settled by then. At trim +63 and -64 the slow corner's ready comes at 87.1 and 87.9 ns (`make wake-trim`, extracted core with the drop shields).
+The wake bench also prints the times behind the ready figure. At the slow corner amp_ok comes 39.9 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. The drawn monitor first brought amp_ok to 55.8 ns there, and its reference stack and a start-up source on bias_low brought it back (doc/failures.rst). `make wake-trim` (the slow corner at trim +63 and -64) was last run with only the core drawn (ready 87.1 and 87.9 ns) and has not been run again on the drawn blocks.
 
 Other runs are recorded in doc/: the phase trim's sizing, search and drift records (doc/trim.rst), the model, its imbalance, sensitivity, residual and trim records and tuning curves (doc/model.rst), the phase-noise estimate (doc/pnoise.rst), the varactor C-V at three corners (`make cv`), the qmc setting search (`make qmc-setting`), the refclk phase sweep, the wake-up at the lowest frequency and the crossings (doc/corners.rst), the drawn core (doc/layout.rst) and the re-enable run on transistors (`make reenable`, both cases pass at typical, before the core was drawn and before the sequencer's time-out change).
 
@@ -117,23 +118,23 @@ Wall time of each bench in the clean-clone CI run named above, from its run fold
 
 | Bench | Runs | Longest run | CPU time, all runs | Starts, ends (s into the spec check) |
 |---|---|---|---|---|
-| trim | 30 | 169 s | 71 min | 1093, 1868 |
-| qmc | 90 | 40 s | 52 min | 0, 635 |
-| wake | 3 | 978 s | 47 min | 609, 1594 |
-| tune | 3 | 945 s | 46 min | 0, 945 |
-| pnoise | 9 | 93 s | 12 min | 726, 1169 |
-| model | 2 | 174 s | 5.8 min | 627, 1913 |
-| core | 3 | 66 s | 3.1 min | 918, 1006 |
-| trimdac | 33 | 6 s | 3.0 min | 949, 1015 |
-| monitor | 3 | 40 s | 1.9 min | 903, 944 |
-| flow | 1 | 82 s | 1.4 min | 645, 726 |
-| bias | 3 | 8 s | 0.4 min | 890, 903 |
-| pdown | 4 | 5 s | 0.3 min | 622, 1016 |
-| seqtb | 1 | 10 s | 0.2 min | 635, 645 |
-| buffer | 3 | 3 s | 0.1 min | 898, 904 |
-| bank | 3 | 3 s | 0.1 min | 944, 949 |
+| trim | 30 | 136 s | 58 min | 910, 1536 |
+| qmc | 90 | 74 s | 46 min | 0, 557 |
+| wake | 3 | 718 s | 34 min | 538, 1260 |
+| tune | 3 | 684 s | 34 min | 0, 684 |
+| pnoise | 9 | 89 s | 12 min | 655, 988 |
+| model | 2 | 167 s | 5.4 min | 556, 1576 |
+| core | 3 | 75 s | 3.5 min | 745, 826 |
+| trimdac | 33 | 5 s | 2.2 min | 773, 830 |
+| monitor | 3 | 39 s | 1.9 min | 714, 771 |
+| flow | 1 | 88 s | 1.5 min | 567, 655 |
+| bias | 3 | 9 s | 0.4 min | 684, 708 |
+| pdown | 4 | 4 s | 0.2 min | 553, 831 |
+| bank | 3 | 5 s | 0.2 min | 761, 773 |
+| seqtb | 1 | 10 s | 0.2 min | 557, 567 |
+| buffer | 3 | 2 s | 0.1 min | 708, 714 |
 
-The whole `.ci/run` took 36 minutes: the build and the wq_core configuration about 1.5 minutes, the macro's spec check 32 minutes (244 CPU-minutes of runs) and its four planted faults 2 minutes. That is over the aim of 30 minutes, and the item is on the pending list. Three clean-clone runs of the same circuits on this machine took 214 to 244 CPU-minutes of runs (the trim bench alone 53 to 71), so a change worth less than about 15% cannot be read off one CI run. The faults took 5 minutes while the bank's step row read the whole model bench; it now reads the bank bench, the model bench's bank sweep alone (3 s a corner), and the model bench runs at typical and fast only, where its rows are judged. KLU for the transient benches made a qmc run about 10% faster when timed beside one on the default solver; a CI run with it took 215 CPU-minutes, within that spread, and the decks are back on the default solver. The trim costs much of the time: a qmc run at the fast corner, timed outside CI beside copies of itself run at the same time, takes 25% less with the trim decoder's kit cells replaced by ideal sources and 16% less without the 56 trim devices; the decoder's power-down gate cannot go (doc/failures.rst). A larger start-up kick does not shorten the runs, because the quadrature phase settles with a time constant of about 4 ns after the amplitude has (a 100 mV kick still reads 0.04 degree off the 30 ns figure at 30 ns). The wake bench started at 609 s, after the qmc runs, and ended at 1594 s.
+The whole `.ci/run` took 29.1 minutes (1746 s): the build and the unit tests about half a minute, the macro's spec check 1597 s (199 CPU-minutes of runs) and its four planted faults 124 s. The five drawn blocks' own configurations (DRC, LVS, extraction, their rows and rule margins, the core's bench and the buffer's planted fault) run beside the macro's check and ended before it. The previous clean-clone run took 36 minutes and 244 CPU-minutes of runs with only the core drawn. The cut came from the benches, not from the circuit's samples or settings: the static code and trim words are ideal levels instead of 11 kit buffers and two tie cells (52 transistors in every transient), the trim decoder gates on en with NAND2 and NOR2 cells (76 transistors instead of 94, the same power-down gating), the tune bench's frequency-only runs start from a 30 mV kick and stop at 22 ns (0.14 MHz at most from the 1 mV, 30 ns figure), and the wake bench's passes that only look for amp_ok halt once it has risen. A qmc run at the fast corner, timed outside CI, took 20% less CPU after the first two. Three earlier clean-clone runs of the same circuits took 214 to 244 CPU-minutes of runs, so this run's 29 minutes has a margin of about the spread between runs, and a slower run of the same tree may pass 30 minutes.
 
 ## Layout of the repository
 
