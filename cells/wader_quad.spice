@@ -72,8 +72,9 @@ xcore ip in qp qn vtune ibias en ti0 ti1 ti2 ti3 ti4 ti5 ti6 tq0 tq1 tq2 tq3 tq4
 xbank_i ip in code0_i code1_i code2_i code0_b code1_b code2_b vss wq_bank
 xbank_q qp qn code0_i code1_i code2_i code0_b code1_b code2_b vss wq_bank
 
-* Tank wiring to the banks and coils, about 150 um of wide top metal a node. It stays
-* outside the drawn core, so this estimate stays when the core is extracted.
+* Tank wiring between the blocks (core to banks, coils, buffers and monitor), about
+* 150 um of wide top metal a node. It is drawn only when the macro is assembled, so
+* this estimate stays beside the extracted blocks.
 cwire_ip ip vss 12f
 cwire_in in vss 12f
 cwire_qp qp vss 12f

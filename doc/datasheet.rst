@@ -291,16 +291,16 @@ the bench reads the error at the mixer loads, with no receiver in the loop.
      - typical, top band end (code 2, 0.53 V)
      - fast, top band end (code 5, 0.41 V)
    * - Untrimmed error, worst
-     - 1.75 deg
+     - 1.74 deg
      - 1.68 deg
    * - Codes set
      - -7 to +7
      - -7 to +8
    * - Residual after the search, worst
      - 0.19 deg
-     - 0.177 deg
+     - 0.18 deg
    * - I/Q amplitude difference at the code set, worst
-     - 1.7%
+     - 1.8%
      - 2.7%
 
 The fast column is the row ``trim_residual`` of the CI run named in the

@@ -298,7 +298,7 @@ name a run that is on the pending list and not yet built.
        1.42 times higher and that step is 0.23 degree, on the pending
        list. With every block drawn the least reach (4.42 degrees, fast,
        bottom of the band) covers 1.5 times the worst of 30 samples plus 1
-       degree at the top of the band at typical (1.75 degrees, asks 3.63)
+       degree at the top of the band at typical (1.74 degrees, asks 3.61)
        and at fast (1.68, asks 3.52) (doc/trim.rst).
      - ``make trim-gain``; the row ``trim_amplitude`` at the codes the
        search sets (at most 5%); ``core_reverse_trim_top`` and

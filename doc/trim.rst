@@ -129,7 +129,7 @@ moved off the band ends.
 The range budget asks for 1.5 times the worst untrimmed sample over the
 band's settings plus 1 degree for the receiver's own mismatch. The least
 reach is 4.42 degrees, at the fast corner's bottom band end. The worst of 30
-samples is 1.75 degrees at the typical corner's top band end (asks for 3.63)
+samples is 1.74 degrees at the typical corner's top band end (asks for 3.61)
 and 1.68 degrees at the fast corner's (asks for 3.52), so the
 budget holds with 0.8 degree to spare. At the slow corner the reach is
 6.2 degrees at least, against 1.49 degrees for the worst qmc sample (code 0,
@@ -201,10 +201,10 @@ code=5 --at vt=0.41`` runs the same), with every block drawn.
      - typical, top band end
    * - Untrimmed error, worst
      - 1.68 deg
-     - 1.75 deg
+     - 1.74 deg
    * - Full-scale step, least and most
      - 0.128, 0.140 deg
-     - 0.158, 0.173 deg
+     - 0.157, 0.172 deg
    * - Codes set
      - -7 to +8
      - -7 to +7
@@ -213,14 +213,14 @@ code=5 --at vt=0.41`` runs the same), with every block drawn.
      - 21
    * - Residual, LO-only, worst (at most 0.5)
      - 0.177 deg
-     - 0.193 deg
+     - 0.189 deg
    * - I/Q amplitude difference at the code set, worst (at most 5%)
      - 2.7%
-     - 1.7%
+     - 1.8%
 
-The typical column is ``make trim-typical`` (the same bench at code 2 and
-0.53 V, 2482 to 2485 MHz over the samples), which CI leaves out for its
-time. Both corners meet 0.5 degree LO-only on every sample. The drawn blocks
+The typical column is ``make trim-typical`` on e5ac8f2 (the same bench at
+code 2 and 0.53 V, 2482 to 2485 MHz over the samples), which CI leaves out
+for its time. Both corners meet 0.5 degree LO-only on every sample. The drawn blocks
 and the leaner trim decoder changed every sample's mismatch draw, so these
 samples are not the ones of the records made with only the core drawn.
 
@@ -238,29 +238,36 @@ receiver without a line fit would run it.
 
    * - Figure, 30 samples
      - typical, top band end
+     - fast, top band end
    * - Untrimmed error, worst
      - 1.74 deg
+     - 1.68 deg
    * - Codes set
      - -7 to +7
+     - -6 to +7
    * - Residual, LO-only, worst
      - 0.115 deg
+     - 0.105 deg
    * - Step at the code set, largest
      - 0.276 deg
+     - 0.252 deg
    * - I/Q amplitude difference, worst
      - 1.8%
+     - 2.2%
    * - Readings a sample
      - 7
+     - 7
 
-The typical column is from ``make trim-bisect`` on commit 4358c91, with
-every block drawn (the monitor's later change to its bias start-up leaves
-its tank load as it was). The fast setting was not run again on the drawn
-blocks, because its run was stopped to leave the machine to the CI run;
-with only the core drawn it read a residual of 0.110 degree at worst and
-steps of up to 0.249 degree (code 4, 0.52 V, the earlier draw).
+The typical column is from ``make trim-bisect`` on commit 4358c91 and the
+fast column from ``make trim-bisect TRIM_BISECT_SETTINGS=fast:5:0.41`` on
+e5ac8f2, both with every block drawn (between the two commits only the
+monitor's bias start-up changed, which leaves its tank load as it was). The
+fast samples are the CI search's.
 
 Bisection ends within half a step of zero on every sample and needs seven
 readings against three or four for the linear search, whose residual on the
-same samples is up to 0.19 degree at typical. No sample failed. The step at
+same samples is up to 0.19 degree at typical and 0.18 at fast. No sample
+failed. The step at
 the code set, read between the two codes around it, is up to 0.28 degree
 (sample 5, code -2), over the budget of 0.2: near code 0 the gain is already
 0.23 degree a code, and the units' own mismatch adds to a carry. The step
@@ -271,10 +278,10 @@ Wake-up at full-scale codes
 
 ``make wake-trim`` runs the wake bench (sequencer in d_cosim, whole macro,
 slowest refclk phase) at the slow corner, whose wake-up is the slowest, at
-trim +63 and -64 on the extracted core with the drop shields. Ready comes at
-87.1 ns at +63 and 87.9 ns at -64 (at most 100 ns), amp_ok at 37.0 and 37.8
-ns, and active power is 15.9 mW at both codes. The trim's full-scale current
-moves wake-up by less than a nanosecond.
+trim +63 and -64 with every block drawn (commit e5ac8f2). Ready comes at
+90.4 ns at both codes (at most 100 ns, against 90.0 ns at code 0 in CI),
+amp_ok at 40.2 and 40.3 ns, and active power is 16.0 mW at both codes. The
+trim's full-scale current moves wake-up by less than half a nanosecond.
 
 Drift after calibration
 -----------------------

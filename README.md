@@ -84,7 +84,7 @@ All figures are from the clean-clone CI run of e5ac8f2 (`bash .ci/run`, 8 cores,
 
 The macro's configuration runs the block benches too, with the same figures to rounding (bias settling 9.63, 10.97 and 6.07 ns there, since its bias bench drives the enable through the macro's kit cells). Each drawn block's configuration passes DRC with the kit's KLayout deck, LVS and its extraction check, and holds the rule margins (doc/layout.rst). The planted layout faults tail_unit_on_wrong_net (core) and buffer_tail_order (buffer) are caught by LVS. The macro has four planted faults, and the faults check passes in 124 s: coupling_not_inverted and trim_line_on_wrong_pair patch the core's schematic and layout script alike and are caught by core_reverse_start and trim_monotonic_nominal, bank_unit_on_wrong_code patches the bank's schematic and layout script and is caught by bank_steps, and capture_after_timeout by seqtb. The phase trim is described in doc/trim.rst and in the datasheet's section on it.
 
-The wake bench also prints the times behind the ready figure. At the slow corner amp_ok comes 39.9 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. The drawn monitor first brought amp_ok to 55.8 ns there, and its reference stack and a start-up source on bias_low brought it back (doc/failures.rst). `make wake-trim` (the slow corner at trim +63 and -64) was last run with only the core drawn (ready 87.1 and 87.9 ns) and has not been run again on the drawn blocks.
+The wake bench also prints the times behind the ready figure. At the slow corner amp_ok comes 39.9 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. The drawn monitor first brought amp_ok to 55.8 ns there, and its reference stack and a start-up source on bias_low brought it back (doc/failures.rst). At trim +63 and -64 the slow corner's ready comes at 90.4 ns (`make wake-trim` on e5ac8f2, every block drawn).
 
 Other runs are recorded in doc/: the phase trim's sizing, search and drift records (doc/trim.rst), the model, its imbalance, sensitivity, residual and trim records and tuning curves (doc/model.rst), the phase-noise estimate (doc/pnoise.rst), the varactor C-V at three corners (`make cv`), the qmc setting search (`make qmc-setting`), the refclk phase sweep, the wake-up at the lowest frequency and the crossings (doc/corners.rst), the drawn core (doc/layout.rst) and the re-enable run on transistors (`make reenable`, both cases pass at typical, before the core was drawn and before the sequencer's time-out change).
 
