@@ -239,7 +239,8 @@ name a run that is on the pending list and not yet built.
      - The clean-clone ``.ci/run`` took 15 minutes with the drawn core,
        and 18 minutes once the model, seqtb, flow and phase-noise benches
        and two more planted faults joined it; with the trim it took 36
-       minutes, and with every block drawn and the cuts above 29 minutes.
+       minutes, and with every block drawn and the cuts above 29 and 32.5
+       minutes in two runs of the same circuits (pending).
        Each bench's wall and CPU time is in the README.
    * - DR-19
      - Post scripts take their window from the record's own last point,

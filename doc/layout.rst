@@ -372,9 +372,12 @@ The monitor is 76.4 by 71.66 um. Its coupling capacitors sit along the
 bottom edge, which faces the core, in the order in, hold, ip and qp, hold,
 qn, with the tank ports on Metal5 stubs at that edge. The Q dummy detector
 is drawn by the same procedure as the I detector and placed as its mirror
-image about the centre line, so the detector band (the capacitors, the
-detector row and their trunks) is the same on every layer when flipped,
-which a layer-by-layer comparison in KLayout confirmed. Above it lie a row
+image about the centre line. In the first layout a layer-by-layer
+comparison in KLayout found the detector band (the capacitors, the detector
+row and their trunks) the same on every layer when flipped; the second
+stage's front has since moved into the I side's resistor bay, so the band
+is no longer an exact mirror above the detectors, and the extracted tank
+ports ip and qp, and in and qn, still agree to 0.1 aF. Above it lie a row
 of resistors, a PMOS row in an n-well tied to vdda, and an NMOS row for the
 mirror, the timer and the output. The front of the second stage (the I
 load, the common-source stage, the first inverter and the top sink unit)

@@ -38,7 +38,7 @@ Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied 
 
 The core, the banks, the bias, the buffers and the monitor are drawn (layout/, doc/layout.rst), and every bench simulates their extracted netlists, with parallel fingers merged and all of Magic's capacitance. The coils, the trim decoder and the interface cells stay schematic, and the wiring between the blocks keeps an estimated 12 fF a tank node in the top level. So the "extracted" figures below come from the extracted core and blocks inside a schematic top level. The model rows compare the Verilog-A model (doc/model.rst) with the extracted core, and the sequencer rows come from the RTL and its routed layout. The specification's limits are in signoff/wader_quad.limits.toml, and the datasheet is doc/datasheet.rst.
 
-All figures are from the clean-clone CI run of e5ac8f2 (`bash .ci/run`, 8 cores, 29 minutes). The macro and the five drawn blocks' configurations all end in SIGNOFF PASS. Still open on the pending list: the trim's near-zero step, the stretch row on quadrature error (missed at the fast corner, 3.19 deg against 2) and the benches' integration accuracy.
+All figures are from the clean-clone CI run of e5ac8f2 (`bash .ci/run`, 8 cores, 29 minutes). The macro and the five drawn blocks' configurations all end in SIGNOFF PASS. A second clean-clone run of a7ac141 gave the same figures in 32.5 minutes, so the 30-minute aim is not met reliably. Still open on the pending list: the CI time, the trim's near-zero step, the stretch row on quadrature error (missed at the fast corner, 3.19 deg against 2) and the benches' integration accuracy.
 
 | Row | Limit | typical | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -134,7 +134,7 @@ Wall time of each bench in the clean-clone CI run named above, from its run fold
 | seqtb | 1 | 10 s | 0.2 min | 557, 567 |
 | buffer | 3 | 2 s | 0.1 min | 708, 714 |
 
-The whole `.ci/run` took 29.1 minutes (1746 s): the build and the unit tests about half a minute, the macro's spec check 1597 s (199 CPU-minutes of runs) and its four planted faults 124 s. The five drawn blocks' own configurations (DRC, LVS, extraction, their rows and rule margins, the core's bench and the buffer's planted fault) run beside the macro's check and ended before it. The previous clean-clone run took 36 minutes and 244 CPU-minutes of runs with only the core drawn. The cut came from the benches, not from the circuit's samples or settings: the static code and trim words are ideal levels instead of 11 kit buffers and two tie cells (52 transistors in every transient), the trim decoder gates on en with NAND2 and NOR2 cells (76 transistors instead of 94, the same power-down gating), the tune bench's frequency-only runs start from a 30 mV kick and stop at 22 ns (0.14 MHz at most from the 1 mV, 30 ns figure), and the wake bench's passes that only look for amp_ok halt once it has risen. A qmc run at the fast corner, timed outside CI, took 20% less CPU after the first two. Three earlier clean-clone runs of the same circuits took 214 to 244 CPU-minutes of runs, so this run's 29 minutes has a margin of about the spread between runs, and a slower run of the same tree may pass 30 minutes.
+The whole `.ci/run` took 29.1 minutes (1746 s): the build and the unit tests about half a minute, the macro's spec check 1597 s (199 CPU-minutes of runs) and its four planted faults 124 s. The five drawn blocks' own configurations (DRC, LVS, extraction, their rows and rule margins, the core's bench and the buffer's planted fault) run beside the macro's check and ended before it. The previous clean-clone run took 36 minutes and 244 CPU-minutes of runs with only the core drawn. The cut came from the benches, not from the circuit's samples or settings: the static code and trim words are ideal levels instead of 11 kit buffers and two tie cells (52 transistors in every transient), the trim decoder gates on en with NAND2 and NOR2 cells (76 transistors instead of 94, the same power-down gating), the tune bench's frequency-only runs start from a 30 mV kick and stop at 22 ns (0.14 MHz at most from the 1 mV, 30 ns figure), and the wake bench's passes that only look for amp_ok halt once it has risen. A qmc run at the fast corner, timed outside CI, took 20% less CPU after the first two. A second clean-clone run, of a7ac141 (the same circuits and figures; only layout-script refactors with byte-identical extractions and documents changed), took 32.5 minutes (1950 s, spec check 1790 s, 224 CPU-minutes of runs), so the bound of 30 minutes is met in one run and missed in the other, and the item stays on the pending list. Earlier clean-clone runs of one tree also spread by about 15% in CPU time on this machine.
 
 ## Layout of the repository
 
