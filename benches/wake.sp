@@ -48,7 +48,7 @@ destroy all
 
 * Pass 2, kick at t_half: when amp_ok crosses the flop's threshold, and the clock cell's
 * delay. The pass halts once amp_ok is past 0.9 V, above half of vddd at every corner,
-* and runs to 55 ns at most (amp_ok comes by 40 ns at the slow corner).
+* and runs to 55 ns at most (amp_ok comes by about 42 ns at the slow corner).
 alterparam tkick=$t_half
 reset
 stop when v(amp_ok) > 0.9

@@ -82,7 +82,7 @@ All figures are from the clean-clone CI run of e5ac8f2 (`bash .ci/run`, 8 cores,
 | Buffer gain into the mixer load | at least 0.65 | 0.751 | 0.717 | 0.738 | extracted buffer | buffer (wq_buffer.toml) |
 | Monitor delay, 0.45 V to amp_ok | at most 8 ns | 7.20 ns | 6.73 ns | 7.23 ns | extracted monitor | monitor (wq_monitor.toml) |
 
-The macro's configuration runs the block benches too, with the same figures to rounding (bias settling 9.63, 10.97 and 6.07 ns there, since its bias bench drives the enable through the macro's kit cells). Each drawn block's configuration passes DRC with the kit's KLayout deck, LVS and its extraction check, and holds the rule margins (doc/layout.rst). The planted layout faults tail_unit_on_wrong_net (core) and buffer_tail_order (buffer) are caught by LVS. The macro has four planted faults, and the faults check passes in 124 s: coupling_not_inverted and trim_line_on_wrong_pair patch the core's schematic and layout script alike and are caught by core_reverse_start and trim_monotonic_nominal, bank_unit_on_wrong_code patches the bank's schematic and layout script and is caught by bank_steps, and capture_after_timeout by seqtb. The phase trim is described in doc/trim.rst and in the datasheet's section on it.
+The macro's configuration runs the block benches too, with the same figures to rounding (bias settling 9.63, 10.97 and 6.07 ns there; the macro's configuration adds rshunt=1e12 to the solver options, which the block configurations do not). Each drawn block's configuration passes DRC with the kit's KLayout deck, LVS and its extraction check, and holds the rule margins (doc/layout.rst). The planted layout faults tail_unit_on_wrong_net (core) and buffer_tail_order (buffer) are caught by LVS. The macro has four planted faults, and the faults check passes in 124 s: coupling_not_inverted and trim_line_on_wrong_pair patch the core's schematic and layout script alike and are caught by core_reverse_start and trim_monotonic_nominal, bank_unit_on_wrong_code patches the bank's schematic and layout script and is caught by bank_steps, and capture_after_timeout by seqtb. The phase trim is described in doc/trim.rst and in the datasheet's section on it.
 
 The wake bench also prints the times behind the ready figure. At the slow corner amp_ok comes 39.9 ns after enable, and the refclk edge 50 ps before it is missed, as the row wake_missed_edge checks at every corner. The drawn monitor first brought amp_ok to 55.8 ns there, and its reference stack and a start-up source on bias_low brought it back (doc/failures.rst). At trim +63 and -64 the slow corner's ready comes at 90.4 ns (`make wake-trim` on e5ac8f2, every block drawn).
 
