@@ -1,7 +1,7 @@
 * Wader-Quad core: two NMOS cross-coupled oscillators locked by phase-shifted coupling pairs
 
 * One oscillator. Its coupling pair injects +v(cp, cn) into the tank with a phase lead set by
-* the capacitor between the split coupling sources, so that only the I-leads-Q mode is stable.
+* the capacitor between the split coupling sources, so that a start near zero ends I-leads-Q.
 .subckt wq_core_half p n cp cn vtune nbias en t0 t1 t2 t3 t4 t5 t6 vss
 
 * cross pair, 3.2 mA switched fully at 0.5 V of gate swing

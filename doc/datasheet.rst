@@ -10,10 +10,13 @@ It runs from 1.08 to 1.32 V and from -40 to 125 C, on sg13_lv MOS only.
 Two NMOS cross-coupled oscillators on centre-tapped 2.5 nH coils are locked in
 quadrature by coupling pairs at half the core current. Each coupling pair has
 split tails with a capacitor between its sources, so its current leads the
-other tank's voltage, and only the I-leads-Q state is stable. A 3-bit MIM bank
-sets the band and accumulation-mode PMOS varactors tune within it. A peak
-detector raises ``amp_ok`` once the I tank has swung, and a small sequencer on
-``refclk`` turns the buffers on and raises ``ready`` one edge later.
+other tank's voltage. From a start near zero amplitude, in either order, the
+oscillator settles with I leading Q; once it runs at full amplitude with Q
+leading I, it stays there at the typical and slow corners, out of band and
+with ``amp_ok`` high. A 3-bit MIM bank sets the band and accumulation-mode
+PMOS varactors tune within it. A peak detector raises ``amp_ok`` once the I
+tank has swung, and a small sequencer on ``refclk`` turns the buffers on and
+raises ``ready`` one edge later.
 
 Block diagram
 -------------
@@ -55,7 +58,11 @@ Ports
    * - ibias
      - input
      - 100 uA sunk
-     - bias reference, shunted to vss in power-down
+     - bias reference, shunted to vss in power-down; the pin is the core's
+       mirror gate line, and the wake-up figures hold for the benches'
+       source, 500 kohm with 0.5 pF at the pin; more capacitance at the pin
+       slows the bias line after enable and delays ``amp_ok`` and
+       ``ready``, past the limit at the slow corner
    * - vtune
      - input
      - 0.2 to 1.0 V
@@ -71,7 +78,10 @@ Ports
    * - enable
      - input
      - vddd logic, asynchronous
-     - power-up request, low is power-down
+     - power-up request, low is power-down; must be low while vddd comes
+       up, since a low enable is the sequencer's only reset (there is no
+       power-on reset) and with it high ``buf_en``, ``ready`` and
+       ``fault`` start at random
    * - refclk
      - input
      - vddd logic, 40 MHz
@@ -106,11 +116,11 @@ Operating conditions
    * - slow
      - ss, res and cap wcs
      - 1.08 V
-     - 125 C
+     - -40 C
    * - fast
      - ff, res and cap bcs
      - 1.32 V
-     - -40 C
+     - 125 C
 
 The crossings that the ranges allow (slow and cold at 1.32 V, fast and hot at
 1.08 V, slow at 125 C and 1.08 V, the passives against the transistors) were
@@ -218,8 +228,11 @@ only the stretch goal of 2 degrees for the untrimmed quadrature error is
 missed, at the fast corner's qmc setting (code 0, vtune 0.2 V, 2.66 GHz,
 above the band), 3.19 degrees at its worst sample. Inside the band the
 calibrated trim takes the error to 0.18 degree at worst at the fast corner.
-The transient benches read the quadrature error about 5% low (design
-failures, gear at a 7 ps step). The open items are in signoff/pending.
+The transient benches integrate with gear at a 5 to 7 ps step, which reads
+the quadrature error about 5% low and the frequencies up to about 9 MHz low
+(design failures). So a coverage margin set at the band's bottom (typical)
+reads high and one set at its top (fast) reads low, by up to that much. The
+open items are in signoff/pending.
 
 The model's figure is the difference between the quadrature errors of model
 and transistors with the imbalance (-8.88 against -9.45 deg at typical). The

@@ -48,8 +48,10 @@ name a run that is on the pending list and not yet built.
        opposite sequence, and a start from noise can pick the wrong one.
      - high
      - A capacitor between the split sources of each coupling pair makes the
-       coupling current lead its gate voltage, so only the I-leads-Q state
-       is stable. In a trial of the core bench at typical with the
+       coupling current lead its gate voltage, so a start near zero
+       amplitude, in either order, settles with I leading Q (the
+       datasheet's introduction states what holds from a reversed start at
+       full amplitude). In a trial of the core bench at typical with the
        capacitor shrunk to 1 um by 1 um (schematic, before the footers were
        added), a reverse start ended 71 degrees off; with it, both starts
        reach the designed sequence.

@@ -2,7 +2,7 @@
 
 Wader-Quad is a power-gated quadrature LC oscillator hard macro in IHP SG13G2 for a 2.4 GHz direct-conversion receiver. It delivers four LO phases (I leading Q by 90 degrees) across 2.400 to 2.484 GHz into the passive mixer's LO gates, and raises `ready` within 100 ns of `enable`. It runs on a 1.08 to 1.32 V supply from -40 to 125 C and uses sg13_lv MOS only.
 
-Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied to vdda, are locked in quadrature by coupling pairs at half the core current. Each coupling pair has split tails with a capacitor between its sources, so its current leads the other tank's voltage. That phase lead makes the I-leads-Q state the only stable one, so the sequence is set by the circuit and not by how the oscillator happens to start.
+Two NMOS cross-coupled LC oscillators, each on a centre-tapped 2.5 nH coil tied to vdda, are locked in quadrature by coupling pairs at half the core current. Each coupling pair has split tails with a capacitor between its sources, so its current leads the other tank's voltage. That phase lead makes a start near zero amplitude, in either order, settle with I leading Q; once the oscillator runs at full amplitude with Q leading I, it stays there at the typical and slow corners, out of band and with `amp_ok` high.
 
 ```
  vdda ─┬── coil_i (lumped, CT) ──┐              ┌── coil_q (lumped, CT) ──┬─ vdda
